@@ -1,0 +1,38 @@
+"""Linearity bench: phase imbalance at 100 and 600 mVpp, at code 8 and at the code the trim selects."""
+
+import sys
+
+from henqg import spice, transient, trim
+from henqg.quadrature import MeasureError
+
+LOW, HIGH = 0.1, 0.6
+FIXED_CODE = 8
+
+
+def main():
+    setting = spice.Setting()
+    try:
+        _, selected, _ = trim.search(setting)
+        shifts = {}
+        for code in sorted({FIXED_CODE, selected}):
+            phases = {}
+            for drive in (LOW, HIGH):
+                name = f"tran_{code}_{round(drive * 1e3)}"
+                result, _, found = transient.run(setting, code, drive, name, transient.DRIVER_SAVES)
+                phases[drive] = float(result.phase_deg[0])
+                if drive == HIGH:
+                    least = transient.driver_current_ratio(found)
+            shifts[code] = abs(phases[HIGH] - phases[LOW])
+            print(f"* code {code}: I-Q phase {phases[LOW]:.3f} deg at 100 mVpp, {phases[HIGH]:.3f} deg at 600 mVpp")
+            print(f"driver_min_ratio_code{code} = {least:.4f}")
+    except (MeasureError, spice.SimulationError) as error:
+        sys.exit(f"linearity failed: {error}")
+
+    print(f"selected_code = {selected}")
+    print(f"phase_shift_code8_deg = {shifts[FIXED_CODE]:.4f}")
+    print(f"phase_shift_selected_deg = {shifts[selected]:.4f}")
+    print(f"phase_shift_deg = {max(shifts.values()):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,66 @@
+"""The macro's surroundings in every bench: supplies, reference, pins, source and loads."""
+
+LO_FREQUENCY = 60e9
+SOURCE_OHMS = 50.0  # differential
+LOAD = "20f"  # mixer LO input
+CODES = range(16)
+
+# the plan's checks that a code counts
+REGULATION_VOLTS = 1e-3
+VC_HEADROOM = 0.1
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def surroundings(code, vdd, enable="dc", drive=None, frequency=LO_FREQUENCY):
+    """SPICE lines around xdut.
+
+    enable is "dc" (held high) or a PWL string for a rising edge. drive is None
+    for an .ac run (1 V differential AC at the source), or the source's
+    differential peak-to-peak volts for a transient.
+    """
+    lines = [
+        "vvdd vdd 0 {vdd}",
+        "vvcc vcc 0 {vcc}",
+        "iiref vdd iref 10u",
+        "riref vdd iref 1meg",
+    ]
+    for bit, level in enumerate(code_bits(code)):
+        lines += [f"vcode{bit} code{bit}_s 0 {vdd * level:.4g}", f"rcode{bit} code{bit}_s code{bit} 1k"]
+    lines += ["ven en_s 0 " + (f"{vdd:.4g}" if enable == "dc" else f"pwl({enable})"), "ren en_s en 1k"]
+
+    if drive is None:
+        lines += ["vlop lo_s_p 0 dc 0 ac 0.5", "vlon lo_s_n 0 dc 0 ac 0.5 180"]
+    else:
+        peak = drive / 4
+        lines += [f"vlop lo_s_p 0 dc 0 sin(0 {peak:.6g} {frequency:.6g})", f"vlon lo_s_n 0 dc 0 sin(0 {-peak:.6g} {frequency:.6g})"]
+    lines += [
+        f"rlop lo_s_p lo_c_p {SOURCE_OHMS / 2:g}",
+        f"rlon lo_s_n lo_c_n {SOURCE_OHMS / 2:g}",
+        "clop lo_c_p lo_p 2p",
+        "clon lo_c_n lo_n 2p",
+        "xdut lo_p lo_n i_p i_n q_p q_n code0 code1 code2 code3 en iref vcc vdd 0 henqg",
+    ]
+    lines += [f"cload_{pin} {pin} 0 {LOAD}" for pin in ("i_p", "i_n", "q_p", "q_n")]
+    return "\n".join(lines)
+
+
+# loop nodes that every bench reads, as the top level names them
+LOOP_PRINTS = [
+    ("vc", "v(xdut.vc)"),
+    ("vrs", "v(xdut.rs)"),
+    ("vrb", "v(xdut.vrb)"),
+    ("vrt", "v(xdut.vrt)"),
+    ("vcm", "v(xdut.vcm)"),
+]
+
+
+def print_loop():
+    return "\n".join(f"let {name} = {vector}\nprint {name}" for name, vector in LOOP_PRINTS)
+
+
+def regulates(found, vdd):
+    """The plan's test of a code: replica source within 1 mV of VRB and vc clear of vdd."""
+    return abs(found["vrs"] - found["vrb"]) <= REGULATION_VOLTS and found["vc"] <= vdd - VC_HEADROOM

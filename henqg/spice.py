@@ -1,0 +1,76 @@
+"""ngspice runs for the command benches: one process a deck, in the run's own folder."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# levels above the leaf blocks, which the netlist from signoff does not carry
+PARENTS = ["circuits/replica_loop.spice", "circuits/henqg.spice"]
+
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|singular matrix|"
+    r"gmin stepping failed|source stepping failed|iteration limit reached|no such vector|"
+    r"measure .* failed|is not a valid .* line|unable to open|undefined parameter",
+    re.I | re.M,
+)
+# a failed operating point that ngspice quietly replaces with a transient one
+FALLBACK = re.compile(r"transient op|op analysis failed|no convergence in dc", re.I)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setting:
+    """What signoff hands a command bench: header, netlist, folder and corner."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set; run the bench through signoff") from None
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vcc = float(os.environ["SIGNOFF_VCC"])
+        self.sample = os.environ.get("SIGNOFF_SEED", "")
+
+    def deck(self, title, body, parents=PARENTS):
+        lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / parent}"' for parent in parents]
+        return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def run(text, folder, name):
+    """Run one deck; return its log, or raise SimulationError with the cause."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}")
+    if found := FAILURE.search(log):
+        raise SimulationError(f"{name}: {found.group(0).strip()}")
+    if found := FALLBACK.search(log):
+        raise SimulationError(f"{name}: operating point did not converge ({found.group(0).strip()})")
+    return log
+
+
+def values(log):
+    """Every 'name = number' line of a log, the last one winning."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def need(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the log has no {', '.join(missing)}")
+    return [found[name] for name in names]

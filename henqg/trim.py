@@ -1,0 +1,78 @@
+"""The trim search: one ngspice process a code, each an operating point and an .ac sweep."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from henqg import fixture, quadrature, spice
+
+BAND = (57e9, 64e9)
+POINTS = 15
+
+
+@dataclass
+class CodeRun:
+    code: int
+    counts: bool
+    reason: str = ""
+    loop: dict = field(default_factory=dict)
+    balance: quadrature.Balance | None = None
+    drive: np.ndarray | None = None
+
+    @property
+    def worst_irr_db(self):
+        return float(np.min(self.balance.image_rejection_db))
+
+
+def ac_deck(setting, code):
+    body = f"""
+{fixture.surroundings(code, setting.vdd)}
+.control
+op
+{fixture.print_loop()}
+let fingerprint = i(vvcc)
+print fingerprint
+ac lin {POINTS} {BAND[0]:g} {BAND[1]:g}
+wrdata ac_{code}.txt v(i_p) v(i_n) v(q_p) v(q_n) v(lo_p) v(lo_n)
+.endc
+"""
+    return setting.deck(f"henqg trim at code {code}", body)
+
+
+def run_code(setting, code):
+    folder = setting.folder
+    try:
+        log = spice.run(ac_deck(setting, code), folder, f"code_{code}")
+        found = spice.values(log)
+        spice.need(found, "vc", "vrs", "vrb", "vrt", "vcm", "fingerprint")
+    except spice.SimulationError as error:
+        return CodeRun(code, False, str(error))
+    if not fixture.regulates(found, setting.vdd):
+        return CodeRun(code, False, f"loop does not regulate: vc {found['vc']:.3f} V, rs-VRB {1e3 * (found['vrs'] - found['vrb']):.2f} mV", found)
+    frequency, nodes = quadrature.read_complex(folder / f"ac_{code}.txt", 6)
+    drive = nodes[4] - nodes[5]
+    result = quadrature.balance(frequency, *nodes[:4], drive=drive)
+    return CodeRun(code, True, "", found, result, drive)
+
+
+def search(setting, report=print):
+    """Run every code, select the best, and print what each did."""
+    runs = {code: run_code(setting, code) for code in fixture.CODES}
+    for run in runs.values():
+        if run.counts:
+            report(f"* code {run.code:2d}: vc {run.loop['vc']:.3f} V, worst image rejection {run.worst_irr_db:.1f} dB")
+        else:
+            report(f"* code {run.code:2d}: does not count ({run.reason})")
+    counted = [run for run in runs.values() if run.counts]
+    # every code of one sample must see the same mismatch draw
+    prints = [run.loop["fingerprint"] for run in counted]
+    if prints and np.ptp(prints) > 1e-6 * abs(np.mean(prints)):
+        raise spice.SimulationError(f"the codes saw different circuits: supply current spread {np.ptp(prints):.3g} A")
+    code, at_edge = quadrature.select_code({run.code: run.worst_irr_db if run.counts else None for run in runs.values()})
+    return runs, code, at_edge
+
+
+def gain_at(run, frequency):
+    """Gain from the input pins to the weaker differential output, at the point nearest frequency."""
+    index = int(np.argmin(np.abs(run.balance.frequency - frequency)))
+    return float(run.balance.gain_db[index])
