@@ -16,12 +16,14 @@ ROOT = HERE.parents[1]
 LIMITS = ROOT / "signoff" / "henqg.limits.toml"
 OUT = ROOT / "build" / "tables"
 
-WORKERS = 4
+WORKERS = min(4, int(os.environ.get("TABLES_WORKERS", "4")))  # fewer on a shared or small machine
 TIMEOUT = 300
-LENGTHS = {"l130": 0.13, "l260": 0.26, "l500": 0.5, "l1000": 1.0}
+LENGTHS = ("l130", "l260", "l500", "l1000")
 BODY = {"x0": 0.0, "x25": 0.25}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 NPN_DEVICES = (("06", 1, 0.6), ("09", 1, 0.9), ("12", 1, 1.2), ("x2", 2, 0.9), ("x4", 4, 0.9), ("x8", 8, 0.9))
+MOS_SPANS = {"vsb": (0.0, 0.25), "vds": (0.025, 1.3), "vgs": (0.0, 1.3)}
+TRIODE_SPANS = {"vds": (0.001, 0.1), "vg": (0.6, 1.26)}
 FT_GAIN = 4.0  # |h21| at which f * |h21| is read, inside the -20 dB/decade region
 
 # ngspice often exits 0 after a failed control command, so the log is read too
@@ -106,6 +108,10 @@ def run_deck(job):
         for key, values in columns.items():
             if len(values) == 0 or not np.all(np.isfinite(values)):
                 raise SweepError(f"{folder}: {name} column {key} is empty or not finite")
+
+    # raw output of a good run is dropped, the deck and log stay
+    for raw in folder.glob("*.txt"):
+        raw.unlink()
     return tables, time.monotonic() - started
 
 
@@ -140,7 +146,7 @@ def parse_mos(folder, job):
         table = {key: np.concatenate([part[key] for part in rows]) for key in rows[0]}
         order = np.lexsort((table["vgs"], table["vds"], table["vsb"]))
         table = {key: values[order] for key, values in table.items()}
-        check_grid(folder, table, ("vsb", "vds", "vgs"))
+        check_grid(folder, table, MOS_SPANS)
         tables[f"{job['device']}_{length}"] = table
     return tables
 
@@ -154,8 +160,18 @@ def parse_triode(folder, job):
     }
     order = np.lexsort((vg, vds))
     table = {key: values[order] for key, values in table.items()}
-    check_grid(folder, table, ("vds", "vg"))
+    check_grid(folder, table, TRIODE_SPANS)
     return {"nmos_triode": table}
+
+
+def parse_passives(folder, job):
+    resistors = read_output(folder, "resistors.txt", header=False)[0]
+    capacitors = read_output(folder, "capacitors.txt", header=False)[0]
+    names = ("rsil10", "rsil20", "rppd10", "rppd20", "rhigh5", "rhigh10")
+    table = {name: np.array([value]) for name, value in zip(names, resistors[1:])}
+    for name, value in zip(("cmim3x3", "cmim6x6", "cmim3x12"), capacitors[1:]):
+        table[name] = np.array([value])
+    return {"passives": table}
 
 
 def parse_npn(folder, job):
@@ -171,6 +187,8 @@ def parse_npn(folder, job):
 
     # op columns: scale, ib, six base voltages, six collector currents, six
     # temperature rises; ac columns: frequency, six |h21|, six Re(y21)
+    # gm is Re(y21) at 1 GHz, well above the thermal pole, so it is the
+    # isothermal value that the 60 GHz stages see and not the DC slope.
     parts = []
     for index, (_, nx, vce) in enumerate(NPN_DEVICES):
         ib = op[:, 1] * nx
@@ -180,6 +198,8 @@ def parse_npn(folder, job):
         ft = np.array([transit_frequency(freq, row) for row in h21])
         if np.any(np.diff(ic) <= 0):
             raise SweepError(f"{folder}: collector current not monotonic for Nx={nx} VCE={vce}")
+        if np.nanargmax(ft) >= steps - 2:
+            raise SweepError(f"{folder}: sweep ends before peak fT for Nx={nx} VCE={vce}")
         parts.append({
             "nx": np.full(steps, float(nx)), "vce": np.full(steps, vce),
             "ib": ib, "ic": ic, "vbe": op[:, 2 + index], "gm": gm, "gm_ic": gm / ic,
@@ -199,10 +219,14 @@ def transit_frequency(freq, h21):
     return FT_GAIN * np.exp(log_f)
 
 
-def check_grid(folder, table, axes):
-    size = np.prod([len(np.unique(table[axis])) for axis in axes])
-    if size != len(table[axes[0]]):
-        raise SweepError(f"{folder}: table is not a full {' x '.join(axes)} grid")
+def check_grid(folder, table, spans):
+    # a run cut short can still leave a regular grid, so the ends are checked too
+    size = np.prod([len(np.unique(table[axis])) for axis in spans])
+    if size != len(table[next(iter(spans))]):
+        raise SweepError(f"{folder}: table is not a full {' x '.join(spans)} grid")
+    for axis, (low, high) in spans.items():
+        if not np.allclose([table[axis].min(), table[axis].max()], [low, high], atol=1e-6):
+            raise SweepError(f"{folder}: {axis} does not span {low} to {high}")
 
 
 # OUTPUT
@@ -213,17 +237,27 @@ def write_csv(path, table):
     np.savetxt(path, data, delimiter=",", header=",".join(names), comments="", fmt="%.6e")
 
 
+def ft_peak(ic, ft):
+    # parabola in log IC through the best sample and its neighbours
+    k = min(max(int(np.argmax(ft)), 1), len(ft) - 2)
+    log_ic = np.log(ic[k - 1:k + 2])
+    a, b, c = np.polyfit(log_ic, ft[k - 1:k + 2], 2)
+    top = -b / (2 * a)
+    return float(np.exp(top)), float(np.polyval((a, b, c), top))
+
+
 def npn_scale_check(table):
-    check = {}
-    base = (table["nx"] == 1) & (table["vce"] == 0.9)
-    for nx in (2, 4, 8):
+    def peak(nx):
         rows = (table["nx"] == nx) & (table["vce"] == 0.9)
-        peak_one = np.nanargmax(np.where(base, table["ft"], np.nan))
-        peak_nx = np.nanargmax(np.where(rows, table["ft"], np.nan))
-        check[f"nx{nx}"] = {
-            "peak_ic_per_emitter_ratio": float(table["ic"][peak_nx] / nx / table["ic"][peak_one]),
-            "peak_ft_ratio": float(table["ft"][peak_nx] / table["ft"][peak_one]),
-        }
+        ic, ft = ft_peak(table["ic"][rows], table["ft"][rows])
+        return ic / nx, ft
+
+    ic_one, ft_one = peak(1)
+    check = {}
+    for nx in (2, 4, 8):
+        ic, ft = peak(nx)
+        check[f"nx{nx}"] = {"peak_ic_per_emitter_ratio": round(ic / ic_one, 4),
+                            "peak_ft_ratio": round(ft / ft_one, 4)}
     return check
 
 
@@ -237,6 +271,7 @@ def jobs_for(corner, pdk_root):
         dict(common, name="pmos", template="mos.sp", device="pmos",
              tokens={"DEVICE": "sg13_lv_pmos", "SIGN": "-"}, parse=parse_mos),
         dict(common, name="triode", template="triode.sp", tokens={}, parse=parse_triode),
+        dict(common, name="passives", template="passives.sp", tokens={}, parse=parse_passives),
     ]
 
 
@@ -279,7 +314,7 @@ def main():
     for corner in corners:
         folder = staging / corner["name"]
         folder.mkdir(parents=True)
-        for job in ("nmos", "pmos", "triode", "npn"):
+        for job in ("nmos", "pmos", "triode", "npn", "passives"):
             tables, _ = results[(corner["name"], job)]
             for name, table in tables.items():
                 write_csv(folder / f"{name}.csv", table)

@@ -4,8 +4,8 @@ sg13_lv saturation sweep, W = 1 um, four lengths, VSB 0 and 0.25 V
 .options reltol=1e-4
 
 * BIAS
-* Every source carries @SIGN@, so the PMOS deck is the NMOS deck mirrored
-* about the bulk and the tables read in magnitudes for both.
+* The SIGN token negates every source in the PMOS deck, which mirrors the
+* NMOS bias about the bulk.
 vgs g 0 dc 0
 vds d 0 dc @SIGN@0.5
 vg25 g25 g dc @SIGN@0.25
@@ -34,7 +34,7 @@ foreach dev x0l130 x0l260 x0l500 x0l1000 x25l130 x25l260 x25l500 x25l1000
   end
 end
 
-dc vgs 0 @SIGN@1.3 @SIGN@0.025 vds @SIGN@0.025 @SIGN@1.3 @SIGN@0.025
+dc vgs 0 @SIGN@1.3 @SIGN@0.01 vds @SIGN@0.025 @SIGN@1.3 @SIGN@0.025
 
 * one file per device
 foreach dev x0l130 x0l260 x0l500 x0l1000 x25l130 x25l260 x25l500 x25l1000

@@ -31,8 +31,10 @@ set appendwrite
 
 * Every base is driven by a current, which keeps the hot, high-current end
 * clear of thermal runaway. The base current per emitter climbs from 1 nA in
-* 20 steps a decade.
+* 20 steps a decade and stops once any device passes 5 mA an emitter, well
+* beyond peak fT, because the solver crawls there at the cold corners.
 let ibase = 1e-9
+let hot = 0
 while ibase < 6.4e-5
   alter ib06 dc = ibase
   alter ib09 dc = ibase
@@ -43,6 +45,7 @@ while ibase < 6.4e-5
 
   op
   let ibv = const.ibase
+  let const.hot = (-i(vc06) gt 5m) or (-i(vc09) gt 5m) or (-i(vc12) gt 5m) or (-i(vcx2) gt 10m) or (-i(vcx4) gt 20m) or (-i(vcx8) gt 40m)
   wrdata npn_op.txt ibv v(b06) v(b09) v(b12) v(bx2) v(bx4) v(bx8) i(vc06) i(vc09) i(vc12) i(vcx2) i(vcx4) i(vcx8) v(xq06.t) v(xq09.t) v(xq12.t) v(xqx2.t) v(xqx4.t) v(xqx8.t)
 
   ac dec 20 1e7 2e12
@@ -61,6 +64,9 @@ while ibase < 6.4e-5
   wrdata npn_ac.txt h06 h09 h12 hx2 hx4 hx8 y06 y09 y12 yx2 yx4 yx8
 
   destroy all
+  if hot
+    break
+  end
   let const.ibase = const.ibase * 10 ^ 0.05
 end
 .endc

@@ -1,0 +1,73 @@
+"""Enable bench: R(t) of a probe unit from en rising, at the selected code and both ends of the valid range."""
+
+import sys
+
+import numpy as np
+
+from henqg import fixture, quadrature, spice, trim
+from henqg.quadrature import MeasureError
+
+EDGE = 50e-9
+STOP = 3.5e-6
+SETTLE_BAND = 0.01
+
+
+def enable_deck(setting, code):
+    vdd = setting.vdd
+    body = f"""
+{fixture.surroundings(code, vdd, enable=f"0 0 {EDGE:g} 0 {EDGE + 20e-12:g} {vdd:.4g}")}
+* probe unit: gate follows a filter gate, 1 mV across, centred on VCM
+eprobe_g probe_g 0 xdut.xcore.xu0a.g 0 1
+eprobe_d probe_d 0 xdut.vcm 0 1
+vprobe_d probe_dm probe_d 0.5m
+eprobe_s probe_sm 0 xdut.vcm 0 1
+vprobe_s probe_s probe_sm -0.5m
+xprobe probe_dm probe_g probe_s 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}
+.options method=gear reltol=1e-4
+.control
+save vprobe_d#branch vvdd#branch v(xdut.vc)
+tran 1n {STOP:g} 0 2n
+meas tran idle_a avg vvdd#branch from={EDGE / 2:g} to={EDGE:g}
+meas tran vc_idle find v(xdut.vc) at={EDGE:g}
+wrdata enable_{code}.txt vprobe_d#branch
+.endc
+"""
+    return setting.deck(f"henqg enable at code {code}", body)
+
+
+def settle_time(time, current):
+    """Time from the edge until R stays within 1% of its final value."""
+    with np.errstate(divide="ignore"):
+        resistance = np.where(np.abs(current) > 1e-12, 1e-3 / np.abs(current), np.inf)
+    tail = time > STOP - 0.5e-6
+    final = float(np.median(resistance[tail]))
+    if not np.isfinite(final) or np.ptp(resistance[tail]) > 0.2 * SETTLE_BAND * final:
+        raise MeasureError("R has not settled by the end of the run")
+    outside = np.nonzero(np.abs(resistance - final) > SETTLE_BAND * final)[0]
+    last = time[outside[-1] + 1] if len(outside) else time[0]
+    return max(last - EDGE, 0.0), final
+
+
+def main():
+    setting = spice.Setting()
+    try:
+        runs, selected, _ = trim.search(setting)
+        counted = [run.code for run in runs.values() if run.counts]
+        slowest = 0.0
+        for code in sorted({selected, min(counted), max(counted)}):
+            log = spice.run(enable_deck(setting, code), setting.folder, f"enable_{code}")
+            found = spice.values(log)
+            idle, vc_idle = spice.need(found, "idle_a", "vc_idle")
+            table = quadrature.read_table(setting.folder / f"enable_{code}.txt", 2)
+            settle, final = settle_time(table[:, 0], table[:, 1])
+            slowest = max(slowest, settle)
+            print(f"* code {code}: settles in {settle * 1e6:.3f} us to {final:.1f} ohm, vc {vc_idle * 1e3:.1f} mV and vdd current {-idle * 1e6:.1f} uA while en is low")
+            print(f"settle_code{code}_us = {settle * 1e6:.4f}")
+            print(f"idle_code{code}_ua = {-idle * 1e6:.2f}")
+    except (MeasureError, spice.SimulationError) as error:
+        sys.exit(f"loop_enable failed: {error}")
+    print(f"settle_us = {slowest * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()
