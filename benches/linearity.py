@@ -13,22 +13,24 @@ def main():
     setting = spice.Setting()
     try:
         _, selected, _ = trim.search(setting)
-        shifts = {}
+        shifts, least_ratio = {}, 1.0
         for code in sorted({FIXED_CODE, selected}):
             phases = {}
             for drive in (LOW, HIGH):
                 name = f"tran_{code}_{round(drive * 1e3)}"
-                result, _, found = transient.run(setting, code, drive, name, transient.DRIVER_SAVES)
+                result, _, found = transient.run(setting, code, drive, name, driver=drive == HIGH)
                 phases[drive] = float(result.phase_deg[0])
                 if drive == HIGH:
                     least = transient.driver_current_ratio(found)
+                    least_ratio = min(least_ratio, least)
             shifts[code] = abs(phases[HIGH] - phases[LOW])
-            print(f"* code {code}: I-Q phase {phases[LOW]:.3f} deg at 100 mVpp, {phases[HIGH]:.3f} deg at 600 mVpp")
-            print(f"driver_min_ratio_code{code} = {least:.4f}")
+            print(f"* code {code}: I-Q phase {phases[LOW]:.3f} deg at 100 mVpp, {phases[HIGH]:.3f} deg at 600 mVpp, "
+                  f"least driver emitter current {100 * least:.1f}% of its mean")
     except (MeasureError, spice.SimulationError) as error:
         sys.exit(f"linearity failed: {error}")
 
     print(f"selected_code = {selected}")
+    print(f"driver_min_ratio = {least_ratio:.4f}")
     print(f"phase_shift_code8_deg = {shifts[FIXED_CODE]:.4f}")
     print(f"phase_shift_selected_deg = {shifts[selected]:.4f}")
     print(f"phase_shift_deg = {max(shifts.values()):.4f}")

@@ -51,7 +51,7 @@ def surroundings(code, vdd, enable="dc", drive=None, frequency=LO_FREQUENCY):
 LOOP_PRINTS = [
     ("vc", "v(xdut.vc)"),
     ("vrs", "v(xdut.rs)"),
-    ("vrb", "v(xdut.vrb)"),
+    ("vrb", "v(xdut.xloop.vrb)"),
     ("vrt", "v(xdut.vrt)"),
     ("vcm", "v(xdut.vcm)"),
 ]

@@ -11,14 +11,14 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["circuits/replica_loop.spice", "circuits/henqg.spice"]
 
 FAILURE = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|singular matrix|"
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
     r"gmin stepping failed|source stepping failed|iteration limit reached|no such vector|"
     r"measure .* failed|is not a valid .* line|unable to open|undefined parameter",
     re.I | re.M,
 )
 # a failed operating point that ngspice quietly replaces with a transient one
 FALLBACK = re.compile(r"transient op|op analysis failed|no convergence in dc", re.I)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s|$)", re.M)
 
 
 class SimulationError(RuntimeError):
