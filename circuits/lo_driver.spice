@@ -11,16 +11,16 @@ xrsn lo_n bn vss rsil w=1u l=1.5u                    ; 19 ohm, just cancels the 
 
 xqp vcc bp ep vss npn13G2 Nx=10                      ; largest device, low re against a 53 ohm load
 xqn vcc bn en vss npn13G2 Nx=10                      ; largest device, low re against a 53 ohm load
-xmsp ep vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ; 6.5 mA, 0.15 V above Vdsat at ss_cold
-xmsn en vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ; 6.5 mA, 0.15 V above Vdsat at ss_cold
+xmsp ep vbd vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; 8.5 mA, wide for compliance at ss_cold
+xmsn en vbd vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; 8.5 mA, wide for compliance at ss_cold
 xccp ep out_p cap_cmim w=30u l=30u                   ; 1.35 pF, 2 ohm at 60 GHz
 xccn en out_n cap_cmim w=30u l=30u                   ; 1.35 pF, 2 ohm at 60 GHz
 
 * SINK REFERENCE
 * The reference is (vcc - VGS) across rsil, so the follower current moves with R1 of
 * the filter (about 1.5x at ff_cold, 0.66x at ss_hot).
-xrref vcc vbd vss rsil w=1u l=120u                   ; 830 ohm, 0.7 mA at tt
-xmref vbd vbd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; one tenth of a sink, same finger width
+xrref vcc vbd vss rsil w=1u l=105u                   ; 730 ohm, 0.85 mA at tt
+xmref vbd vbd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; one tenth of a sink, same finger width
 xcbd vbd vss cap_cmim w=20u l=20u                    ; 0.6 pF against LO feedthrough from the sink gates
 
 * BUFFER BIAS

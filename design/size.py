@@ -19,11 +19,14 @@ BAND = np.linspace(57e9, 64e9, 29)
 CENTRE = 60e9
 
 # DESIGN CHOICES
-R1 = 150.0  # rsil, keeps the driver current affordable
+R1 = 100.0  # rsil, against the loading by stage 2 and the driver current
 UNITS = 8  # separate triode units per branch
 BASE_LEG = 16  # N0 of the code mirror
 CENTRE_CODE = 7
-UNIT_OHMS = 1200.0  # replica at the centre code: R_100 / (ratio * (N0 + 7))
+# replica at the centre code: R_100 / (ratio * (N0 + 7)), with R_100 = 100 mV / iref
+# and a mirror LSB of 3 units against an iref diode of 11
+MIRROR_RATIO = 3 / 11
+UNIT_OHMS = 0.1 / 10e-6 / (MIRROR_RATIO * (BASE_LEG + CENTRE_CODE))
 GATE_OHMS = 20e3  # bootstraps the gate from 1 GHz up
 FEED_OHMS = 70e3
 UNIT_L = 0.13
@@ -105,7 +108,7 @@ def main():
             units = (BASE_LEG + CENTRE_CODE) * k["rppd"] / tt["rppd"] * g_unit * UNIT_OHMS
             code = units - BASE_LEG
             row = {"corner": corner, "first": first, "second": second, "code": code}
-            for step in (-1, 0, 1):
+            for step in (-2, -1, 0, 1, 2):
                 try:
                     vg = lookup.triode_vg(corner, g_unit * (BASE_LEG + round(code) + step) / (BASE_LEG + code) / width)
                 except ValueError:
@@ -115,9 +118,10 @@ def main():
             rows.append(row)
             if corner in WINDOW_CORNERS:
                 ceiling = VDD[corner] - HEADROOM
-                if max(row[-1], row[0], row[1]) > ceiling:
-                    verdict.append(f"{corner}: vc {max(row[0], row[1]):.3f} V above {ceiling:.2f} V")
-                if not 1 <= round(code) <= 14:
+                # two codes either side cover op-amp offset and the replica error
+                if max(row[step] for step in (-2, -1, 0, 1, 2)) > ceiling:
+                    verdict.append(f"{corner}: vc {row[2]:.3f} V above {ceiling:.2f} V")
+                if not 2 <= round(code) <= 13:
                     verdict.append(f"{corner}: code {code:.1f} leaves no neighbour")
         if not verdict:
             chosen = (width, rows)
@@ -130,7 +134,7 @@ def main():
     derive(f"unit width {width:.2f} um, the narrowest inside the window, so vc sits as high as it may")
     for row in rows:
         derive(f"  {row['corner']:8s} stage-1 zero {row['first'] / 1e9:5.1f} GHz, stage-2 zero {row['second'] / 1e9:5.1f} GHz, "
-               f"code {row['code']:5.1f}, vc {row[-1]:.3f} / {row[0]:.3f} / {row[1]:.3f} V, bridge r {row['r']:.2f}")
+               f"code {row['code']:5.1f}, vc {row[-2]:.3f} / {row[0]:.3f} / {row[2]:.3f} V, bridge r {row['r']:.2f}")
 
     # NEUTRALIZATION
     vg_tt = rows[0][0]
