@@ -53,7 +53,7 @@ def main():
     try:
         runs, selected, _ = trim.search(setting)
         counted = [run.code for run in runs.values() if run.counts]
-        slowest = 0.0
+        slowest, idle_most = 0.0, 0.0
         for code in sorted({selected, min(counted), max(counted)}):
             log = spice.run(enable_deck(setting, code), setting.folder, f"enable_{code}")
             found = spice.values(log)
@@ -61,12 +61,12 @@ def main():
             table = quadrature.read_table(setting.folder / f"enable_{code}.txt", 2)
             settle, final = settle_time(table[:, 0], table[:, 1])
             slowest = max(slowest, settle)
+            idle_most = max(idle_most, -idle)
             print(f"* code {code}: settles in {settle * 1e6:.3f} us to {final:.1f} ohm, vc {vc_idle * 1e3:.1f} mV and vdd current {-idle * 1e6:.1f} uA while en is low")
-            print(f"settle_code{code}_us = {settle * 1e6:.4f}")
-            print(f"idle_code{code}_ua = {-idle * 1e6:.2f}")
     except (MeasureError, spice.SimulationError) as error:
         sys.exit(f"loop_enable failed: {error}")
     print(f"settle_us = {slowest * 1e6:.4f}")
+    print(f"idle_vdd_ua = {idle_most * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -20,10 +20,16 @@ xc1_2 inn b2 cap_cmim w={c1_w} l={c1_l}
 xc1_3 inp b3 cap_cmim w={c1_w} l={c1_l}
 
 * common-mode feeds
+* The outputs get feeds of their own so that they stay at VCM while en is low and
+* every triode unit is off.
 xrf0 vcm b0 vss rhigh w=0.5u l={feed_l}   ; about 70 kohm, no load at RF
 xrf1 vcm b1 vss rhigh w=0.5u l={feed_l}
 xrf2 vcm b2 vss rhigh w=0.5u l={feed_l}
 xrf3 vcm b3 vss rhigh w=0.5u l={feed_l}
+xro0 vcm out0 vss rhigh w=0.5u l={feed_l}
+xro1 vcm out1 vss rhigh w=0.5u l={feed_l}
+xro2 vcm out2 vss rhigh w=0.5u l={feed_l}
+xro3 vcm out3 vss rhigh w=0.5u l={feed_l}
 
 * stage 2 branch 0
 xu0a b0 out0 vc vss ppf_unit
