@@ -76,7 +76,7 @@ def margins(folder, code):
 
 def main():
     setting = spice.Setting()
-    results, vrt = {}, {}
+    results, vrt, loops = {}, {}, {}
     for code in fixture.CODES:
         try:
             log = spice.run(stb_deck(setting, code), setting.folder, f"stb_{code}")
@@ -85,16 +85,20 @@ def main():
         except spice.SimulationError as error:
             print(f"* code {code:2d}: does not count ({error})")
             continue
-        if not fixture.regulates({"vc": vc, "vrs": vrs, "vrb": vrb}, setting.vdd):
-            print(f"* code {code:2d}: does not regulate (vc {vc:.3f} V, rs-VRB {1e3 * (vrs - vrb):.2f} mV)")
+        loops[code] = {"vc": vc, "vrs": vrs, "vrb": vrb, "vrt": vrt_code}
+    offset = fixture.loop_offset(loops.values(), setting.vdd)
+    for code, loop in loops.items():
+        if not fixture.regulates(loop, setting.vdd, offset):
+            print(f"* code {code:2d}: does not regulate (vc {loop['vc']:.3f} V, rs-VRB {1e3 * (loop['vrs'] - loop['vrb']):.2f} mV)")
             continue
+        vc, vrt_code = loop["vc"], loop["vrt"]
         try:
             results[code] = margins(setting.folder, code)
         except (MeasureError, stability.StabilityError) as error:
             sys.exit(f"loop_stb failed at code {code}: {error}")
         vrt[code] = vrt_code
-        loop, holder = results[code]["loop"], results[code]["vrt"]
-        print(f"* code {code:2d}: vc {vc:.3f} V, VRT {vrt_code * 1e3:.2f} mV, loop {loop[0]:.1f} deg at {loop[1] / 1e6:.3g} MHz, "
+        replica, holder = results[code]["loop"], results[code]["vrt"]
+        print(f"* code {code:2d}: vc {vc:.3f} V, VRT {vrt_code * 1e3:.2f} mV, loop {replica[0]:.1f} deg at {replica[1] / 1e6:.3g} MHz, "
               f"holder {holder[0]:.1f} deg at {holder[1] / 1e6:.3g} MHz")
     if not results:
         sys.exit("loop_stb failed: the loop regulates at no code")

@@ -26,3 +26,39 @@ In the same run the loop stopped regulating above code 8 at ss_cold and above co
 
 - Cause: the first loop bias put VCM 20 to 30 mV above 0.25 V at the slow corners, which costs the triode devices the same overdrive, and the window check did not allow for op-amp offset or replica error.
 - Fix: see the loop bias entry below, and design/size.py now requires the ceiling two codes either side of the predicted one.
+
+Neutralization checked at ss_hot and ff_cold
+--------------------------------------------
+
+The bridged gate capacitance was checked by running the trim (``signoff sim signoff/henqg.toml trim --samples 0``) at ss_hot and ff_cold, once on the design and once on a copy whose neutralizing capacitors were cut to 0.01 um. The second design of R1 and R2 above was in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Neutralized: phase, amplitude, gain
+     - Not neutralized: phase, amplitude, gain
+   * - ss_hot
+     - 1.12 deg, 0.17 dB, -15.5 dB
+     - 2.32 deg, 0.69 dB, -13.6 dB
+   * - ff_cold
+     - 0.80 deg, 0.07 dB, -11.9 dB
+     - 2.76 deg, 0.90 dB, -10.3 dB
+
+Without neutralization the amplitude row fails at both corners before any mismatch, as the review predicted. The capacitors cost 1.6 to 1.9 dB of gain, which is part of the gain entry above.
+
+VRT holder phase margin
+-----------------------
+
+The first VRT holder gave 38 to 43 degrees in loop_stb at every corner, with the crossover near 45 MHz.
+
+- Cause: the follower drain carried the dominant pole on a 2 pF cap to vdd, and the shunt PMOS gate added a second pole close to it.
+- Fix: the holder is compensated by 1 pF from the follower drain to vrt instead. Block runs gave 96 to 100 degrees at every corner and code.
+
+Loop disabled at the operating point
+------------------------------------
+
+The first loop_enable runs could not find an operating point with en low (gmin and source stepping both failed, and ngspice fell back to a transient operating point).
+
+- Cause: with vc pulled to vss every triode unit is off, so the four stage-2 outputs had no DC path, since their only other connections are capacitors.
+- Fix: four more rhigh feeds from vcm to the outputs. They carry no current in operation, because both ends of each unit sit at VCM.

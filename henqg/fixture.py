@@ -8,6 +8,7 @@ CODES = range(16)
 # the plan's checks that a code counts
 REGULATION_VOLTS = 1e-3
 VC_HEADROOM = 0.1
+OFFSET_LIMIT = 10e-3  # beyond this the loop is broken, not offset
 
 
 def code_bits(code):
@@ -61,6 +62,20 @@ def print_loop():
     return "\n".join(f"let {name} = {vector}\nprint {name}" for name, vector in LOOP_PRINTS)
 
 
-def regulates(found, vdd):
-    """The plan's test of a code: replica source within 1 mV of VRB and vc clear of vdd."""
-    return abs(found["vrs"] - found["vrb"]) <= REGULATION_VOLTS and found["vc"] <= vdd - VC_HEADROOM
+def loop_offset(loops, vdd):
+    """The op-amp's own offset in one sample: the median of rs - VRB over the codes below the ceiling.
+
+    A regulating loop holds rs at VRB plus this offset whatever the code, so a
+    code is judged by how far it strays from it, not by the offset itself.
+    """
+    errors = sorted(found["vrs"] - found["vrb"] for found in loops if found["vc"] <= vdd - VC_HEADROOM)
+    if not errors:
+        return None
+    return errors[len(errors) // 2]
+
+
+def regulates(found, vdd, offset):
+    """The plan's test of a code: vc clear of vdd and the replica source within 1 mV of where the loop holds it."""
+    if offset is None or abs(offset) > OFFSET_LIMIT:
+        return False
+    return abs(found["vrs"] - found["vrb"] - offset) <= REGULATION_VOLTS and found["vc"] <= vdd - VC_HEADROOM

@@ -40,6 +40,7 @@ wrdata ac_{code}.txt v(i_p) v(i_n) v(q_p) v(q_n) v(lo_p) v(lo_n)
 
 
 def run_code(setting, code):
+    """Operating point and .ac of one code. Whether the code counts is judged later, against the other codes."""
     folder = setting.folder
     try:
         log = spice.run(ac_deck(setting, code), folder, f"code_{code}")
@@ -47,17 +48,30 @@ def run_code(setting, code):
         spice.need(found, "vc", "vrs", "vrb", "vrt", "vcm", "fingerprint")
     except spice.SimulationError as error:
         return CodeRun(code, False, str(error))
-    if not fixture.regulates(found, setting.vdd):
-        return CodeRun(code, False, f"loop does not regulate: vc {found['vc']:.3f} V, rs-VRB {1e3 * (found['vrs'] - found['vrb']):.2f} mV", found)
     frequency, nodes = quadrature.read_complex(folder / f"ac_{code}.txt", 6)
     drive = nodes[4] - nodes[5]
     result = quadrature.balance(frequency, *nodes[:4], drive=drive)
     return CodeRun(code, True, "", found, result, drive)
 
 
+def judge(runs, vdd):
+    """Drop the codes at which the loop does not regulate, and return the sample's offset."""
+    converged = [run for run in runs.values() if run.counts]
+    offset = fixture.loop_offset([run.loop for run in converged], vdd)
+    for run in converged:
+        if not fixture.regulates(run.loop, vdd, offset):
+            error = run.loop["vrs"] - run.loop["vrb"] - (offset or 0.0)
+            run.counts = False
+            run.reason = f"loop does not regulate: vc {run.loop['vc']:.3f} V, rs {1e3 * error:+.2f} mV from its hold"
+    return offset
+
+
 def search(setting, report=print):
     """Run every code, select the best, and print what each did."""
     runs = {code: run_code(setting, code) for code in fixture.CODES}
+    offset = judge(runs, setting.vdd)
+    if offset is not None:
+        report(f"* loop offset rs - VRB {1e3 * offset:+.2f} mV")
     for run in runs.values():
         if run.counts:
             report(f"* code {run.code:2d}: vc {run.loop['vc']:.3f} V, worst image rejection {run.worst_irr_db:.1f} dB")
