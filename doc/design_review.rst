@@ -169,3 +169,38 @@ Two further cases were found by reading the plan. They are entered here as they 
      - blocks
      - linearity runs code 8 and the selected code and reports the larger shift. loop_enable runs the selected code and both ends of the valid range and reports the slowest.
      - linearity, loop_enable
+
+Changes after the review
+------------------------
+
+The first whole-macro runs changed the plan in the places below. Each change was worked through against the failing case that it could open, as the review was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - Id
+     - Change and the case checked
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - R1 lowered from 150 to 100 ohm and R2 raised from 150 to 200 ohm for gain. The case of O3 and B5 comes back: at ff_cold R1 is 31% low, so the driver's peak current at 600 mVpp rises by half.
+     - margin
+     - Driver raised to 8.5 mA at tt, still referenced to rsil so it rises at ff_cold with the load. Power at tt stays under the limit.
+     - linearity prints the least driver emitter current over the 600 mVpp cycle, power row
+   * - C2
+     - The plan admits a code only with the replica source within 1 mV of VRB. With the op-amp offset of a mismatch sample near 1 mV, some codes of one sample counted and others did not, and the trim selected a code four steps from its best (5.8 degrees at ss_hot). With an offset above 1 mV no code counted at all.
+     - blocks
+     - A code counts when the replica source is within 1 mV of where the loop holds it in that sample (the median of rs - VRB over the codes below the vc ceiling) and vc is 0.1 V under vdd. An offset above 10 mV counts no code.
+     - unit tests of the judgment, trim with 20 samples at every corner
+   * - C3
+     - With en low every triode unit is off and the four stage-2 outputs had no DC path.
+     - blocks
+     - rhigh feeds from vcm to the outputs as well as to the stage-1 outputs.
+     - loop_enable
+   * - C4
+     - VCM was centred for an ideal 10 uA. The bench's iref source carries 1 Mohm in parallel, which adds 0.7 uA at tt and lifted VCM to 0.267 V, so vc broke its ceiling at the slow corners.
+     - margin
+     - The strings are centred for the bench's source (VCM 0.25 V at tt, 0.234 V with an ideal 10 uA).
+     - trim at ss_cold and ss_hot (codes_valid and vc_v)

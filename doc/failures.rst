@@ -11,6 +11,11 @@ Attempt 1, first cut (R1 = 150 ohm, R2 = 150 ohm, driver 6.5 mA). A development 
 - Cause: stage 2 at the same impedance as stage 1 loads it by about 6 dB, because the stage-1 output impedance is R1/(1 + j) at the zero. Removing the neutralizing capacitors recovered 2.5 dB in the same run, so that loading is the second term. The driver loses 1 dB at tt and 1.9 dB at ss_hot, the followers 0.2 to 0.7 dB.
 - Fix: R1 lowered to 100 ohm and R2 raised to 200 ohm (mirror LSB of 3 units against the 11-unit iref diode, so the replica sits at 1.6 kohm at the centre code). The driver carries 8.5 mA to hold the 600 mVpp swing into the lower R1. The development run at tt gave -12.4 dB with these values.
 
+Attempt 2, R1 = 100 ohm and R2 = 200 ohm. ``signoff run signoff/henqg.toml`` gave -13.2 dB at tt, -13.4 dB at ss_cold, -15.7 dB at ss_hot and -12.1 dB at ff_cold, so the row is still missed at every corner.
+
+- Cause, from development runs at ss_hot with vc forced to the selected code's value: replacing the four output followers by ideal unity buffers with 1 fF of load raises the gain from -14.9 dB to -12.2 dB. The followers' input (about 11 fF with a negative real part) costs 2 dB of loading at the core outputs and the followers lose 0.7 dB more. Raising the driver current by a third at ss_hot gains only 0.3 dB, and cutting the neutralizing capacitors by a third gains 0.5 dB at the price of 0.2 dB of amplitude error.
+- Next step: an output follower with less input capacitance at 20 fF of load, then R1 lowered again within the power limit.
+
 Replica source offset rejected whole samples
 --------------------------------------------
 

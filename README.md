@@ -18,7 +18,26 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of `signoff run signoff/henqg.toml`, run by `make test` on 2026-12-19. Every figure comes from the schematic with estimated wire loads. No layout is drawn and the model is not built yet, so no figure is extracted or from the model. Rows with mismatch take the worst of 20 samples at each corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst \|I-Q phase - 90\| from 57 to 64 GHz at the code with the best worst-case image rejection | at most 2.5 | 1.6243 | deg | ss_hot sample 15 | 0.0979 | 1.6243 | met on the schematic |
+| worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the same selected code | at most 0.5 | 0.4679 | dB | ss_hot sample 20 | 0.0075 | 0.4679 | met on the schematic |
+| change of I-Q phase imbalance from 100 to 600 mVpp input at 60 GHz, code 8 | at most 1 | 0.6674 | deg | ss_hot | 0.1475 | 0.6674 | met on the schematic |
+| differential input pins to the weaker differential output at 60 GHz, selected code | at least -12 | -15.666 | dB | ss_hot | -15.666 | -12.072 | missed on the schematic |
+| replica loop, worst over the codes at which it regulates | at least 55 | 73.12 | deg | ff_cold | 73.12 | 80.51 | met on the schematic |
+| flipped voltage follower holding the replica drain, worst over the same codes | at least 55 | 95.34 | deg | ss_cold | 95.34 | 98.54 | met on the schematic |
+| from enable until a filter device stays within 1% of its final resistance | at most 2 | 0.7369 | us | ss_hot | 0.4822 | 0.7369 | met on the schematic |
+| both supplies together, 60 GHz 200 mVpp drive | at most 45 | 38.676 | mW | tt | 38.676 | 38.676 | met on the schematic |
+| \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 |  | dB |  |  |  | not measured |
+| 60 GHz transient, 200 mVpp through 50 ohm, selected code, typical corner | at most 0.5 | 0.0026 | dB | tt | 0.0026 | 0.0026 | met on the schematic |
+| the same 60 GHz transient at every corner | at most 0.5 | 0.138 | dB | ss_hot | 0.0026 | 0.138 | met on the schematic |
+| lowest centre frequency over the codes | at most 55 |  | GHz |  |  |  | not measured (stretch) |
+| highest centre frequency over the codes | at least 68 |  | GHz |  |  |  | not measured (stretch) |
+| worst image rejection over a 200-run mismatch spread, 57 to 64 GHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
+
+The gain row is missed at every corner and stands on the pending list with its best figures, and the model rows wait for the model. doc/failures.rst records each attempt.
 
 ## Pins
 
