@@ -10,7 +10,7 @@ all: sizes
 
 tables: build/tables/done
 
-build/tables/done: design/tables/build.py signoff/henqg.limits.toml
+build/tables/done: design/tables/build.py $(wildcard design/tables/*.sp) signoff/henqg.limits.toml
 	$(PYTHON) design/tables/build.py
 	touch $@
 
@@ -21,7 +21,7 @@ typical: sizes
 	$(SIGNOFF) sim signoff/henqg.toml typical --corner tt -j $(JOBS)
 
 corners: sizes
-	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable -j $(JOBS)
+	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower -j $(JOBS)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -14,7 +14,8 @@ Attempt 1, first cut (R1 = 150 ohm, R2 = 150 ohm, driver 6.5 mA). A development 
 Attempt 2, R1 = 100 ohm and R2 = 200 ohm. ``signoff run signoff/henqg.toml`` gave -13.2 dB at tt, -13.4 dB at ss_cold, -15.7 dB at ss_hot and -12.1 dB at ff_cold, so the row is still missed at every corner.
 
 - Cause, from development runs at ss_hot with vc forced to the selected code's value: replacing the four output followers by ideal unity buffers with 1 fF of load raises the gain from -14.9 dB to -12.2 dB. The followers' input (about 11 fF with a negative real part) costs 2 dB of loading at the core outputs and the followers lose 0.7 dB more. Raising the driver current by a third at ss_hot gains only 0.3 dB, and cutting the neutralizing capacitors by a third gains 0.5 dB at the price of 0.2 dB of amplitude error.
-- Next step: an output follower with less input capacitance at 20 fF of load, then R1 lowered again within the power limit.
+- Variants of the output follower tried in the same development deck gave no net gain: Nx of 1 or 2 at lower current raises the core output by up to 0.9 dB but the follower loses more, and a shorter base stopper or a larger coupling capacitor gains 0.2 dB at most.
+- Next step: the filter and driver alone reach only -12.2 dB at ss_hot with ideal followers, so the next attempt must change the filter's loading (the impedance ratio of the stages, R1 within the power limit, or the neutralization), not the followers alone.
 
 Replica source offset rejected whole samples
 --------------------------------------------

@@ -18,7 +18,7 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/henqg.toml`, run by `make test` on 2026-12-19. Every figure comes from the schematic with estimated wire loads. No layout is drawn and the model is not built yet, so no figure is extracted or from the model. Rows with mismatch take the worst of 20 samples at each corner.
+The table is spec/table.md of `signoff run signoff/henqg.toml`, run by `bash .ci/run` in a clean clone on 2026-12-19. Every figure comes from the schematic with estimated wire loads. No layout is drawn and the model is not built yet, so no figure is extracted or from the model. Rows with mismatch take the worst of 20 samples at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -36,6 +36,7 @@ The table is spec/table.md of `signoff run signoff/henqg.toml`, run by `make tes
 | lowest centre frequency over the codes | at most 55 |  | GHz |  |  |  | not measured (stretch) |
 | highest centre frequency over the codes | at least 68 |  | GHz |  |  |  | not measured (stretch) |
 | worst image rejection over a 200-run mismatch spread, 57 to 64 GHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
+| output follower into 20 fF, 10 mV step from 150 ohm and 40 fF, overshoot of the settled step | at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
 
 The gain row is missed at every corner and stands on the pending list with its best figures, and the model rows wait for the model. doc/failures.rst records each attempt.
 
