@@ -1,5 +1,3 @@
-"""Output follower into 20 fF: input impedance from 1 to 200 GHz and a small step from the filter's source impedance."""
-
 import sys
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Linearity bench: phase imbalance at 100 and 600 mVpp, at code 8 and at the code the trim selects."""
-
 import sys
 
 from henqg import spice, transient, trim

@@ -1,5 +1,3 @@
-"""Enable bench: R(t) of a probe unit from en rising, at the selected code and both ends of the valid range."""
-
 import sys
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Stability bench: replica loop and VRT holder loop gains at every code, and VRT against code."""
-
 import sys
 
 import numpy as np

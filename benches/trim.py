@@ -1,5 +1,3 @@
-"""Trim bench: every code in its own ngspice run, then the figures at the selected code."""
-
 import sys
 
 from henqg import fixture, spice, trim

@@ -1,5 +1,3 @@
-"""Typical bench: trim, then the 60 GHz transient at 200 mVpp through 50 ohm at the selected code."""
-
 import sys
 
 from henqg import spice, transient, trim

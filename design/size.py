@@ -1,5 +1,3 @@
-"""Sizes the filter core from the device tables and checks the control window."""
-
 import math
 import sys
 from pathlib import Path

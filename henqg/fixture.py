@@ -1,5 +1,3 @@
-"""The macro's surroundings in every bench: supplies, reference, pins, source and loads."""
-
 LO_FREQUENCY = 60e9
 SOURCE_OHMS = 50.0  # differential
 LOAD = "20f"  # mixer LO input

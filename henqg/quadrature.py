@@ -1,5 +1,3 @@
-"""Phase and amplitude of the four LO phases, from .ac data or transients."""
-
 import math
 from dataclasses import dataclass
 

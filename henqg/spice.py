@@ -1,5 +1,3 @@
-"""ngspice runs for the command benches: one process a deck, in the run's own folder."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Loop gain by Middlebrook's double injection, and the phase margin read from it."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""60 GHz transients of the whole macro at one code, started from the settled loop."""
-
 import numpy as np
 
 from henqg import fixture, quadrature, spice

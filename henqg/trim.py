@@ -1,5 +1,3 @@
-"""The trim search: one ngspice process a code, each an operating point and an .ac sweep."""
-
 from dataclasses import dataclass, field
 
 import numpy as np
