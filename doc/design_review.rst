@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is a failing case that they worked through by hand. We keep the fix that went into the design and the bench or run that covers it. Severity is one of: blocks (a row cannot be met or is judged falsely), margin (a row is at risk), or none.
+Before design work the plan was reviewed with only the requirements beside it. Each finding below is a failing case from that review, with the fix taken into the design and the bench or run that covers it. Severity is one of: blocks (a row cannot be met or is judged falsely), margin (a row is at risk), or none.
 
 Ordinary operation
 ------------------
@@ -148,7 +148,7 @@ Not reached by the first review
 Second review
 -------------
 
-Two further cases were found by reading the plan. They are entered here as they held for the plan.
+Two further cases were found by reading the plan, without simulation. Both held for the plan and are entered here with the runs that now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ Two further cases were found by reading the plan. They are entered here as they 
      - Linearity at code 8 misses the corner's own code, where the overdrive can be 30% lower. loop_enable named no code.
      - blocks
      - linearity runs code 8 and the selected code and reports the larger shift. loop_enable runs the selected code and both ends of the valid range and reports the slowest.
-     - linearity, loop_enable
+     - linearity, loop_enable. In the clean-clone run of .ci/run, ff_cold selected code 4, whose shift of 0.61 deg is larger than the 0.57 deg at code 8, and code 15 settled last at every corner.
 
 Changes after the review
 ------------------------
