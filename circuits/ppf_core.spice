@@ -2,7 +2,7 @@
 * One filter unit, its gate bootstrapped through its own rhigh. Every unit is a
 * separate instance so that each draws its own mismatch.
 .subckt ppf_unit d s vc vss
-xm d g s vss sg13_lv_nmos w={unit_w} l={unit_l} ng={unit_ng}  ; 1.2 kohm at the centre code, vc near 0.95 V
+xm d g s vss sg13_lv_nmos w={unit_w} l={unit_l} ng={unit_ng}  ; width from design/size.py, the narrowest that keeps vc in its window
 xrg vc g vss rhigh w=0.5u l={gate_l}                            ; 20 kohm, gate floats above 1 GHz
 .ends ppf_unit
 
@@ -10,7 +10,7 @@ xrg vc g vss rhigh w=0.5u l={gate_l}                            ; 20 kohm, gate 
 .subckt ppf_core inp inn out0 out1 out2 out3 vc vcm vrt rs vss
 
 * stage 1, tied inputs
-xr1_0 inp b0 vss rsil w={r1_w} l={r1_l}   ; R1 150 ohm, sets the driver current
+xr1_0 inp b0 vss rsil w={r1_w} l={r1_l}   ; R1 100 ohm, low against the loading by stage 2
 xr1_1 inp b1 vss rsil w={r1_w} l={r1_l}
 xr1_2 inn b2 vss rsil w={r1_w} l={r1_l}
 xr1_3 inn b3 vss rsil w={r1_w} l={r1_l}

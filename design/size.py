@@ -54,10 +54,6 @@ def square_side(capacitance, kit):
     return (-4 * p + math.sqrt(16 * p * p + 4 * a * capacitance)) / (2 * a)
 
 
-def square_cap(side, kit):
-    return side * side * kit["per_area"] + 4 * side * kit["per_edge"]
-
-
 def image(frequency, zero):
     return np.abs((frequency - zero) / (frequency + zero))
 
@@ -72,7 +68,7 @@ def best_second_zero(first):
 def main():
     kit = {corner: passives(corner) for corner in CORNERS}
     tt = kit["tt"]
-    lines, notes = [], []
+    notes = []
 
     def derive(text):
         notes.append(text)

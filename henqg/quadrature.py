@@ -98,11 +98,6 @@ def read_complex(path, count):
     return table[:, 0], [table[:, column + 1] + 1j * table[:, column + 2] for column in range(0, 3 * count, 3)]
 
 
-def read_ac(path):
-    """Complex I+, I-, Q+, Q- from wrdata of four complex vectors."""
-    return read_complex(path, 4)
-
-
 def read_tran(path):
     """Time and the four output voltages from wrdata of four real vectors."""
     table = read_table(path, 8)

@@ -15,7 +15,6 @@ class CodeRun:
     reason: str = ""
     loop: dict = field(default_factory=dict)
     balance: quadrature.Balance | None = None
-    drive: np.ndarray | None = None
 
     @property
     def worst_irr_db(self):
@@ -49,7 +48,7 @@ def run_code(setting, code):
     frequency, nodes = quadrature.read_complex(folder / f"ac_{code}.txt", 6)
     drive = nodes[4] - nodes[5]
     result = quadrature.balance(frequency, *nodes[:4], drive=drive)
-    return CodeRun(code, True, "", found, result, drive)
+    return CodeRun(code, True, "", found, result)
 
 
 def judge(runs, vdd):

@@ -86,7 +86,7 @@ def test_negative_amplitude_error_is_a_magnitude():
 # FILES
 
 def test_read_ac_case():
-    frequency, nodes = quadrature.read_ac(CASES / "ac_ideal.txt")
+    frequency, nodes = quadrature.read_complex(CASES / "ac_ideal.txt", 4)
     result = quadrature.balance(frequency, *nodes)
     assert len(frequency) == 4
     assert np.allclose(result.phase_deg, 90.0)
@@ -95,17 +95,17 @@ def test_read_ac_case():
 
 def test_truncated_file_fails():
     with pytest.raises(MeasureError):
-        quadrature.read_ac(CASES / "ac_truncated.txt")
+        quadrature.read_complex(CASES / "ac_truncated.txt", 4)
 
 
 def test_garbled_file_fails():
     with pytest.raises(MeasureError):
-        quadrature.read_ac(CASES / "ac_garbled.txt")
+        quadrature.read_complex(CASES / "ac_garbled.txt", 4)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        quadrature.read_ac(tmp_path / "none.txt")
+        quadrature.read_complex(tmp_path / "none.txt", 4)
 
 
 # TRANSIENTS
