@@ -4,7 +4,7 @@ SIGNOFF = signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes typical corners test unit signoff pending clean
+.PHONY: all tables sizes typical corners crossed layout test unit signoff pending clean
 
 all: sizes
 
@@ -22,6 +22,27 @@ typical: sizes
 
 corners: sizes
 	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower -j $(JOBS)
+
+# The crossed corners stay out of signoff/, because every configuration there must pass the lock.
+# signoff sim exits 1 on a missed row as on a failed run, so only a row it could not measure fails here.
+# The circuits are still being resized, so the log starts with what was run and the target fails
+# when a circuit or bench changes during the run.
+CROSSED = sx_cold,sx_hot,fx_cold,fx_hot,ff_hot_low
+
+crossed:
+	@mkdir -p build/work
+	@{ date -u +%FT%TZ; git rev-parse HEAD; git status --short; grep '^\*' circuits/sizes.inc; } > build/work/crossed.log
+	@md5sum circuits/* benches/*.py henqg/*.py > build/work/crossed.md5
+	$(SIGNOFF) sim design/crossed.toml trim loop_stb loop_enable follower --corner $(CROSSED) --samples 0 -j 3 \
+	    --out build/work/crossed >> build/work/crossed.log 2>&1; status=$$?; \
+	    cat build/work/crossed.log; \
+	    md5sum --quiet -c build/work/crossed.md5 || { echo "a circuit or bench changed during the run"; exit 1; }; \
+	    test $$status -le 1 && test -s build/work/crossed/spec/table.md && ! grep -q 'not measured' build/work/crossed/spec/table.md
+
+layout:
+	$(PYTHON) layout/ppf_core.py build/gds/ppf_core.gds
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
+	    -rd gds=build/gds/ppf_core.gds -rd png=doc/ppf_core_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -41,9 +41,9 @@ riref vdd iref 1meg
 ven en_s 0 {vdd:.4g}
 ren en_s en 1k
 xcore in_p in_n f0 f1 f2 f3 vc vcm vrt rs 0 ppf_core
-xbias iref nref en vc vcm vrb vrt ibias fvf_drain fvf_gate vdd 0 loop_bias
+xbias iref en vc vcm vrb vrt ibias fvf_drain fvf_gate vdd 0 loop_bias
 xamp vrb rs amp_out en ibias vdd 0 opamp_miller
-xmirror rs nref code0 code1 code2 code3 vdd 0 code_mirror
+xmirror rs iref code0 code1 code2 code3 vdd 0 code_mirror
 {chr(10).join(sources)}
 * wire loads of the top level
 cw_vc vc 0 20f

@@ -17,9 +17,9 @@ xccp ep out_p cap_cmim w=30u l=30u                   ; 1.35 pF, 2 ohm at 60 GHz
 xccn en out_n cap_cmim w=30u l=30u                   ; 1.35 pF, 2 ohm at 60 GHz
 
 * SINK REFERENCE
-* The reference is (vcc - VGS) across rsil, so the follower current moves with R1 of
-* the filter (about 1.5x at ff_cold, 0.66x at ss_hot).
-xrref vcc vbd vss rsil w=1u l=105u                   ; 730 ohm, 0.85 mA at tt
+* The reference is (vcc - VGS) across rppd, whose low temperature coefficient keeps
+* the follower current from falling at ss_hot, where the gain is lowest.
+xrref vcc vbd vss rppd w=1u l=2.6u                   ; 730 ohm, 0.85 mA at tt
 xmref vbd vbd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; one tenth of a sink, same finger width
 xcbd vbd vss cap_cmim w=20u l=20u                    ; 0.6 pF against LO feedthrough from the sink gates
 

@@ -77,22 +77,13 @@ xc2_1 b2 out1 cap_cmim w={c2_w} l={c2_l}
 xc2_2 b3 out2 cap_cmim w={c2_w} l={c2_l}
 xc2_3 b0 out3 cap_cmim w={c2_w} l={c2_l}
 
-* neutralization from the opposite phase
-xcn0 b2 out0 cap_cmim w={cn_w} l={cn_l}    ; equals the gate bridge of eight units
-xcn1 b3 out1 cap_cmim w={cn_w} l={cn_l}
-xcn2 b0 out2 cap_cmim w={cn_w} l={cn_l}
-xcn3 b1 out3 cap_cmim w={cn_w} l={cn_l}
+* neutralization from the lagging phase
+xrn0 b3 out0 vss rppd w={rn_w} l={rn_l}    ; r G2, cancels the gate bridge of eight units for the image
+xrn1 b0 out1 vss rppd w={rn_w} l={rn_l}
+xrn2 b1 out2 vss rppd w={rn_w} l={rn_l}
+xrn3 b2 out3 vss rppd w={rn_w} l={rn_l}
 
 * replica
 xrep vrt rs vc vss ppf_unit
 
-* estimated wire loads
-cw_b0 b0 vss 3f
-cw_b1 b1 vss 3f
-cw_b2 b2 vss 3f
-cw_b3 b3 vss 3f
-cw_o0 out0 vss 3f
-cw_o1 out1 vss 3f
-cw_o2 out2 vss 3f
-cw_o3 out3 vss 3f
 .ends ppf_core

@@ -69,21 +69,21 @@ def mos_at_gm_id(device, corner, length, gm_id, vds, vsb=0.0, root=None):
 
 
 # NMOS TRIODE UNIT
-# Drain and source sit at 0.25 V +- vds/2 with the bulk at 0, per um of width.
+# Drain and source sit at VCM +- vds/2 with the bulk at 0, per um of width.
 
 @lru_cache(maxsize=None)
 def _triode(corner, root):
-    return _grid(load("nmos_triode", corner, root=root), ("vds", "vg"), TRIODE_FIELDS)
+    return _grid(load("nmos_triode", corner, root=root), ("vcm", "vds", "vg"), TRIODE_FIELDS)
 
 
-def triode(corner, vg, vds=0.1, root=None):
+def triode(corner, vg, vds=0.1, vcm=0.2, root=None):
     _, fields = _triode(corner, root)
-    return {name: float(field((vds, vg))) for name, field in fields.items()}
+    return {name: float(field((vcm, vds, vg))) for name, field in fields.items()}
 
 
-def triode_vg(corner, g, vds=0.1, root=None):
-    (_, vg), fields = _triode(corner, root)
-    curve = fields["g"](np.column_stack([np.full(len(vg), vds), vg]))
+def triode_vg(corner, g, vds=0.1, vcm=0.2, root=None):
+    (_, _, vg), fields = _triode(corner, root)
+    curve = fields["g"](np.column_stack([np.full(len(vg), vcm), np.full(len(vg), vds), vg]))
     if np.any(np.diff(curve) <= 0):
         raise ValueError(f"conductance not monotonic in the gate voltage at {corner}")
     if not curve[0] <= g <= curve[-1]:

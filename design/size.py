@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import lookup  # noqa: E402
+from henqg.fixture import VC_HEADROOM  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "circuits" / "sizes.inc"
@@ -13,11 +15,12 @@ OUTPUT = ROOT / "circuits" / "sizes.inc"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 WINDOW_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
 VDD = {"tt": 1.2, "ss_cold": 1.14, "ss_hot": 1.14, "ff_cold": 1.26}
+TEMP = {"tt": 27, "ss_cold": -40, "ss_hot": 105, "ff_cold": -40}
 BAND = np.linspace(57e9, 64e9, 29)
 CENTRE = 60e9
 
 # DESIGN CHOICES
-R1 = 100.0  # rsil, against the loading by stage 2 and the driver current
+R1 = 68.0  # rsil, a third of R2 so that stage 2 hardly loads stage 1
 UNITS = 8  # separate triode units per branch
 BASE_LEG = 16  # N0 of the code mirror
 CENTRE_CODE = 7
@@ -29,8 +32,19 @@ GATE_OHMS = 20e3  # bootstraps the gate from 1 GHz up
 FEED_OHMS = 70e3
 UNIT_L = 0.13
 FINGERS = 2
-HEADROOM = 0.1  # vc below vdd
-WIDTHS = np.arange(2.0, 6.01, 0.25)
+# loop_bias string: VCM is nine rppd units carrying the bench's iref, 10 uA with 1 Mohm from
+# vdd into a pin near 0.5 V, so VCM follows rppd across corners and vc with it
+STRING_UNIT_L = 6.2
+VCM_UNITS = 9
+VRB_UNITS = 6
+IREF_PIN = 0.5
+# The op-amp's output source runs in weak inversion and keeps its gain only with
+# about 2.3 thermal voltages across it, 75 mV at 105 C, so the window is the
+# tighter of that and the shared vc ceiling.
+OUTPUT_SWING_UT = 2.3
+RN_W = 2.0  # neutralizer width, um
+NEUTRALIZER_SCALE = 1.1  # from trims at ss_hot and ff_cold, see the design notes
+WIDTHS = np.arange(0.60, 6.01, 0.04)  # two fingers on a 20 nm grid
 
 
 def passives(corner):
@@ -44,8 +58,15 @@ def passives(corner):
     return {
         "rsil_per_um": rsil_per_um, "rsil_ends": value["rsil10"] - 10 * rsil_per_um,
         "rhigh_per_um": rhigh_per_um, "rhigh_ends": value["rhigh5"] - 5 * rhigh_per_um,
-        "rppd": value["rppd20"], "per_area": per_area, "per_edge": per_edge,
+        "rppd": value["rppd20"], "rppd_per_um": (value["rppd20"] - value["rppd10"]) / 10,
+        "rppd_ends": 2 * value["rppd10"] - value["rppd20"], "rppd_unit": value["rppd10"] + (STRING_UNIT_L - 10) * (value["rppd20"] - value["rppd10"]) / 10,
+        "per_area": per_area, "per_edge": per_edge,
     }
+
+
+def common_mode(corner, kit):
+    current = 10e-6 + (VDD[corner] - IREF_PIN) / 1e6
+    return VCM_UNITS * kit["rppd_unit"] * current, VRB_UNITS * kit["rppd_unit"] * current
 
 
 def square_side(capacitance, kit):
@@ -101,17 +122,19 @@ def main():
             g_unit = 2 * math.pi * second * c2_corner / UNITS
             units = (BASE_LEG + CENTRE_CODE) * k["rppd"] / tt["rppd"] * g_unit * UNIT_OHMS
             code = units - BASE_LEG
-            row = {"corner": corner, "first": first, "second": second, "code": code}
+            vcm, vrb = common_mode(corner, k)
+            row = {"corner": corner, "first": first, "second": second, "code": code, "vcm": vcm, "vrb": vrb}
             for step in (-2, -1, 0, 1, 2):
                 try:
-                    vg = lookup.triode_vg(corner, g_unit * (BASE_LEG + round(code) + step) / (BASE_LEG + code) / width)
+                    vg = lookup.triode_vg(corner, g_unit * (BASE_LEG + round(code) + step) / (BASE_LEG + code) / width, vcm=vcm)
                 except ValueError:
                     vg = math.inf
                 row[step] = vg
-            row["r"] = lookup.triode(corner, row[0], vds=0.001)["r"] if math.isfinite(row[0]) else math.nan
+            row["r"] = lookup.triode(corner, row[0], vds=0.001, vcm=vcm)["r"] if math.isfinite(row[0]) else math.nan
             rows.append(row)
             if corner in WINDOW_CORNERS:
-                ceiling = VDD[corner] - HEADROOM
+                thermal = 8.617e-5 * (TEMP[corner] + 273.15)
+                ceiling = VDD[corner] - max(VC_HEADROOM, OUTPUT_SWING_UT * thermal)
                 # two codes either side cover op-amp offset and the replica error
                 if max(row[step] for step in (-2, -1, 0, 1, 2)) > ceiling:
                     verdict.append(f"{corner}: vc {row[2]:.3f} V above {ceiling:.2f} V")
@@ -123,19 +146,25 @@ def main():
         print(f"unit width {width:.2f} um refused: {'; '.join(verdict)}")
     if chosen is None:
         sys.exit("no unit width keeps vc inside the window at every corner")
+    if chosen[0] == WIDTHS[0]:
+        sys.exit(f"the first width tried, {WIDTHS[0]:.2f} um, is inside the window: the search does not reach the edge")
 
     width, rows = chosen
     derive(f"unit width {width:.2f} um, the narrowest inside the window, so vc sits as high as it may")
     for row in rows:
         derive(f"  {row['corner']:8s} stage-1 zero {row['first'] / 1e9:5.1f} GHz, stage-2 zero {row['second'] / 1e9:5.1f} GHz, "
-               f"code {row['code']:5.1f}, vc {row[-2]:.3f} / {row[0]:.3f} / {row[2]:.3f} V, bridge r {row['r']:.2f}")
+               f"code {row['code']:5.1f}, VCM {row['vcm']:.3f} V, vc {row[-2]:.3f} / {row[0]:.3f} / {row[2]:.3f} V, bridge r {row['r']:.2f}")
 
     # NEUTRALIZATION
-    vg_tt = rows[0][0]
-    small = lookup.triode("tt", vg_tt, vds=0.001)
-    bridge = small["r"] * small["g"] / (2 * math.pi * CENTRE) * width * UNITS
-    cn_side = square_side(bridge, tt)
-    derive(f"bridge of {UNITS} units at tt: {bridge * 1e15:.2f} fF (r {small['r']:.2f}); neutralizing cap_cmim {cn_side:.2f} um square")
+    # An rppd conductance of r G2 from the lagging input cancels the bridge for the image
+    # and adds to the wanted output. rppd follows C2's trimmed G2 across corners to within
+    # a few percent, while r moves from the slow to the fast corners, so it is sized for
+    # the middle of the corners' bridge, less the share that its own parasitics add.
+    bridges = [row["r"] for row in rows]
+    r_mid = (min(bridges) + max(bridges)) / 2
+    rn = r2 / r_mid * NEUTRALIZER_SCALE
+    rn_l = (rn - tt["rppd_ends"] / RN_W) / (tt["rppd_per_um"] / RN_W)
+    derive(f"bridge r {min(bridges):.2f} to {max(bridges):.2f} over corners; neutralizer {rn:.0f} ohm for r {r_mid:.3f}: rppd {RN_W:g} x {rn_l:.2f} um")
 
     # GATE AND FEED RESISTORS
     gate_l = (GATE_OHMS - tt["rhigh_ends"]) / tt["rhigh_per_um"]
@@ -150,7 +179,7 @@ def main():
         f".param unit_w={width:.2f}u unit_ng={FINGERS} unit_l={UNIT_L}u",
         f".param gate_l={gate_l:.2f}u",
         f".param c2_w={c2_side:.2f}u c2_l={c2_side:.2f}u",
-        f".param cn_w={cn_side:.2f}u cn_l={cn_side:.2f}u",
+        f".param rn_w={RN_W:g}u rn_l={rn_l:.2f}u",
         f".param feed_l={feed_l:.2f}u",
     ]
     OUTPUT.write_text("\n".join(lines) + "\n")

@@ -5,7 +5,7 @@ CODES = range(16)
 
 # the plan's checks that a code counts
 REGULATION_VOLTS = 1e-3
-VC_HEADROOM = 0.1
+VC_HEADROOM = 0.05  # the one vc ceiling, shared with design/size.py
 OFFSET_LIMIT = 10e-3  # beyond this the loop is broken, not offset
 
 

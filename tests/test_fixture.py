@@ -10,7 +10,7 @@ def loop(vc, error, vrb=0.2):
 
 
 def test_offset_is_the_median_below_the_ceiling():
-    loops = [loop(0.9, 2.0e-3), loop(0.95, 2.1e-3), loop(1.0, 2.2e-3), loop(1.15, 30e-3)]
+    loops = [loop(0.9, 2.0e-3), loop(0.95, 2.1e-3), loop(1.0, 2.2e-3), loop(1.18, 30e-3)]
     assert fixture.loop_offset(loops, VDD) == pytest.approx(2.1e-3)
     assert fixture.loop_offset(list(reversed(loops)), VDD) == pytest.approx(2.1e-3)
 
@@ -35,7 +35,7 @@ def test_broken_loop_counts_nothing():
 
 
 def test_every_code_above_the_ceiling():
-    loops = [loop(1.15, 0.0) for _ in range(16)]
+    loops = [loop(1.18, 0.0) for _ in range(16)]
     assert fixture.loop_offset(loops, VDD) is None
     assert not fixture.regulates(loops[0], VDD, None)
 

@@ -29,10 +29,10 @@ def mos_table(root):
 
 
 def triode_table(root):
-    vds, vg = np.meshgrid([0.001, 0.1], np.linspace(0.6, 1.26, 67), indexing="ij")
-    vds, vg = vds.ravel(), vg.ravel()
-    g = 1e-3 * (vg - 0.5) * (1 - vds)
-    columns = {"vds": vds, "vg": vg, "id": g * vds, "g": g, "gds": g, "cgg": 2e-15 * vg,
+    vcm, vds, vg = np.meshgrid([0.15, 0.2, 0.25], [0.001, 0.1], np.linspace(0.6, 1.26, 67), indexing="ij")
+    vcm, vds, vg = vcm.ravel(), vds.ravel(), vg.ravel()
+    g = 1e-3 * (vg - 0.3 - vcm) * (1 - vds)
+    columns = {"vcm": vcm, "vds": vds, "vg": vg, "id": g * vds, "g": g, "gds": g, "cgg": 2e-15 * vg,
                "y_re": g, "y_im": 1e-4 + 0 * g, "r": 1e-4 / g}
     write_table(root, "tt", "nmos_triode", columns)
 
@@ -81,6 +81,13 @@ def test_triode_gate_voltage_round_trip(tmp_path):
     assert lookup.triode("tt", vg, vds=0.001, root=tmp_path)["g"] == pytest.approx(278e-6)
     with pytest.raises(ValueError):
         lookup.triode_vg("tt", 5e-3, root=tmp_path)
+
+
+def test_triode_gate_voltage_follows_the_common_mode(tmp_path):
+    triode_table(tmp_path)
+    low = lookup.triode_vg("tt", 278e-6, vds=0.001, vcm=0.15, root=tmp_path)
+    high = lookup.triode_vg("tt", 278e-6, vds=0.001, vcm=0.25, root=tmp_path)
+    assert high - low == pytest.approx(0.1)
 
 
 # NPN

@@ -23,7 +23,7 @@ BODY = {"x0": 0.0, "x25": 0.25}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 NPN_DEVICES = (("06", 1, 0.6), ("09", 1, 0.9), ("12", 1, 1.2), ("x2", 2, 0.9), ("x4", 4, 0.9), ("x8", 8, 0.9))
 MOS_SPANS = {"vsb": (0.0, 0.25), "vds": (0.025, 1.3), "vgs": (0.0, 1.3)}
-TRIODE_SPANS = {"vds": (0.001, 0.1), "vg": (0.6, 1.26)}
+TRIODE_SPANS = {"vcm": (0.1, 0.25), "vds": (0.001, 0.1), "vg": (0.6, 1.26)}
 FT_GAIN = 4.0  # |h21| at which f * |h21| is read, inside the -20 dB/decade region
 
 # ngspice often exits 0 after a failed control command, so the log is read too
@@ -153,12 +153,12 @@ def parse_mos(folder, job):
 
 def parse_triode(folder, job):
     data = read_output(folder, "triode.txt", header=False)
-    _, vds, vg, ids, gds, cgg, y_re, y_im = data.T
+    _, vcm, vds, vg, ids, gds, cgg, y_re, y_im = data.T
     table = {
-        "vds": vds, "vg": vg, "id": ids, "g": ids / vds, "gds": gds, "cgg": cgg,
+        "vcm": vcm, "vds": vds, "vg": vg, "id": ids, "g": ids / vds, "gds": gds, "cgg": cgg,
         "y_re": y_re, "y_im": y_im, "r": y_im / y_re,
     }
-    order = np.lexsort((vg, vds))
+    order = np.lexsort((vg, vds, vcm))
     table = {key: values[order] for key, values in table.items()}
     check_grid(folder, table, TRIODE_SPANS)
     return {"nmos_triode": table}

@@ -1,11 +1,11 @@
-sg13_lv_nmos triode unit, W = 1 um, L = 0.13 um, centred on VCM = 0.25 V
+sg13_lv_nmos triode unit, W = 1 um, L = 0.13 um, centred on VCM
 @MODELS@
 .temp @TEMP@
 .options reltol=1e-4
 
 * BIAS
-vd d 0 dc 0.3 ac 1
-vs s 0 dc 0.2
+vd d 0 dc 0.25 ac 1
+vs s 0 dc 0.15
 vg gate 0 dc 0.9
 
 * DEVICE
@@ -18,13 +18,16 @@ set appendwrite
 
 * The drain is driven at 60 GHz and the current is taken at the source,
 * so the table holds the series admittance and not the shunt junction load.
+* VCM follows rppd across corners, so the table spans it.
+foreach vcm 0.1 0.15 0.2 0.25
 foreach vds 0.001 0.002 0.005 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1
-  alter vd dc = 0.25 + $vds / 2
-  alter vs dc = 0.25 - $vds / 2
+  alter vd dc = $vcm + $vds / 2
+  alter vs dc = $vcm - $vds / 2
   let vgate = 0.6
   while vgate < 1.2605
     alter vg dc = vgate
     ac lin 1 60e9 60e9
+    let vcmv = $vcm
     let vdsv = $vds
     let vgv = const.vgate
     let idv = @n.xm.nsg13_lv_nmos[ids]
@@ -32,10 +35,11 @@ foreach vds 0.001 0.002 0.005 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1
     let cggv = @n.xm.nsg13_lv_nmos[cgg] + @n.xm.nsg13_lv_nmos[cgsol] + @n.xm.nsg13_lv_nmos[cgdol]
     let yre = real(i(vs))
     let yim = imag(i(vs))
-    wrdata triode.txt vdsv vgv idv gdsv cggv yre yim
+    wrdata triode.txt vcmv vdsv vgv idv gdsv cggv yre yim
     destroy all
     let const.vgate = const.vgate + 0.01
   end
+end
 end
 .endc
 .end
