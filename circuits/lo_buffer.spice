@@ -6,6 +6,10 @@ xrb vbb bb vss rhigh w=0.5u l=3u                     ; 10 kohm, base drop below 
 * The stopper halves it and leaves the step response without ringing.
 xrs bb b vss rsil w=1u l=8u                          ; 65 ohm base stopper
 
-xq vcc b out vss npn13G2 Nx=3                        ; 0.6 mA per emitter, near peak fT
+* The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx, so
+* the follower is three separate single-emitter devices that average their draws.
+xqa vcc b out vss npn13G2 Nx=1                       ; 0.6 mA, near peak fT
+xqb vcc b out vss npn13G2 Nx=1                       ; 0.6 mA, near peak fT
+xqc vcc b out vss npn13G2 Nx=1                       ; 0.6 mA, near peak fT
 xms out vbn vss vss sg13_lv_nmos w=16u l=0.13u ng=8  ; 1.8 mA, 8x the vbn diode
 .ends lo_buffer

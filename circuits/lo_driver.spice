@@ -9,8 +9,28 @@ xrbn vbb lo_n vss rppd w=1u l=4u                     ; 1.1 kohm feed, 40x the 25
 xrsp lo_p bp vss rsil w=1u l=1.5u                    ; 19 ohm, just cancels the negative input resistance
 xrsn lo_n bn vss rsil w=1u l=1.5u                    ; 19 ohm, just cancels the negative input resistance
 
-xqp vcc bp ep vss npn13G2 Nx=10                      ; largest device, low re against a 53 ohm load
-xqn vcc bn en vss npn13G2 Nx=10                      ; largest device, low re against a 53 ohm load
+* Ten single-emitter devices a side, each with its own area draw, so that the
+* kit's 10% device mismatch averages out between the two sides.
+xqp0 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp1 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp2 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp3 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp4 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp5 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp6 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp7 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp8 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqp9 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
+xqn0 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn1 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn2 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn3 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn4 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn5 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn6 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn7 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn8 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
+xqn9 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
 xmsp ep vbd vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; 8.5 mA, wide for compliance at ss_cold
 xmsn en vbd vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; 8.5 mA, wide for compliance at ss_cold
 xccp ep out_p cap_cmim w=30u l=30u                   ; 1.35 pF, 2 ohm at 60 GHz

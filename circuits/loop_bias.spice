@@ -4,59 +4,67 @@
 * The iref diode closes over a cascode whose source holds the diode's drain at
 * VRB, where every code_mirror leg sits, so the mirror ratio stays exact when VRB
 * is near the legs' saturation voltage at ss_hot. iref is the gate line of code_mirror.
-xref_cascode iref vcas ref_drain vss sg13_lv_nmos w=16u l=2u ng=1 $ 10 uA, source at VRB
-xref ref_drain iref vss vss sg13_lv_nmos w=4u l=2u ng=1 m=11 $ 10 uA in 11 code_mirror units
-xcopy pfeed iref vss vss sg13_lv_nmos w=4u l=2u ng=1 m=11 $ 10 uA into the PMOS mirror
+xref_cascode iref vcas ref_drain vss sg13_lv_nmos w=16u l=2u ng=1 $ 11 uA, source at VRB
+xref ref_drain iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA in 12 code_mirror units, VGS high enough for the cascode
+xcopy pfeed iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA into the PMOS mirror
 xcopy_cascode pmirror vcas pfeed vss sg13_lv_nmos w=16u l=2u ng=1 $ copy held at VRB as well
-xopamp_bias ibias iref vss vss sg13_lv_nmos w=4u l=2u ng=1 m=11 $ about 10 uA, accuracy not needed
-xpmirror pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 10 uA, long against DIBL
+
+* START-UP
+* The cascodes take their gate from strings that the copy feeds, which leaves a state
+* with no current. The iref pin then rises toward vdd, and this device lifts vcas.
+* Running, its gate sits 0.3 V under its source, so it is off.
+xstart vdd iref vcas vss sg13_lv_nmos w=0.5u l=1u ng=1 $ weak, off once vcas is up
+xopamp_bias ibias iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=11 $ about 10 uA, accuracy not needed
+xpmirror pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA, long against DIBL
 
 * CASCODE GATE
 * A diode matched to the cascodes sits on its own copy of the string below VRB.
 xvcas_source vcas pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 10 uA
 xvcas_diode vcas vcas vrb_copy vss sg13_lv_nmos w=16u l=2u ng=1 $ matched to xref_cascode
-xrcb1 vrb_copy cb6 vss rppd w=1u l=6.2u $ string unit
-xrcb2 cb6 cb5 vss rppd w=1u l=6.2u $ string unit
-xrcb3 cb5 cb4 vss rppd w=1u l=6.2u $ string unit
-xrcb4 cb4 cb3 vss rppd w=1u l=6.2u $ string unit
-xrcb5 cb3 cb2 vss rppd w=1u l=6.2u $ string unit
-xrcb6 cb2 vss vss rppd w=1u l=6.2u $ string unit
+xrcb1 vrb_copy cb6 vss rppd w=1u l=5.6u $ string unit
+xrcb2 cb6 cb5 vss rppd w=1u l=5.6u $ string unit
+xrcb3 cb5 cb4 vss rppd w=1u l=5.6u $ string unit
+xrcb4 cb4 cb3 vss rppd w=1u l=5.6u $ string unit
+xrcb5 cb3 cb2 vss rppd w=1u l=5.6u $ string unit
+xrcb6 cb2 cb1 vss rppd w=1u l=5.6u $ string unit
+xrcb7 cb1 vss vss rppd w=1u l=5.6u $ string unit
 
 * VCM AND VRB STRING
-* The strings are built from one 1.66 kohm unit. VCM sits at 0.165 V for 11 uA,
-* which is what a 10 uA source with 1 Mohm to vdd delivers into the pin at tt.
-* It follows rppd to 0.185 V at the slow corners, where vc has the least room,
-* and VRB at 0.11 to 0.125 V leaves the code_mirror legs near saturation, which
-* the reference held at VRB makes harmless.
-* Each 50 mV step is three units, so R_100 stays at 100 mV per 10 uA.
+* The strings are built from one 1.51 kohm unit carrying iref, which is 11 uA at tt
+* from a 10 uA source with 1 Mohm to vdd. Each 50 mV step is three units, so the
+* replica holds 100 mV at tt. VCM sits at 0.165 V and follows rppd to 0.185 V at the
+* slow corners, where vc has the least room. VRB at 0.10 to 0.125 V leaves the
+* code_mirror legs near saturation, which the reference held at VRB makes harmless.
 xvcm_source vcm_top pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 10 uA
 xvcm_dummy vcm_top vcm_top vcm vss sg13_lv_nmos w=8u l=2u ng=1 $ copy of xvrt_diode, equal PMOS VSD in both strings
-xrcm1 vcm cm9 vss rppd w=1u l=6.2u $ one third of 50 mV at 10 uA
-xrcm2 cm9 cm8 vss rppd w=1u l=6.2u $ one third of 50 mV at 10 uA
-xrcm3 cm8 vrb vss rppd w=1u l=6.2u $ one third of 50 mV at 10 uA
-xrcm4 vrb cm6 vss rppd w=1u l=6.2u $ string unit
-xrcm5 cm6 cm5 vss rppd w=1u l=6.2u $ string unit
-xrcm6 cm5 cm4 vss rppd w=1u l=6.2u $ string unit
-xrcm7 cm4 cm3 vss rppd w=1u l=6.2u $ string unit
-xrcm8 cm3 cm2 vss rppd w=1u l=6.2u $ string unit
-xrcm9 cm2 vss vss rppd w=1u l=6.2u $ string unit
+xrcm1 vcm cm9 vss rppd w=1u l=5.6u $ one third of 50 mV
+xrcm2 cm9 cm8 vss rppd w=1u l=5.6u $ one third of 50 mV
+xrcm3 cm8 vrb vss rppd w=1u l=5.6u $ one third of 50 mV
+xrcm4 vrb cm6 vss rppd w=1u l=5.6u $ string unit
+xrcm5 cm6 cm5 vss rppd w=1u l=5.6u $ string unit
+xrcm6 cm5 cm4 vss rppd w=1u l=5.6u $ string unit
+xrcm7 cm4 cm3 vss rppd w=1u l=5.6u $ string unit
+xrcm8 cm3 cm2 vss rppd w=1u l=5.6u $ string unit
+xrcm9 cm2 cm1 vss rppd w=1u l=5.6u $ string unit
+xrcm10 cm1 vss vss rppd w=1u l=5.6u $ string unit
 xvcm_cap vcm vss cap_cmim w=40u l=40u $ 2.4 pF, settles in 0.3 us
 
 * VRT STRING
 xvrt_source vgate pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 10 uA
-xvrt_diode vgate vgate vrt_ref vss sg13_lv_nmos w=8u l=2u ng=1 $ 10 uA, VGS copied by the follower
-xrrt1 vrt_ref rt12 vss rppd w=1u l=6.2u $ string unit
-xrrt2 rt12 rt11 vss rppd w=1u l=6.2u $ string unit
-xrrt3 rt11 rt10 vss rppd w=1u l=6.2u $ string unit
-xrrt4 rt10 rt9 vss rppd w=1u l=6.2u $ string unit
-xrrt5 rt9 rt8 vss rppd w=1u l=6.2u $ string unit
-xrrt6 rt8 rt7 vss rppd w=1u l=6.2u $ string unit
-xrrt7 rt7 rt6 vss rppd w=1u l=6.2u $ string unit
-xrrt8 rt6 rt5 vss rppd w=1u l=6.2u $ string unit
-xrrt9 rt5 rt4 vss rppd w=1u l=6.2u $ string unit
-xrrt10 rt4 rt3 vss rppd w=1u l=6.2u $ string unit
-xrrt11 rt3 rt2 vss rppd w=1u l=6.2u $ string unit
-xrrt12 rt2 vss vss rppd w=1u l=6.2u $ string unit
+xvrt_diode vgate vgate vrt_ref vss sg13_lv_nmos w=8u l=2u ng=1 $ 11 uA, VGS copied by the follower
+xrrt1 vrt_ref rt12 vss rppd w=1u l=5.6u $ string unit
+xrrt2 rt12 rt11 vss rppd w=1u l=5.6u $ string unit
+xrrt3 rt11 rt10 vss rppd w=1u l=5.6u $ string unit
+xrrt4 rt10 rt9 vss rppd w=1u l=5.6u $ string unit
+xrrt5 rt9 rt8 vss rppd w=1u l=5.6u $ string unit
+xrrt6 rt8 rt7 vss rppd w=1u l=5.6u $ string unit
+xrrt7 rt7 rt6 vss rppd w=1u l=5.6u $ string unit
+xrrt8 rt6 rt5 vss rppd w=1u l=5.6u $ string unit
+xrrt9 rt5 rt4 vss rppd w=1u l=5.6u $ string unit
+xrrt10 rt4 rt3 vss rppd w=1u l=5.6u $ string unit
+xrrt11 rt3 rt2 vss rppd w=1u l=5.6u $ string unit
+xrrt12 rt2 rt1 vss rppd w=1u l=5.6u $ string unit
+xrrt13 rt1 vss vss rppd w=1u l=5.6u $ string unit
 
 * VRT HOLDER
 * fvf_drain and fvf_gate are tied in replica_loop. They are separate ports only
@@ -64,7 +72,7 @@ xrrt12 rt2 vss vss rppd w=1u l=6.2u $ string unit
 xfvf_source fvf_drain pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 m=2 $ 20 uA, twice the diode for gm
 xfvf_follower fvf_drain vgate vrt vss sg13_lv_nmos w=8u l=2u ng=1 m=2 $ 20 uA at the diode density
 xfvf_shunt vrt fvf_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 $ 120 uA with VSG under 0.6 V at ss_cold
-xfvf_sink vrt iref vss vss sg13_lv_nmos w=4u l=2u ng=1 m=24 $ 22 uA, shunt stays on with the replica off
+xfvf_sink vrt iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=24 $ 22 uA, shunt stays on with the replica off
 xfvf_cap fvf_drain vrt cap_cmim w=26u l=26u $ 1 pF, PM above 90 deg over codes
 
 * VC CLAMP

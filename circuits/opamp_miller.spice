@@ -11,8 +11,8 @@ xbias_off pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ parks the PMOS gat
 
 * INPUT STAGE
 xtail tail pbias vdd vdd sg13_lv_pmos w=160u l=1u ng=8 $ 10 uA, one bias unit
-xinn mirror inn tail tail sg13_lv_pmos w=40u l=4u ng=1 $ 5 uA in weak inversion, long for gain
-xinp stage1 inp tail tail sg13_lv_pmos w=40u l=4u ng=1 $ 5 uA in weak inversion, long for gain
+xinn mirror inn tail tail sg13_lv_pmos w=20u l=2u ng=1 $ 5 uA in weak inversion
+xinp stage1 inp tail tail sg13_lv_pmos w=20u l=2u ng=1 $ 5 uA in weak inversion
 xload1 mirror mirror vss vss sg13_lv_nmos w=4u l=4u ng=1 m=2 $ VGS low enough for the pair at ss_hot
 xload2 stage1 mirror vss vss sg13_lv_nmos w=4u l=4u ng=1 m=2 $ VGS low enough for the pair at ss_hot
 

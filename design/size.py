@@ -24,19 +24,20 @@ R1 = 68.0  # rsil, a third of R2 so that stage 2 hardly loads stage 1
 UNITS = 8  # separate triode units per branch
 BASE_LEG = 16  # N0 of the code mirror
 CENTRE_CODE = 7
-# replica at the centre code: R_100 / (ratio * (N0 + 7)), with R_100 = 100 mV / iref
-# and a mirror LSB of 3 units against an iref diode of 11
-MIRROR_RATIO = 3 / 11
-UNIT_OHMS = 0.1 / 10e-6 / (MIRROR_RATIO * (BASE_LEG + CENTRE_CODE))
+# The replica holds six string units of iref and carries iref * ratio * (N0 + code), so
+# its resistance at the centre code is 6 R_unit / (ratio * (N0 + 7)) whatever iref is.
+# The mirror LSB is 3 units against an iref diode of 12.
+MIRROR_RATIO = 3 / 12
+REPLICA_UNITS = 6
 GATE_OHMS = 20e3  # bootstraps the gate from 1 GHz up
 FEED_OHMS = 70e3
 UNIT_L = 0.13
 FINGERS = 2
-# loop_bias string: VCM is nine rppd units carrying the bench's iref, 10 uA with 1 Mohm from
+# loop_bias string: VCM is ten rppd units carrying the bench's iref, 10 uA with 1 Mohm from
 # vdd into a pin near 0.5 V, so VCM follows rppd across corners and vc with it
-STRING_UNIT_L = 6.2
-VCM_UNITS = 9
-VRB_UNITS = 6
+STRING_UNIT_L = 5.6
+VCM_UNITS = 10
+VRB_UNITS = 7
 IREF_PIN = 0.5
 # The op-amp's output source runs in weak inversion and keeps its gain only with
 # about 2.3 thermal voltages across it, 75 mV at 105 C, so the window is the
@@ -103,10 +104,11 @@ def main():
     derive(f"C1 {c1 * 1e15:.2f} fF for a 60 GHz zero: cap_cmim {c1_side:.2f} um square")
 
     # STAGE 2
-    r2 = UNIT_OHMS / UNITS
+    unit_ohms = REPLICA_UNITS * tt["rppd_unit"] / (MIRROR_RATIO * (BASE_LEG + CENTRE_CODE))
+    r2 = unit_ohms / UNITS
     c2 = 1 / (2 * math.pi * CENTRE * r2)
     c2_side = square_side(c2, tt)
-    derive(f"R2 {r2:.0f} ohm from {UNITS} units of {UNIT_OHMS:.0f} ohm; C2 {c2 * 1e15:.2f} fF for a 60 GHz zero: cap_cmim {c2_side:.2f} um square")
+    derive(f"R2 {r2:.0f} ohm from {UNITS} units of {unit_ohms:.0f} ohm; C2 {c2 * 1e15:.2f} fF for a 60 GHz zero: cap_cmim {c2_side:.2f} um square")
 
     # CONTROL WINDOW
     # Each corner's code follows from the stage-1 zero there, the cap corner of C2
@@ -120,7 +122,7 @@ def main():
             second = best_second_zero(first)
             c2_corner = c2 * k["per_area"] / tt["per_area"]
             g_unit = 2 * math.pi * second * c2_corner / UNITS
-            units = (BASE_LEG + CENTRE_CODE) * k["rppd"] / tt["rppd"] * g_unit * UNIT_OHMS
+            units = (BASE_LEG + CENTRE_CODE) * k["rppd"] / tt["rppd"] * g_unit * unit_ohms
             code = units - BASE_LEG
             vcm, vrb = common_mode(corner, k)
             row = {"corner": corner, "first": first, "second": second, "code": code, "vcm": vcm, "vrb": vrb}

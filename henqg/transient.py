@@ -4,7 +4,8 @@ from henqg import fixture, quadrature, spice
 
 PERIODS = 36  # the driver and coupling settle in the first two thirds
 FITTED = 12
-EMITTERS = {"p": "@q.xdut.xdrv.xqp.qnpn13g2[ie]", "n": "@q.xdut.xdrv.xqn.qnpn13g2[ie]"}
+# one of the ten emitters a side, which share their node and current
+EMITTERS = {"p": "@q.xdut.xdrv.xqp0.qnpn13g2[ie]", "n": "@q.xdut.xdrv.xqn0.qnpn13g2[ie]"}
 
 
 def tran_deck(setting, code, drive, name, driver=False):
