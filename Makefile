@@ -4,7 +4,7 @@ SIGNOFF = signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes typical corners crossed layout test unit signoff pending clean
+.PHONY: all tables sizes typical corners crossed layout budgets test unit signoff pending clean
 
 all: sizes
 
@@ -20,8 +20,11 @@ sizes: tables
 typical: sizes
 	$(SIGNOFF) sim signoff/henqg.toml typical --corner tt -j $(JOBS)
 
+# Both runs go on when a row misses, and the target exits with the worse status.
 corners: sizes
-	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower -j $(JOBS)
+	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower -j $(JOBS); first=$$?; \
+	$(SIGNOFF) sim signoff/henqg.toml trim --corner ff_cold --samples 200 -j $(JOBS) --out build/signoff/ff_cold_200; second=$$?; \
+	exit $$(( first > second ? first : second ))
 
 # The crossed corners stay out of signoff/, because every configuration there must pass the lock.
 # signoff sim exits 1 on a missed row as on a failed run, so only a row it could not measure fails here.
@@ -43,6 +46,11 @@ layout:
 	$(PYTHON) layout/ppf_core.py build/gds/ppf_core.gds
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
 	    -rd gds=build/gds/ppf_core.gds -rd png=doc/ppf_core_layout.png
+
+# Gain, mismatch and floor budgets of the whole macro, outside CI. COMMIT=rev takes the
+# circuits from a commit, so that a run is not spoiled by edits in the working tree.
+budgets: tables
+	$(PYTHON) design/budgets.py $(if $(COMMIT),--commit $(COMMIT))
 
 unit:
 	$(PYTHON) -m pytest -q tests

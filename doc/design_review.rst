@@ -204,3 +204,108 @@ The first whole-macro runs changed the plan in the places below. Each change was
      - margin
      - The strings are centred for the bench's source (VCM 0.25 V at tt, 0.234 V with an ideal 10 uA).
      - trim at ss_cold and ss_hot (codes_valid and vc_v)
+
+Review of the first cut
+-----------------------
+
+The first whole macro was read block by block with its bench logs at every corner, and the plan's second cut was worked through its device tables. These are the cases found, with what the second cut did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Gain missed at every corner (-13.2 dB at tt, -15.7 dB at ss_hot). The budget had no line for the followers' input or the units' junctions.
+     - blocks
+     - Second cut: unit width 2.50 to 1.40 um at VCM 0.165 V, R1 100 to 68 ohm, driver sinks on rppd, and an rppd neutralizer in place of the capacitor. Each change's share is in the third gain attempt of the failure notes.
+     - gain row at every corner, the gain budget (budgets note), the failure notes
+   * - S2
+     - The overdrive alone leaves ss_hot near -13.4 dB.
+     - blocks
+     - All changes made together. With the other changes in place, going back to a 2.50 um unit costs 1.1 dB at ss_hot and 1.1 dB at tt in a development run, R1 of 100 ohm 0.5 dB, the capacitor neutralizer 0.5 dB and the rsil-referenced driver 0.3 dB.
+     - gain row at ss_hot
+   * - S3
+     - The trim and loop_stb judged regulation against vdd - 0.1 V while the sizing moved to vdd - 50 mV.
+     - blocks
+     - One ceiling, henqg.fixture.VC_HEADROOM = 50 mV, imported by design/size.py and used by the trim and loop_stb. At 105 C the op-amp's weak-inversion output source loses its gain about 75 mV under vdd, so the sizing window is the lower of that ceiling and vdd - 2.3 kT/q (review item V6 below).
+     - trim at ss_hot and ss_cold (codes_valid, code_high), loop_stb codes_regulating
+   * - S4
+     - The width search started at 2.0 um and could not reach the planned width, and the triode table was centred on the old VCM.
+     - judged falsely
+     - The search starts at 0.60 um in 40 nm steps and refuses a sizing whose first width passes. The triode table spans VCM from 0.10 to 0.25 V and the sizing reads it at each corner's own VCM, which follows rppd (0.161 V at tt, 0.178 V at ss_hot, 0.146 V at ff_cold).
+     - make sizes output, unit test of the common-mode axis
+   * - S5
+     - Mismatch gains little from the overdrive, and another group carries most of the amplitude spread.
+     - margin
+     - The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx. The output followers and the driver carried most of the amplitude spread. Each follower is now three single-emitter devices and each driver side ten, which took the worst of 10 samples at ss_hot with only bipolar mismatch from 0.42 to 0.26 dB. The device-group table is in the budgets note.
+     - trim with 20 samples at every corner, the mismatch budget, 200 samples at ff_cold
+   * - S6
+     - VRB under the code mirror's saturation voltage at ss_hot would change the mirror ratio.
+     - margin
+     - The iref diode closes over a cascode whose source holds its drain at VRB, with the cascode gate from a matched diode on a copy of the string. The units are 2u/4u so the iref pin leaves the cascode its headroom. A development operating point put the reference drain within 2 mV of VRB at every corner.
+     - trim code and end flag at every corner with samples
+   * - S7
+     - ss_hot sat 3 dB under the two-stage floor (38.5 dB of image rejection at its best code).
+     - margin
+     - The capacitor neutralizer from the opposite phase leaves an amplitude error that grows where stage 1 is far off its zero. An rppd conductance from the lagging input cancels the bridge for the image and adds to the wanted output. Best-code image rejection at ss_hot with no mismatch went from 38.5 dB to 44.0 dB, and to 41.5 dB with the capacitor put back into the second cut (development run).
+     - trim at ss_hot with --samples 0, the floor table of the budgets note
+   * - S8
+     - The follower's stability against base wiring inductance was unshown.
+     - margin
+     - The follower bench steps 0, 25, 50 and 100 pH in series with the base and reports the worst overshoot. No corner overshoots at 100 pH, and the margin is about a factor of two (ff_cold rings by 10.5% at 200 pH in a development run).
+     - follower bench (follower_overshoot at every corner)
+   * - S9
+     - The driver's rsil-referenced bias fell to two thirds at ss_hot.
+     - margin
+     - The sink reference is (vcc - VGS) over rppd. The driver carries 8.5 mA a side at tt, 6.7 mA at ss_hot, 6.3 mA at ss_cold and 10.6 mA at ff_cold. A quarter more current at ss_hot gained only 0.2 dB, so the driver's loss is its output impedance, not its bias.
+     - gain row, linearity (least driver emitter current)
+
+Review of the changes beyond the second cut
+-------------------------------------------
+
+Development runs led to five changes that the plan did not have: VCM below the plan's 0.20 V floor, a wider op-amp output source with a tighter sizing window at 105 C, an rppd neutralizer from the lagging phase, the mirror reference held at VRB, and driver sinks on rppd. They were reviewed with only the requirements, the plan and a description of the change. The review found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - With rppd-referenced sinks the least bias against R1 moved from ff_cold to ss_cold, where 150 mV peak per emitter asks 1.07 to 1.12 times the bias.
+     - margin
+     - None. The linearity bench at ss_cold (600 mVpp) gives a least emitter current of 11.7% of the mean, above the 10% that the plan set, and a phase shift of 0.42 deg against the 1 deg limit.
+     - linearity at ss_cold (driver_min_ratio)
+   * - V2
+     - With 4u/2u mirror units the iref pin sat at 0.22 V at ss_hot, which left the cascode in triode and the reference drain 12 mV under VRB.
+     - margin
+     - Units changed to 2u/4u, the same area. The iref pin now sits at 0.30 to 0.38 V and the reference drain within 2 mV of VRB at every corner.
+     - development operating point at the four corners, trim at every corner
+   * - V3
+     - The cascode gate comes from strings that the cascoded copy feeds, so the bias has a state with no current, and no bench started it from zero.
+     - blocks
+     - A weak start-up device from vdd to the cascode gate, gated by the iref pin, which rises toward vdd while nothing conducts and sits 0.3 V under the cascode gate in operation. A power-up run with the device removed stayed at zero current.
+     - loop_enable power-up run (bias_startup row at every corner)
+   * - V4
+     - The replica held six string units of 11 uA, 110 mV at tt, not the 100 mV stated.
+     - none
+     - The string unit is now 1.51 kohm, so six units hold 100 mV at tt (105 mV measured, 98 to 112 mV over corners), and the mirror LSB is 3 of 12 units so R2 stays near 200 ohm.
+     - development operating point of VRT - VRB at the four corners
+   * - V5
+     - The neutralizer's sizing rule was misquoted in the review request.
+     - none
+     - design/size.py sets g = r G2 / 1.1 with r the middle of the corners' bridge ratio. The factor 1.1 is from trims at ss_hot and ff_cold, because the rppd and its units' junctions add their own share.
+     - make sizes output
+   * - V6
+     - Replica mismatch moves the needed vc by about 10 mV, so the top code at ss_hot can drop out in a sample.
+     - margin
+     - None beyond the window. The trim prints code_high in each sample, and the datasheet takes the valid range from the worst sample.
+     - trim at ss_hot with 20 samples (code_high 14 to 15)
