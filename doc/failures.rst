@@ -17,6 +17,12 @@ Attempt 2, R1 = 100 ohm and R2 = 200 ohm. ``signoff run signoff/henqg.toml`` gav
 - Variants of the output follower tried in the same development deck gave no net gain: Nx of 1 or 2 at lower current raises the core output by up to 0.9 dB but the follower loses more, and a shorter base stopper or a larger coupling capacitor gains 0.2 dB at most.
 - Next step: the filter and driver alone reach only -12.2 dB at ss_hot with ideal followers, so the next attempt must change the filter's loading (the impedance ratio of the stages, R1 within the power limit, or the neutralization), not the followers alone.
 
+Attempt 3, second cut (unit width 1.40 um at VCM 0.165 V, R1 = 68 ohm, driver sinks on rppd, rppd neutralizer, two-emitter output followers). ``signoff sim signoff/henqg.toml trim --samples 0`` at each corner (2026-12-20) gave -8.50 dB at tt, -8.95 dB at ss_cold, -10.81 dB at ss_hot and -7.52 dB at ff_cold, on the schematic with no wiring on the core. The row is met on the schematic with 1.2 dB to spare at ss_hot.
+
+- What moved what, from development runs at tt (code 8) and ss_hot (code 12) that put back one first-cut choice at a time into the second cut: the 2.50 um unit costs 1.1 dB at both corners, R1 of 100 ohm 0.7 dB at tt and 0.5 dB at ss_hot, the capacitor neutralizer 0.45 and 0.55 dB, the rsil-referenced driver 0.3 dB at ss_hot and nothing at tt, and the three-emitter follower with its 0.22 pF coupling 0.5 and 0.6 dB. The core's estimated wire loads (3 fF on each stage-2 node) were dropped when the core was drawn, which by itself is worth 0.8 dB.
+- The plan's forecast for the driver did not hold. A quarter more driver current at ss_hot gains 0.2 dB, because its loss is its output impedance against the filter, not its bias. Fewer but denser driver devices lose gain (six emitters a side 0.5 dB, four 1.4 dB).
+- Each femtofarad of wiring on a stage-2 output costs 0.17 dB at ss_hot and on a stage-2 input 0.08 dB, so the drawn core's wiring decides the margin that is left.
+
 Replica source offset rejected whole samples
 --------------------------------------------
 
@@ -68,3 +74,27 @@ The first loop_enable runs could not find an operating point with en low (gmin a
 
 - Cause: with vc pulled to vss every triode unit is off, so the four stage-2 outputs had no DC path, since their only other connections are capacitors.
 - Fix: four more rhigh feeds from vcm to the outputs. They carry no current in operation, because both ends of each unit sit at VCM.
+
+Regulation near the rail at 105 C
+---------------------------------
+
+With the vc ceiling moved to vdd - 50 mV, the first second-cut sizing put the code that ss_hot needs (12) at vc 1.086 V. The trim then counted codes only up to 10 at ss_hot and selected code 10 at the end of the range, with 36.6 dB of image rejection where the best code gives 41 dB.
+
+- Cause: the op-amp's output source ran in moderate inversion and lost its gain about 0.15 V under vdd. A weak-inversion source keeps its gain only with about 2.3 kT/q across it, which is 75 mV at 105 C, so no sizing of that device reaches vdd - 50 mV when hot. VCM also followed rppd up to 0.226 V at ss_hot, 23 mV above what the sizing assumed.
+- Fix: the output source and its bias are four times wider, deep in weak inversion. VCM is ten 1.51 kohm units (0.165 V at tt, 0.18 V at ss_hot), the sizing reads the triode table at each corner's own VCM, and its window is the lower of the shared ceiling and vdd - 2.3 kT/q. At ss_hot the trim now counts codes up to 14 or 15 and selects 12.
+- A longer input pair (40u/4u) halved the regulation error as well, but its gate capacitance on the replica source cost 14 deg of loop phase margin at ff_cold (59 deg), so it was put back to 20u/2u.
+
+Zero-current state of the loop bias
+-----------------------------------
+
+Holding the code mirror's reference at VRB needs a cascode whose gate comes from a string that the PMOS mirror feeds, and the mirror's input runs through a cascode from the same gate. That leaves a state in which no current flows. A power-up run (supplies and iref ramped from zero, no operating point) stayed there with VRB at 0.06 mV. An uncascoded copy instead carried 30% more current than the reference, because of the VDS difference, and lifted VCM to 0.217 V.
+
+- Fix: a weak start-up device from vdd to the cascode gate, gated by the iref pin. While nothing conducts the external source pulls the pin toward vdd and the device lifts the cascode gate. In operation its gate sits 0.3 V under its source. The power-up run is part of loop_enable (row bias_startup).
+
+Bipolar mismatch in the amplitude spread
+----------------------------------------
+
+The first 20-sample trim of the second cut gave 0.41 dB of amplitude imbalance at ss_hot. Development runs with one device library mismatched at a time put most of it on the bipolars (worst of 10 samples 0.42 dB with bipolar mismatch alone, 0.14 dB with MOS alone).
+
+- Cause: the kit draws one area factor with 10% sigma for a whole npn13G2, whatever its Nx, so a single three-emitter follower varies its capacitances and gain by 10%.
+- Fix: each output follower is separate single-emitter devices and each driver side ten. With two emitters at 0.9 mA, the follower's gain is also less sensitive to the draw, and 12 samples at ss_hot gave 0.15 dB worst with every library mismatched, against 0.38 dB for three emitters at 0.6 mA.
