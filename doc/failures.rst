@@ -98,3 +98,40 @@ The first 20-sample trim of the second cut gave 0.41 dB of amplitude imbalance a
 
 - Cause: the kit draws one area factor with 10% sigma for a whole npn13G2, whatever its Nx, so a single three-emitter follower varies its capacitances and gain by 10%.
 - Fix: each output follower is separate single-emitter devices and each driver side ten. With two emitters at 0.9 mA, the follower's gain is also less sensitive to the draw, and 12 samples at ss_hot gave 0.15 dB worst with every library mismatched, against 0.38 dB for three emitters at 0.6 mA.
+
+ss_hot under the two-stage floor
+--------------------------------
+
+With no mismatch, the first cut's best code at ss_hot gave 38.5 dB of image rejection, where an ideal trimmed stage 2 behind stage 1's zero at 38.5 GHz reaches 44.0 dB. The table gives the best-code image rejection of ``signoff sim signoff/henqg.toml trim --samples 0`` (2026-12-20) on the first cut (commit 5e00525) and on the second cut, beside the floor of two ideal RC stages with stage 1's zero at that corner and stage 2's zero placed for the least worst-case image from 57 to 64 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage-1 zero
+     - Two-stage floor
+     - First cut
+     - Second cut
+   * - tt
+     - 60.0 GHz
+     - 61.6 dB
+     - 59.6 dB (code 8)
+     - 60.8 dB (code 8)
+   * - ss_cold
+     - 60.3 GHz
+     - 61.5 dB
+     - 57.1 dB (code 11)
+     - 60.7 dB (code 10)
+   * - ss_hot
+     - 38.5 GHz
+     - 44.0 dB
+     - 38.5 dB (code 12)
+     - 44.0 dB (code 12)
+   * - ff_cold
+     - 97.7 GHz
+     - 43.4 dB
+     - 42.2 dB (code 4)
+     - 41.0 dB (code 4)
+
+- Cause: the capacitor neutralizer from the opposite phase cancels the bridge's susceptance but leaves an amplitude error wherever stage 1 sits far from its zero, and ss_hot is the farthest. A development run of the second cut with the capacitor put back gave 41.5 dB at ss_hot.
+- Fix: an rppd conductance from the lagging input (r G2, sized for the middle of the corners' bridge) cancels the bridge for the image and adds to the wanted output. ss_hot now sits at its floor. ff_cold lost 1.2 dB, because its bridge ratio (0.28) is the farthest above the middle and rppd sits 11% low there.
