@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from henqg import fixture, quadrature, spice  # noqa: E402
 
-OUT = ROOT / "build" / "budgets"
+OUT = ROOT / "build" / "budgets"  # each run adds its commit or worktree below
 WORK = ROOT / "build" / "work" / "budgets"
 TABLES = ROOT / "build" / "tables"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -38,7 +38,7 @@ FLOOR_CODES = range(10, 16)
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rsil", "rhigh", "rppd", "cap_cmim", "npn13g2")  # as words_of spells them
 RESISTORS = ("rsil", "rhigh", "rppd")
 COUPLING_FARADS = 1e-9
-TINY_JUNCTION = "as=1e-18 ad=1e-18 ps=1e-9 pd=1e-9"
+TINY_JUNCTION = "as=1e-18 ad=1e-18 ps=1e-9 pd=1e-9"  # a nonzero as stops the kit computing the areas
 
 # Mismatch groups, by subcircuit and instance-name prefix; the longest prefix wins.
 # The rhigh feeds carry no current and sit on 68 ohm nodes, so they ride with stage 1.
@@ -276,11 +276,17 @@ def element_values(netlist, corner, name):
 
 def ideal_driver(net, values, unit_ohms):
     for side in ("p", "n"):
-        emitter = net.words("lo_driver", f"xq{side}")[3]
-        pin = net.words("lo_driver", f"xrs{side}")[1]
-        net.replace("lo_driver", f"xrs{side}")
-        net.replace("lo_driver", f"xq{side}", f"exq{side} {emitter} vss {pin} vss 1")
-        net.replace("lo_driver", f"xms{side}")
+        pin, base = net.words("lo_driver", f"xrs{side}")[1:3]
+        followers = [name for name in net.names("lo_driver", "xq") if net.words("lo_driver", name)[2] == base]
+        if not followers:
+            raise SystemExit(f"no input follower on {base}")
+        emitter = net.words("lo_driver", followers[0])[3]
+        sinks = [name for name in net.names("lo_driver", "xms") if net.words("lo_driver", name)[1] == emitter]
+        if len(sinks) != 1:
+            raise SystemExit(f"{len(sinks)} sinks on {emitter}")
+        net.replace("lo_driver", f"xrs{side}", f"edriver_{side} {emitter} vss {pin} vss 1")
+        for name in followers + sinks:
+            net.replace("lo_driver", name)
 
 
 def ideal_coupling(net, values, unit_ohms):
@@ -594,11 +600,11 @@ def gain_budget(net, table, values, codes):
     return record
 
 
-def floor_record(net, first_cut, table, values, first_values):
+def floor_record(net, label, first_cut, table, values, first_values):
     corner = table[FLOOR_CORNER]
     cases = {
-        "second cut": (net, values, FLOOR_CASES + [("first-cut core wire loads added", [first_cut_wire_loads])]),
-        "first cut": (first_cut, first_values, FLOOR_CASES + [("core wire loads removed", [no_core_wire_loads])]),
+        label: (net, values, FLOOR_CASES + [("first-cut core wire loads added", [first_cut_wire_loads])]),
+        f"first cut {FIRST_CUT}": (first_cut, first_values, FLOOR_CASES + [("core wire loads removed", [no_core_wire_loads])]),
     }
     jobs = [(f"floor/{slug(cut)}/as-built/code{code}", deck(f"{cut} {FLOOR_CORNER} code {code}", corner, code, netlist))
             for cut, (netlist, _, _) in cases.items() for code in FLOOR_CODES]
@@ -778,6 +784,7 @@ def git(*arguments):
 
 
 def main():
+    global OUT, WORK
     parser = argparse.ArgumentParser(description="gain, mismatch and ss_hot floor budgets of the whole macro")
     parser.add_argument("--commit", help="take the circuits from this commit instead of the working tree")
     options = parser.parse_args()
@@ -785,16 +792,19 @@ def main():
     if not (TABLES / ".spiceinit").is_file():
         sys.exit(f"{TABLES / '.spiceinit'} is missing; run make tables")
     os.environ["SPICE_USERINIT_DIR"] = str(TABLES)
-    OUT.mkdir(parents=True, exist_ok=True)
 
     started = fingerprint()
     if options.commit:
         net = Netlist.at(options.commit)
+        label = git("rev-parse", "--short", options.commit)
         source = f"circuits of commit {git('rev-parse', options.commit)}"
     else:
         net = Netlist.current()
+        label = "worktree"
         changed = git("status", "--short", "circuits")
         source = f"working tree at {git('rev-parse', 'HEAD')}" + (f", modified: {' '.join(changed.split())}" if changed else ", circuits as committed")
+    OUT, WORK = OUT / label, WORK / label
+    OUT.mkdir(parents=True, exist_ok=True)
     first_cut = Netlist.at(FIRST_CUT)
     table = corners()
 
@@ -803,7 +813,7 @@ def main():
     codes = {name: search_code(net, table[name], name) for name in set(GAIN_CORNERS) | {MISMATCH_CORNER}}
 
     gain = gain_budget(net, table, values, codes)
-    floor = floor_record(net, first_cut, table, values[FLOOR_CORNER], first_values)
+    floor = floor_record(net, label, first_cut, table, values[FLOOR_CORNER], first_values)
     mismatch = mismatch_record(net, table, codes[MISMATCH_CORNER])
 
     if not options.commit and fingerprint() != started:
