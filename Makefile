@@ -55,7 +55,7 @@ budgets: tables
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sizes
+signoff: sizes layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

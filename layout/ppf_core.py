@@ -1,0 +1,393 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRATCH = ROOT / "build" / "layout"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+# LAYERS
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126, 7: 134}  # 6 is TopMetal1, 7 is TopMetal2
+CUT = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125, 6: 133}  # CUT[n] joins metal n and n + 1
+CUT_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
+BELOW_MARGIN = {1: 0.1, 2: 0.1, 3: 0.1, 4: 0.1, 5: 0.1, 6: 0.5}  # metal n around CUT[n]
+ABOVE_MARGIN = {1: 0.1, 2: 0.1, 3: 0.1, 4: 0.1, 5: 0.42, 6: 0.5}  # metal n + 1 around CUT[n]
+MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
+POLY, CONT = (5, 0), (6, 0)
+TEXT = 25
+
+GRID = 0.005
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# SIZES
+
+def read_sizes(path):
+    """The .param values of sizes.inc, lengths in um."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for key, text in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                number, suffix = re.fullmatch(r"([-+\d.eE]+)([a-zA-Z]?)", text).groups()
+                sizes[key] = float(number) * SI[suffix.lower()] * 1e6 if suffix else float(number)
+    return sizes
+
+
+def microns(value):
+    return f"{round(value, 4):g}u"
+
+
+# KIT DEVICES
+
+def kit_devices(sizes):
+    """Every device variant from the kit's PCells, each drawn alone by KLayout into its own GDS."""
+    variants = {
+        "unit_nmos": ("nmos", {"w": microns(sizes["unit_w"]), "l": microns(sizes["unit_l"]), "ng": str(round(sizes["unit_ng"]))}),
+        "gate_res": ("rhigh", {"w": "0.5u", "l": microns(sizes["gate_l"]), "b": "0"}),
+        "feed_res": ("rhigh", {"w": "0.5u", "l": microns(sizes["feed_l"]), "b": "0"}),
+        "r1_res": ("rsil", {"w": microns(sizes["r1_w"]), "l": microns(sizes["r1_l"])}),
+        "c1_cap": ("cmim", {"w": microns(sizes["c1_w"]), "l": microns(sizes["c1_l"])}),
+        "c2_cap": ("cmim", {"w": microns(sizes["c2_w"]), "l": microns(sizes["c2_l"])}),
+        "rn_res": ("rppd", {"w": microns(sizes["rn_w"]), "l": microns(sizes["rn_l"]), "b": "0"}),
+        "tap": ("ptap1", {"w": "2u", "l": "0.36u"}),
+    }
+    folder = SCRATCH / "devices"
+    folder.mkdir(parents=True, exist_ok=True)
+    entries = [{"name": name, "pcell": pcell, "params": params, "gds": str(folder / f"{name}.gds")}
+               for name, (pcell, params) in variants.items()]
+    for entry in entries:
+        Path(entry["gds"]).unlink(missing_ok=True)
+    spec = folder / "devices.json"
+    spec.write_text(json.dumps(entries, indent=1))
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd", f"spec={spec}"],
+                   env=os.environ | {"KLAYOUT_PATH": str(KLAYOUT_PATH)}, check=True)
+    return {entry["name"]: gdstk.read_gds(entry["gds"]).top_level()[0] for entry in entries}
+
+
+def extent(cell, layer, datatype=0):
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer, datatype=datatype)]
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes), max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+# DRAWING HELPERS
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+    def metal(self, level, x0, y0, x1, y1):
+        self.box((METAL[level], 0), x0, y0, x1, y1)
+
+    def wire(self, level, points, width):
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.metal(level, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cut(self, level, x, y):
+        self.square((CUT[level], 0), x, y, CUT_SIZE[level])
+
+    def via(self, x, y, low, high):
+        """Cuts from metal low up to metal high, each metal with the landing that its cuts need."""
+        for level in range(low, high + 1):
+            needs = [MIN_WIDTH[level], 0.39]
+            if level > low:
+                needs.append(CUT_SIZE[level - 1] + 2 * ABOVE_MARGIN[level - 1])
+            if level < high:
+                needs.append(CUT_SIZE[level] + 2 * BELOW_MARGIN[level])
+            self.square((METAL[level], 0), x, y, max(needs))
+        for level in range(low, high):
+            self.cut(level, x, y)
+
+    def place(self, device, x, y, rotation=0):
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=math.radians(rotation)))
+
+    def label(self, text, level, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[level], texttype=TEXT))
+
+
+def turned(point, quarters):
+    x, y = point
+    for _ in range(quarters % 4):
+        x, y = -y, x
+    return x, y
+
+
+# FLOORPLAN
+# Branch 0 is a strip along the top side of a square hole, pinwheel fashion, and owns the corner square at its
+# right end. Strip coordinates (u along the strip from its left end, v away from the hole) and square coordinates
+# (s, t from the square's inner corner) are both in um. The other branches are branch 0 turned about the centre.
+
+class Plan:
+    def __init__(self, sizes, devices):
+        self.sizes, self.devices = sizes, devices
+        x0, y0, x1, y1 = extent(devices["unit_nmos"], 1)
+        self.nmos_origin, self.nmos_width, self.unit_ws = (x0, y0), x1 - x0, y1 - y0
+        self.pitch = snap(self.nmos_width + 0.8 + 1.7)
+
+        # rows across the strip, from the hole outwards
+        self.vss_v, self.vcm_v = 0.45, 1.3
+        self.out_feed_v, self.b_feed_v, self.r1_v = 2.0, 3.4, 5.0
+        self.out_v, self.shield_v, self.b_v = 5.6, 6.4, 7.2  # vss between the buses, which would bridge R2
+        self.activ_v = 7.9
+        self.vc_v = snap(self.activ_v + self.unit_ws + 0.61 + sizes["gate_l"] + 0.28)
+
+        # neutralizer in the corner square, where b of the lagging branch and out of this one arrive
+        self.rn_start, self.rn_t = 7.6, 10.5
+        self.rn_heads = (self.rn_start - 0.28, self.rn_start + sizes["rn_l"] + 0.28)
+        self.ring_v = snap(max(self.vc_v, self.rn_heads[1] + 0.8))
+        self.height = snap(self.ring_v + 0.6)
+
+        self.first_unit = 1.9
+        units_end = self.first_unit + 7 * self.pitch + self.nmos_width
+        self.half = snap(max(units_end + 0.3, sizes["feed_l"] + 4.5, sizes["r1_l"] + 3.0) / 2)
+
+    def strip(self, u, v):
+        return u - self.half, v + self.half
+
+    def square(self, s, t):
+        return s + self.half, t + self.half
+
+
+# UNIT
+
+def draw_unit(drawing, plan, x, y, drain_to, source_to):
+    """A triode unit with its gate resistor on its left; (x, y) is the lower left corner of its Activ.
+    Returns where its drain and source stubs end on Metal2, and its gate resistor's far head."""
+    nmos, ws, width = plan.devices["unit_nmos"], plan.unit_ws, plan.nmos_width
+    drawing.place(nmos, x - plan.nmos_origin[0], y - plan.nmos_origin[1])
+    top, middle = y + ws, x + width / 2
+
+    # gate strap across the fingers
+    fingers = [polygon.bounding_box() for polygon in nmos.get_polygons(layer=5, datatype=0)]
+    drawing.box(POLY, x + min(f[0][0] for f in fingers), top + 0.17, x + max(f[1][0] for f in fingers), top + 0.51)
+    drawing.square(CONT, middle, top + 0.33, 0.16)
+    drawing.metal(1, middle - 0.13, top + 0.2, middle + 0.13, top + 0.46)
+
+    # gate resistor, its near head level with the strap
+    resistor_x, resistor_y = x - 1.5, top + 0.61
+    drawing.place(plan.devices["gate_res"], resistor_x, resistor_y)
+    drawing.metal(1, resistor_x + 0.02, top + 0.2, middle + 0.13, top + 0.46)
+
+    # drain in the middle, sources outside, each to its own Metal2 stub
+    drain_y = y + ws / 2
+    drawing.metal(1, middle - 0.145, drain_y - 0.2, middle + 0.145, drain_y + 0.2)
+    drawing.cut(1, middle, drain_y)
+    stub(drawing, middle, drain_y, drain_to)
+    for polygon in nmos.get_polygons(layer=8, datatype=0):
+        (left, _), (right, _) = polygon.bounding_box()
+        if abs((left + right) / 2 - (plan.nmos_origin[0] + width / 2)) > 0.2:
+            drawing.metal(1, x + left - plan.nmos_origin[0], y - 0.5, x + right - plan.nmos_origin[0], y + 0.01)
+    drawing.metal(1, x + 0.07, y - 0.5, x + width + 0.35, y - 0.2)
+    source_x = x + width + 0.2
+    drawing.cut(1, source_x, y - 0.35)
+    stub(drawing, source_x, y - 0.35, source_to)
+    return {"drain": (middle, drain_to), "source": (source_x, source_to),
+            "vc": (resistor_x + 0.25, resistor_y + plan.sizes["gate_l"] + 0.28)}
+
+
+def stub(drawing, x, y_from, y_to):
+    """A narrow vertical Metal2 stub whose ends hold a cut each, with the endcap that the cuts need."""
+    low, high = sorted((y_from, y_to))
+    drawing.metal(2, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+
+
+def horizontal_resistor(drawing, device, u_left, v_middle, plan, width):
+    """A resistor PCell turned to lie along the strip; returns its left and right head centres in x, y."""
+    x, y = plan.strip(u_left, v_middle)
+    drawing.place(device, x, y + width / 2, rotation=-90)
+    length = extent(device, 128)[3]
+    head = 0.28 if width == 0.5 else 0.2
+    return (x - head, y), (x + length + head, y)
+
+
+# BRANCH
+
+def draw_branch(plan):
+    """Branch 0 with all its wiring, in the coordinates of the whole core."""
+    drawing, devices, b = Drawing("ppf_branch"), plan.devices, plan.half
+    strip, square = plan.strip, plan.square
+    ports = {}
+
+    # rings: vss over the substrate ties next to the hole, vcm, and vc outside the gate resistors
+    for v, width in ((plan.vss_v, 0.5), (plan.vcm_v, 0.4), (plan.ring_v, 0.4)):
+        drawing.wire(2, [(-(b + v), b + v), (b + v, b + v)], width)
+    ports["vss"], ports["vcm"], ports["vc"] = (0, b + plan.vss_v), (0, b + plan.vcm_v), (0, b + plan.ring_v)
+    u = 1.0
+    while u + 2.0 <= 2 * b - 1.0:
+        x, y = strip(u, plan.vss_v - 0.18)
+        drawing.place(devices["tap"], x, y)
+        drawing.cut(1, x + 1.0, y + 0.18)
+        u += 2.5
+
+    # triode units between the out bus and the b bus
+    for index in range(8):
+        x, y = strip(plan.first_unit + index * plan.pitch, plan.activ_v)
+        ends = draw_unit(drawing, plan, x, y, b + plan.b_v, b + plan.out_v)
+        drawing.cut(2, *ends["drain"])
+        drawing.cut(2, *ends["source"])
+        drawing.cut(1, *ends["vc"])
+        drawing.wire(2, [ends["vc"], (ends["vc"][0], b + plan.ring_v)], 0.3)
+
+    # buses, both on into the corner square, with a vss shield between them
+    drawing.wire(3, [strip(0, plan.out_v), square(6.0, plan.out_v)], 0.3)
+    drawing.wire(3, [strip(0, plan.b_v), square(3.7, plan.b_v)], 0.3)
+    drawing.wire(3, [strip(0.5, plan.shield_v), square(3.0, plan.shield_v)], 0.2)
+    drawing.via(*strip(0.6, plan.shield_v), 3, 4)
+    drawing.wire(4, [strip(0.6, plan.shield_v), strip(0.6, plan.vss_v)], 0.3)
+    drawing.via(*strip(0.6, plan.vss_v), 2, 4)
+
+    # common-mode feeds, vcm at their left ends
+    # The out feed's far head sits in a gap between units, where no source stub comes down, and the b feed
+    # lies 1.2 um further on so that its bridge clears that stub.
+    length = plan.sizes["feed_l"] + 0.28
+    gaps = [plan.first_unit + index * plan.pitch + (plan.pitch + plan.nmos_width) / 2 - 0.45 for index in range(8)]
+    fitting = [gap for gap in gaps if gap - length >= 1.0 and gap + 1.7 <= 2 * b - 0.8]
+    if not fitting:
+        raise SystemExit("the common-mode feeds do not fit along the strip")
+    out_start = max(fitting) - length
+    near, far = horizontal_resistor(drawing, devices["feed_res"], out_start, plan.out_feed_v, plan, 0.5)
+    drawing.cut(1, *near)
+    drawing.wire(2, [near, (near[0], b + plan.vcm_v)], 0.3)
+    drawing.via(*far, 1, 2)
+    drawing.wire(2, [far, (far[0], b + plan.out_v)], 0.3)
+    drawing.cut(2, far[0], b + plan.out_v)
+    near, far = horizontal_resistor(drawing, devices["feed_res"], out_start + 1.2, plan.b_feed_v, plan, 0.5)
+    drawing.cut(1, *near)
+    drawing.wire(2, [near, (near[0], b + plan.vcm_v)], 0.3)
+    bridge(drawing, far, b + plan.b_v)
+
+    # stage 1 resistor; its right head is the input node, inside the corner square
+    near, far = horizontal_resistor(drawing, devices["r1_res"], 2 * b + 1.0 - plan.sizes["r1_l"], plan.r1_v, plan,
+                                    plan.sizes["r1_w"])
+    bridge(drawing, near, b + plan.b_v)
+    input_node = far
+
+    # corner square: C1 and C2 of branch 3, fed by branch 3's buses from below
+    c1, c2 = plan.sizes["c1_w"], plan.sizes["c2_w"]
+    out3_s, b3_s = plan.out_v, plan.b_v
+    c1_lower, c2_lower = (1.1, 9.0), (9.6, 2.1)
+    drawing.place(devices["c1_cap"], *square(*c1_lower))
+    drawing.place(devices["c2_cap"], *square(*c2_lower))
+
+    # out3 up to C2's plate, and on to its port at the outer edge
+    drawing.wire(3, [square(out3_s, 0), square(out3_s, 3.5)], 0.3)
+    drawing.via(*square(out3_s, 3.5), 3, 4)
+    drawing.wire(4, [square(out3_s, 3.5), square(c2_lower[0] - 1.0, 3.5)], 0.3)
+    drawing.metal(5, *square(c2_lower[0] - 1.4, 3.1), *square(c2_lower[0] - 0.6, 3.9))
+    drawing.via(*square(c2_lower[0] - 1.0, 3.5), 4, 5)
+    port_t = c2_lower[1] + c2 / 2
+    drawing.wire(5, [square(c2_lower[0] + c2 + 0.6, port_t), square(plan.height - 0.4, port_t)], 0.6)
+    ports["out3"] = square(plan.height - 0.4, port_t)
+
+    # b3 up to C1's plate
+    tab_t = c1_lower[1] + c1 / 2
+    drawing.wire(3, [square(b3_s, 0), square(b3_s, tab_t)], 0.3)
+    drawing.via(*square(b3_s, tab_t), 3, 5)
+    drawing.metal(5, *square(c1_lower[0] + c1 + 0.5, tab_t - 0.4), *square(b3_s + 0.3, tab_t + 0.4))
+
+    # b0 across to C2's top plate, on Metal5 to keep clear of out
+    drawing.via(*square(3.5, plan.b_v), 3, 5)
+    drawing.wire(5, [square(3.5, plan.b_v), square(11.0, plan.b_v)], 0.4)
+    drawing.via(*square(11.0, plan.b_v), 5, 6)
+    drawing.wire(6, [square(11.0, plan.b_v), square(11.0, c2_lower[1] + c2 / 2)], 1.64)
+
+    # input node up to C1's top plate and to TopMetal2 for the input bar
+    drawing.via(*input_node, 1, 4)
+    a_s = input_node[0] - b
+    drawing.wire(4, [input_node, square(a_s, c1_lower[1] - 1.2)], 0.3)
+    drawing.via(*square(a_s, c1_lower[1] - 1.2), 4, 6)
+    drawing.metal(6, *square(a_s - 0.82, c1_lower[1] - 2.02), *square(a_s + 0.82, c1_lower[1] + c1 - 0.185))
+    exit_s = c1_lower[0] + c1 / 2
+    drawing.metal(6, *square(exit_s - 0.95, c1_lower[1] + c1 - 0.6), *square(exit_s + 0.95, plan.height - 0.05))
+    drawing.via(*square(exit_s, plan.height - 1.0), 6, 7)
+    ports["a0"] = square(exit_s, plan.height - 1.0)
+
+    # neutralizer Rn0 from b3 to out0
+    near, far = plan.rn_heads
+    drawing.place(devices["rn_res"], *square(plan.rn_start, plan.rn_t + plan.sizes["rn_w"] / 2), rotation=-90)
+    drawing.via(*square(near, plan.rn_t), 1, 3)
+    drawing.wire(3, [square(b3_s, plan.rn_t), square(near, plan.rn_t)], 0.4)
+    drawing.via(*square(6.0, plan.out_v), 3, 4)
+    drawing.wire(4, [square(6.0, plan.out_v), square(6.0, 8.0), square(far, 8.0), square(far, plan.rn_t)], 0.3)
+    drawing.via(*square(far, plan.rn_t), 1, 4)
+    return drawing, ports
+
+
+def bridge(drawing, head, bus_y):
+    """A resistor head up to the b bus on Metal4, over the buses in between."""
+    drawing.via(*head, 1, 4)
+    drawing.wire(4, [head, (head[0], bus_y)], 0.3)
+    drawing.via(head[0], bus_y, 3, 4)
+
+
+# CORE
+
+def draw_core(plan, branch, ports):
+    top, b = Drawing("ppf_core"), plan.half
+    for quarter in range(4):
+        top.cell.add(gdstk.Reference(branch.cell, (0, 0), rotation=quarter * math.pi / 2))
+
+    # replica unit in the centre, its gate resistor under the vc spoke
+    spoke_x = -4.0
+    ends = draw_unit(top, plan, spoke_x + 1.25, -4.0, -5.2, -6.0)
+    top.via(*ends["vc"], 1, 4)
+    top.wire(4, [ends["vc"], (spoke_x, b + plan.ring_v)], 0.3)
+    top.via(spoke_x, b + plan.ring_v, 2, 4)
+    top.label("vrt", 2, *ends["drain"])
+    top.label("rs", 2, *ends["source"])
+
+    # input bars on TopMetal2, around the outside
+    reach = b + plan.height + 2.0
+    for quarter, name in ((0, "inp"), (2, "inn")):
+        first, second = turned(ports["a0"], quarter), turned(ports["a0"], quarter + 1)
+        corner = turned((-reach, reach), quarter)
+        path = [first, turned((ports["a0"][0], reach), quarter), corner, turned((-reach, ports["a0"][0]), quarter), second]
+        top.wire(7, path, 2.0)
+        top.label(name, 7, *turned((0, reach), quarter))
+
+    # port labels
+    for quarter in range(4):
+        top.label(f"out{(quarter + 3) % 4}", 5, *turned(ports["out3"], quarter))
+    for name in ("vss", "vcm", "vc"):
+        top.label(name, 2, *ports[name])
+    return top
+
+
+def main():
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "ppf_core.gds"
+    sizes = read_sizes(ROOT / "circuits" / "sizes.inc")
+    if round(sizes["unit_ng"]) != 2:
+        raise SystemExit("the unit is drawn for ng = 2 (one drain between two sources)")
+    devices = kit_devices(sizes)
+    plan = Plan(sizes, devices)
+    branch, ports = draw_branch(plan)
+    core = draw_core(plan, branch, ports)
+
+    library = gdstk.Library("ppf_core", unit=1e-6, precision=1e-9)
+    library.add(core.cell, *core.cell.dependencies(True))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(target)
+    (x0, y0), (x1, y1) = core.cell.bounding_box()
+    print(f"wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
