@@ -4,7 +4,7 @@ SIGNOFF = signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes typical corners crossed layout budgets test unit signoff pending clean
+.PHONY: all tables sizes typical corners crossed layout pex budgets test unit signoff pending clean
 
 all: sizes
 
@@ -17,11 +17,11 @@ build/tables/done: design/tables/build.py $(wildcard design/tables/*.sp) signoff
 sizes: tables
 	$(PYTHON) design/size.py
 
-typical: sizes
+typical: sizes layout
 	$(SIGNOFF) sim signoff/henqg.toml typical --corner tt -j $(JOBS)
 
 # Both runs go on when a row misses, and the target exits with the worse status.
-corners: sizes
+corners: sizes layout
 	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower -j $(JOBS); first=$$?; \
 	$(SIGNOFF) sim signoff/henqg.toml trim --corner ff_cold --samples 200 -j $(JOBS) --out build/signoff/ff_cold_200; second=$$?; \
 	exit $$(( first > second ? first : second ))
@@ -32,7 +32,7 @@ corners: sizes
 # when a circuit or bench changes during the run.
 CROSSED = sx_cold,sx_hot,fx_cold,fx_hot,ff_hot_low
 
-crossed:
+crossed: sizes layout
 	@mkdir -p build/work
 	@{ date -u +%FT%TZ; git rev-parse HEAD; git status --short; grep '^\*' circuits/sizes.inc; } > build/work/crossed.log
 	@md5sum circuits/* benches/*.py henqg/*.py > build/work/crossed.md5
@@ -49,6 +49,11 @@ layout:
 
 # Gain, mismatch and floor budgets of the whole macro, outside CI. COMMIT=rev takes the
 # circuits from a commit, so that a run is not spoiled by edits in the working tree.
+# The drawn core's extraction, then the typical bench of the macro on it.
+pex: sizes layout
+	$(SIGNOFF) extract signoff/ppf_core.toml ppf_core
+	$(SIGNOFF) sim signoff/henqg.toml typical --corner tt -j $(JOBS)
+
 budgets: tables
 	$(PYTHON) design/budgets.py $(if $(COMMIT),--commit $(COMMIT))
 

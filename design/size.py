@@ -44,6 +44,9 @@ IREF_PIN = 0.5
 # tighter of that and the shared vc ceiling.
 OUTPUT_SWING_UT = 2.3
 RN_W = 2.0  # neutralizer width, um
+# Wiring from b_k to out_k of the drawn core lies across R2 like the gate bridge.
+# The value is the extracted one (signoff extract signoff/ppf_core.toml ppf_core).
+WIRING_BRIDGE = 0.0
 NEUTRALIZER_SCALE = 1.1  # from trims at ss_hot and ff_cold, see the design notes
 WIDTHS = np.arange(0.60, 6.01, 0.04)  # two fingers on a 20 nm grid
 
@@ -163,10 +166,11 @@ def main():
     # a few percent, while r moves from the slow to the fast corners, so it is sized for
     # the middle of the corners' bridge, less the share that its own parasitics add.
     bridges = [row["r"] for row in rows]
-    r_mid = (min(bridges) + max(bridges)) / 2
+    r_wire = 2 * math.pi * CENTRE * WIRING_BRIDGE * r2
+    r_mid = (min(bridges) + max(bridges)) / 2 + r_wire
     rn = r2 / r_mid * NEUTRALIZER_SCALE
     rn_l = (rn - tt["rppd_ends"] / RN_W) / (tt["rppd_per_um"] / RN_W)
-    derive(f"bridge r {min(bridges):.2f} to {max(bridges):.2f} over corners; neutralizer {rn:.0f} ohm for r {r_mid:.3f}: rppd {RN_W:g} x {rn_l:.2f} um")
+    derive(f"bridge r {min(bridges):.2f} to {max(bridges):.2f} over corners, {r_wire:.3f} more from {WIRING_BRIDGE * 1e15:.2f} fF of wiring; neutralizer {rn:.0f} ohm for r {r_mid:.3f}: rppd {RN_W:g} x {rn_l:.2f} um")
 
     # GATE AND FEED RESISTORS
     gate_l = (GATE_OHMS - tt["rhigh_ends"]) / tt["rhigh_per_um"]
