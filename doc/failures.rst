@@ -135,3 +135,11 @@ With no mismatch, the first cut's best code at ss_hot gave 38.5 dB of image reje
 
 - Cause: the capacitor neutralizer from the opposite phase cancels the bridge's susceptance but leaves an amplitude error wherever stage 1 sits far from its zero, and ss_hot is the farthest. A development run of the second cut with the capacitor put back gave 41.5 dB at ss_hot.
 - Fix: an rppd conductance from the lagging input (r G2, sized for the middle of the corners' bridge) cancels the bridge for the image and adds to the wanted output. ss_hot now sits at its floor. ff_cold lost 1.2 dB, because its bridge ratio (0.28) is the farthest above the middle and rppd sits 11% low there.
+
+A recovered operating point read as a failure
+---------------------------------------------
+
+In the 200-sample run at ff_cold, two samples lost one code in the middle of their range (code 3 of sample 21, code 5 of sample 97), and the trim flagged their selected code as sitting at an end. Their logs show that ngspice's gmin stepping failed and source stepping then converged, and the .ac ran on that operating point.
+
+- Cause: henqg/spice.py treated "gmin stepping failed" as a failed run.
+- Fix: only a failed source step or a transient operating point counts as a failure, with tests on both logs.

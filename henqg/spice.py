@@ -8,9 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # levels above the leaf blocks, which the netlist from signoff does not carry
 PARENTS = ["circuits/replica_loop.spice", "circuits/henqg.spice"]
 
+# A failed gmin step is not listed, because ngspice goes on to source stepping and
+# reports that only if it fails as well.
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
-    r"gmin stepping failed|source stepping failed|iteration limit reached|no such vector|"
+    r"source stepping failed|iteration limit reached|no such vector|"
     r"measure .* failed|is not a valid .* line|unable to open|undefined parameter",
     re.I | re.M,
 )
@@ -55,11 +57,16 @@ def run(text, folder, name):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}")
+    check(log, name)
+    return log
+
+
+def check(log, name):
+    """Raise SimulationError when the log shows a failed or replaced analysis."""
     if found := FAILURE.search(log):
         raise SimulationError(f"{name}: {found.group(0).strip()}")
     if found := FALLBACK.search(log):
         raise SimulationError(f"{name}: operating point did not converge ({found.group(0).strip()})")
-    return log
 
 
 def values(log):

@@ -1,0 +1,26 @@
+from pathlib import Path
+
+import pytest
+
+from henqg import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_recovered_operating_point_is_accepted():
+    spice.check((CASES / "log_gmin_recovered.txt").read_text(), "code_3")
+
+
+def test_failed_source_stepping_is_rejected():
+    with pytest.raises(spice.SimulationError, match="source stepping failed"):
+        spice.check((CASES / "log_source_failed.txt").read_text(), "code_3")
+
+
+def test_transient_operating_point_alone_is_rejected():
+    with pytest.raises(spice.SimulationError, match="did not converge"):
+        spice.check("Note: Transient op started\nvc = 0.9\n", "code_3")
+
+
+def test_values_take_the_last_print():
+    found = spice.values("vc = 0.8\nvrs = 1.0e-01\nvc = 0.9\n")
+    assert found == {"vc": 0.9, "vrs": 0.1}
