@@ -34,5 +34,5 @@ Results
      - 0.247 dB (sample 183)
 
 - Every sample meets both rows. The worst of 200 lies 2.7 sigma above the mean in phase and 3.2 sigma in amplitude, close to what a normal spread gives for 200 draws.
-- The selected code runs from 0 to 7 over the samples (4 with no mismatch), and in a few samples code 0 does not count, so the selected code sits at the lower end. The gain ranges from -7.79 to -7.35 dB.
+- The selected code runs from 0 to 7 over the samples (4 with no mismatch). Sample 161 selected code 0, the end of the range. Samples 21 and 97 lost a code in the middle of their range to a log check that read a recovered operating point as a failure, since mended (design failure notes, A recovered operating point read as a failure). The gain ranges from -7.79 to -7.35 dB.
 - The worst of the 20-sample run at the same commit was 1.27 deg and 0.205 dB, so the 20 samples of the sign-off rows understate the tail by about 0.1 deg and 0.04 dB here.
