@@ -134,30 +134,42 @@ def turned(point, quarters):
 # Branch 0 is a strip along the top side of a square hole, pinwheel fashion, and owns the corner square at its
 # right end. Strip coordinates (u along the strip from its left end, v away from the hole) and square coordinates
 # (s, t from the square's inner corner) are both in um. The other branches are branch 0 turned about the centre.
+# The out bus is a narrow Metal1 strap under the sources and the b bus a Metal2 line above the units, which
+# the drains reach from above, so the two stage-2 nodes never run side by side on one level.
 
 class Plan:
     def __init__(self, sizes, devices):
         self.sizes, self.devices = sizes, devices
         x0, y0, x1, y1 = extent(devices["unit_nmos"], 1)
         self.nmos_origin, self.nmos_width, self.unit_ws = (x0, y0), x1 - x0, y1 - y0
-        self.pitch = snap(self.nmos_width + 0.8 + 1.7)
+        self.pitch = snap(self.nmos_width + 0.28)
 
         # rows across the strip, from the hole outwards
         self.vss_v, self.vcm_v = 0.45, 1.3
         self.out_feed_v, self.b_feed_v, self.r1_v = 2.0, 3.4, 5.0
-        self.out_v, self.shield_v, self.b_v = 5.6, 6.4, 7.2  # vss between the buses, which would bridge R2
-        self.activ_v = 7.9
-        self.vc_v = snap(self.activ_v + self.unit_ws + 0.61 + sizes["gate_l"] + 0.28)
+        self.out_v = 6.1
+        self.activ_v = self.out_v + 0.305
+        unit_top = self.activ_v + self.unit_ws
+        self.b_v = snap(unit_top + 0.35)
 
-        # neutralizer in the corner square, where b of the lagging branch and out of this one arrive
-        self.rn_start, self.rn_t = 7.6, 10.5
+        # corner square: C2 low, the neutralizer across the top of the buses, C1 high
+        self.c2_lower = (7.6, 2.0)
+        self.rn_t = 8.9
+        self.rn_start = 0.6
+        if abs(self.rn_start + sizes["rn_l"] + 0.28 - self.b_v) < 0.8:
+            self.rn_start = snap(self.b_v - 0.28 - sizes["rn_l"])  # b head straight on the b column
         self.rn_heads = (self.rn_start - 0.28, self.rn_start + sizes["rn_l"] + 0.28)
-        self.ring_v = snap(max(self.vc_v, self.rn_heads[1] + 0.8))
+        self.c1_lower = (snap(max(self.b_v + 0.85, self.rn_heads[1] + 0.4)), 9.0)  # plate clear of the input via
+        self.ring_v = snap(max(unit_top + 1.3 + sizes["gate_l"] + 0.28, self.c1_lower[1] + sizes["c1_w"] + 0.9))
+        self.gate_res_v = snap(self.ring_v - 0.28 - sizes["gate_l"])
         self.height = snap(self.ring_v + 0.6)
 
-        self.first_unit = 1.9
-        units_end = self.first_unit + 7 * self.pitch + self.nmos_width
-        self.half = snap(max(units_end + 0.3, sizes["feed_l"] + 4.5, sizes["r1_l"] + 3.0) / 2)
+        # units from the left end; the feeds reach into the corner square with their vcm heads
+        self.first_unit = 1.5
+        self.units_end = self.first_unit + 7 * self.pitch + self.nmos_width
+        self.feed_span = sizes["feed_l"] + 0.56
+        self.b_feed_u, self.out_feed_u = 0.9, 2.1
+        self.half = snap(max(self.units_end + 0.6, self.out_feed_u + self.feed_span - 10.4) / 2)
 
     def strip(self, u, v):
         return u - self.half, v + self.half
@@ -165,42 +177,42 @@ class Plan:
     def square(self, s, t):
         return s + self.half, t + self.half
 
+    def gaps(self):
+        """Centres of the spaces between neighbouring units, along the strip."""
+        return [self.first_unit + index * self.pitch + (self.pitch + self.nmos_width) / 2 for index in range(7)]
+
 
 # UNIT
 
-def draw_unit(drawing, plan, x, y, drain_to, source_to):
-    """A triode unit with its gate resistor on its left; (x, y) is the lower left corner of its Activ.
-    Returns where its drain and source stubs end on Metal2, and its gate resistor's far head."""
+def draw_unit(drawing, plan, x, y, resistor_y):
+    """A triode unit with its gate resistor straight above it; (x, y) is the lower left corner of its Activ.
+    Returns its drain contact, the right end of its source strap and its gate resistor's far head."""
     nmos, ws, width = plan.devices["unit_nmos"], plan.unit_ws, plan.nmos_width
     drawing.place(nmos, x - plan.nmos_origin[0], y - plan.nmos_origin[1])
     top, middle = y + ws, x + width / 2
 
-    # gate strap across the fingers
+    # gate strap across the fingers, contacted beyond the left one
+    # The contact sits off the drain line so that the drain can leave upwards, away from the source columns.
     fingers = [polygon.bounding_box() for polygon in nmos.get_polygons(layer=5, datatype=0)]
-    drawing.box(POLY, x + min(f[0][0] for f in fingers), top + 0.17, x + max(f[1][0] for f in fingers), top + 0.51)
-    drawing.square(CONT, middle, top + 0.33, 0.16)
-    drawing.metal(1, middle - 0.13, top + 0.2, middle + 0.13, top + 0.46)
+    gate_x = x - 0.2
+    drawing.box(POLY, gate_x - 0.15, top + 0.17, x + max(f[1][0] for f in fingers), top + 0.51)
+    drawing.square(CONT, gate_x, top + 0.33, 0.16)
 
-    # gate resistor, its near head level with the strap
-    resistor_x, resistor_y = x - 1.5, top + 0.61
-    drawing.place(plan.devices["gate_res"], resistor_x, resistor_y)
-    drawing.metal(1, resistor_x + 0.02, top + 0.2, middle + 0.13, top + 0.46)
+    # gate resistor in line, its implants clear of the strap
+    drawing.place(plan.devices["gate_res"], gate_x - 0.25, resistor_y)
+    drawing.metal(1, gate_x - 0.13, top + 0.2, gate_x + 0.13, resistor_y - 0.15)
 
-    # drain in the middle, sources outside, each to its own Metal2 stub
-    drain_y = y + ws / 2
-    drawing.metal(1, middle - 0.145, drain_y - 0.2, middle + 0.145, drain_y + 0.2)
+    # drain in the middle, up over the strap; sources outside, down to a strap under the Activ
+    drain_y = top + 0.35
+    drawing.metal(1, middle - 0.105, top - 0.05, middle + 0.105, drain_y + 0.145)
     drawing.cut(1, middle, drain_y)
-    stub(drawing, middle, drain_y, drain_to)
     for polygon in nmos.get_polygons(layer=8, datatype=0):
         (left, _), (right, _) = polygon.bounding_box()
         if abs((left + right) / 2 - (plan.nmos_origin[0] + width / 2)) > 0.2:
-            drawing.metal(1, x + left - plan.nmos_origin[0], y - 0.5, x + right - plan.nmos_origin[0], y + 0.01)
-    drawing.metal(1, x + 0.07, y - 0.5, x + width + 0.35, y - 0.2)
-    source_x = x + width + 0.2
-    drawing.cut(1, source_x, y - 0.35)
-    stub(drawing, source_x, y - 0.35, source_to)
-    return {"drain": (middle, drain_to), "source": (source_x, source_to),
-            "vc": (resistor_x + 0.25, resistor_y + plan.sizes["gate_l"] + 0.28)}
+            drawing.metal(1, x + left - plan.nmos_origin[0], y - 0.41, x + right - plan.nmos_origin[0], y + 0.01)
+    drawing.metal(1, x + 0.07, y - 0.41, x + width - 0.07, y - 0.2)
+    return {"drain": (middle, drain_y), "source": (x + width - 0.07, y - 0.305),
+            "vc": (gate_x, resistor_y + plan.sizes["gate_l"] + 0.28)}
 
 
 def stub(drawing, x, y_from, y_to):
@@ -222,11 +234,11 @@ def horizontal_resistor(drawing, device, u_left, v_middle, plan, width):
 
 def draw_branch(plan):
     """Branch 0 with all its wiring, in the coordinates of the whole core."""
-    drawing, devices, b = Drawing("ppf_branch"), plan.devices, plan.half
+    drawing, devices, b, sizes = Drawing("ppf_branch"), plan.devices, plan.half, plan.sizes
     strip, square = plan.strip, plan.square
     ports = {}
 
-    # rings: vss over the substrate ties next to the hole, vcm, and vc outside the gate resistors
+    # rings: vss over the substrate ties next to the hole, vcm, and vc over the gate resistor heads
     for v, width in ((plan.vss_v, 0.5), (plan.vcm_v, 0.4), (plan.ring_v, 0.4)):
         drawing.wire(2, [(-(b + v), b + v), (b + v, b + v)], width)
     ports["vss"], ports["vcm"], ports["vc"] = (0, b + plan.vss_v), (0, b + plan.vcm_v), (0, b + plan.ring_v)
@@ -237,105 +249,91 @@ def draw_branch(plan):
         drawing.cut(1, x + 1.0, y + 0.18)
         u += 2.5
 
-    # triode units between the out bus and the b bus
+    # triode units on the out strap, the b bus above them
     for index in range(8):
         x, y = strip(plan.first_unit + index * plan.pitch, plan.activ_v)
-        ends = draw_unit(drawing, plan, x, y, b + plan.b_v, b + plan.out_v)
-        drawing.cut(2, *ends["drain"])
-        drawing.cut(2, *ends["source"])
+        ends = draw_unit(drawing, plan, x, y, b + plan.gate_res_v)
         drawing.cut(1, *ends["vc"])
-        drawing.wire(2, [ends["vc"], (ends["vc"][0], b + plan.ring_v)], 0.3)
+    out_end, b_end = plan.rn_heads[0], plan.c2_lower[0] + sizes["c2_w"] / 2
+    drawing.wire(1, [strip(-0.5, plan.out_v), square(out_end, plan.out_v)], 0.21)
 
-    # buses, both on into the corner square, with a vss shield between them
-    drawing.wire(3, [strip(0, plan.out_v), square(6.0, plan.out_v)], 0.3)
-    drawing.wire(3, [strip(0, plan.b_v), square(3.7, plan.b_v)], 0.3)
-    drawing.wire(3, [strip(0.5, plan.shield_v), square(3.0, plan.shield_v)], 0.2)
-    drawing.via(*strip(0.6, plan.shield_v), 3, 4)
-    drawing.wire(4, [strip(0.6, plan.shield_v), strip(0.6, plan.vss_v)], 0.3)
-    drawing.via(*strip(0.6, plan.vss_v), 2, 4)
+    # The b bus turns down at its end so that its TopMetal1 pad to C2 keeps the TopMetal1 space to C1 above.
+    drop_t = plan.c2_lower[1] + sizes["c2_w"] + 0.6 + 0.76
+    drawing.wire(2, [strip(-0.5, plan.b_v), square(b_end, plan.b_v), square(b_end, drop_t)], 0.2)
 
-    # common-mode feeds, vcm at their left ends
-    # The out feed's far head sits in a gap between units, where no source stub comes down, and the b feed
-    # lies 1.2 um further on so that its bridge clears that stub.
-    length = plan.sizes["feed_l"] + 0.28
-    gaps = [plan.first_unit + index * plan.pitch + (plan.pitch + plan.nmos_width) / 2 - 0.45 for index in range(8)]
-    fitting = [gap for gap in gaps if gap - length >= 1.0 and gap + 1.7 <= 2 * b - 0.8]
-    if not fitting:
-        raise SystemExit("the common-mode feeds do not fit along the strip")
-    out_start = max(fitting) - length
-    near, far = horizontal_resistor(drawing, devices["feed_res"], out_start, plan.out_feed_v, plan, 0.5)
+    # common-mode feeds, node heads at the left end, vcm heads in the corner square
+    ends = {}
+    for name, u_head, v in (("b", plan.b_feed_u, plan.b_feed_v), ("out", plan.out_feed_u, plan.out_feed_v)):
+        near, far = horizontal_resistor(drawing, devices["feed_res"], u_head + 0.28, v, plan, 0.5)
+        drawing.cut(1, *near)
+        drawing.cut(1, *far)
+        ends[name] = near, far
+    near, _ = ends["out"]
+    stub(drawing, near[0], near[1], b + plan.out_v)
+    drawing.cut(1, near[0], b + plan.out_v)
+    near, _ = ends["b"]
+    stub(drawing, near[0], near[1], b + plan.b_v)
+    vcm_end = max(far[0] for _, far in ends.values())
+    for _, far in ends.values():
+        stub(drawing, far[0], far[1], b + plan.vcm_v)
+    drawing.wire(2, [square(plan.vcm_v, plan.vcm_v), (vcm_end + 0.15, b + plan.vcm_v)], 0.4)
+
+    # stage 1 resistor from a gap between units into the corner square, where its far head is the input node
+    r1_span = sizes["r1_l"] + 0.4
+    gap = min(plan.gaps(), key=lambda u: abs(u + r1_span - 2 * b - 2.5))
+    near, far = horizontal_resistor(drawing, devices["r1_res"], gap + 0.2, plan.r1_v, plan, sizes["r1_w"])
     drawing.cut(1, *near)
-    drawing.wire(2, [near, (near[0], b + plan.vcm_v)], 0.3)
-    drawing.via(*far, 1, 2)
-    drawing.wire(2, [far, (far[0], b + plan.out_v)], 0.3)
-    drawing.cut(2, far[0], b + plan.out_v)
-    near, far = horizontal_resistor(drawing, devices["feed_res"], out_start + 1.2, plan.b_feed_v, plan, 0.5)
-    drawing.cut(1, *near)
-    drawing.wire(2, [near, (near[0], b + plan.vcm_v)], 0.3)
-    bridge(drawing, far, b + plan.b_v)
-
-    # stage 1 resistor; its right head is the input node, inside the corner square
-    near, far = horizontal_resistor(drawing, devices["r1_res"], 2 * b + 1.0 - plan.sizes["r1_l"], plan.r1_v, plan,
-                                    plan.sizes["r1_w"])
-    bridge(drawing, near, b + plan.b_v)
+    stub(drawing, near[0], near[1], b + plan.b_v)
     input_node = far
 
-    # corner square: C1 and C2 of branch 3, fed by branch 3's buses from below
-    c1, c2 = plan.sizes["c1_w"], plan.sizes["c2_w"]
+    # corner square: C1 and C2 of branch 3
+    c1, c2 = sizes["c1_w"], sizes["c2_w"]
     out3_s, b3_s = plan.out_v, plan.b_v
-    c1_lower, c2_lower = (1.1, 9.0), (9.6, 2.1)
+    c1_lower, c2_lower = plan.c1_lower, plan.c2_lower
     drawing.place(devices["c1_cap"], *square(*c1_lower))
     drawing.place(devices["c2_cap"], *square(*c2_lower))
 
     # out3 up to C2's plate, and on to its port at the outer edge
-    drawing.wire(3, [square(out3_s, 0), square(out3_s, 3.5)], 0.3)
-    drawing.via(*square(out3_s, 3.5), 3, 4)
-    drawing.wire(4, [square(out3_s, 3.5), square(c2_lower[0] - 1.0, 3.5)], 0.3)
-    drawing.metal(5, *square(c2_lower[0] - 1.4, 3.1), *square(c2_lower[0] - 0.6, 3.9))
-    drawing.via(*square(c2_lower[0] - 1.0, 3.5), 4, 5)
-    port_t = c2_lower[1] + c2 / 2
-    drawing.wire(5, [square(c2_lower[0] + c2 + 0.6, port_t), square(plan.height - 0.4, port_t)], 0.6)
-    ports["out3"] = square(plan.height - 0.4, port_t)
+    c2_t = c2_lower[1] + c2 / 2
+    drawing.via(*square(out3_s, 0.3), 1, 4)
+    drawing.wire(4, [square(out3_s, 0.3), square(out3_s, c2_t), square(c2_lower[0] - 0.8, c2_t)], 0.3)
+    drawing.via(*square(c2_lower[0] - 0.8, c2_t), 4, 5)
+    drawing.metal(5, *square(c2_lower[0] - 1.0, c2_t - 0.2), *square(c2_lower[0] - 0.5, c2_t + 0.2))
+    drawing.wire(5, [square(c2_lower[0] + c2 + 0.5, c2_t), square(plan.height - 0.2, c2_t)], 0.2)
+    ports["out3"] = square(plan.height - 0.3, c2_t)
 
-    # b3 up to C1's plate
-    tab_t = c1_lower[1] + c1 / 2
-    drawing.wire(3, [square(b3_s, 0), square(b3_s, tab_t)], 0.3)
-    drawing.via(*square(b3_s, tab_t), 3, 5)
-    drawing.metal(5, *square(c1_lower[0] + c1 + 0.5, tab_t - 0.4), *square(b3_s + 0.3, tab_t + 0.4))
+    # b0 over to C2's top plate
+    drawing.via(*square(b_end, drop_t), 2, 6)
+    drawing.wire(6, [square(b_end, drop_t), square(b_end, c2_t)], 1.64)
 
-    # b0 across to C2's top plate, on Metal5 to keep clear of out
-    drawing.via(*square(3.5, plan.b_v), 3, 5)
-    drawing.wire(5, [square(3.5, plan.b_v), square(11.0, plan.b_v)], 0.4)
-    drawing.via(*square(11.0, plan.b_v), 5, 6)
-    drawing.wire(6, [square(11.0, plan.b_v), square(11.0, c2_lower[1] + c2 / 2)], 1.64)
+    # neutralizer Rn0 from out0 at the end of its strap to b3 at the column
+    near, far = plan.rn_heads
+    if near < -1.0 or plan.c1_lower[0] + sizes["c1_w"] + 0.6 > plan.ring_v - 0.5:
+        raise SystemExit("the neutralizer does not fit across the corner square")
+    drawing.place(devices["rn_res"], *square(plan.rn_start, plan.rn_t + sizes["rn_w"] / 2), rotation=-90)
+    drawing.wire(1, [square(near, plan.out_v), square(near, plan.rn_t)], 0.3)
+    drawing.via(*square(far, plan.rn_t), 1, 3)
 
-    # input node up to C1's top plate and to TopMetal2 for the input bar
+    # b3 up the column to the neutralizer and C1's plate
+    c1_t = c1_lower[1] + c1 / 2
+    drawing.via(*square(b3_s, 0.3), 2, 3)
+    drawing.wire(3, [square(b3_s, 0.3), square(b3_s, c1_t)], 0.3)
+    drawing.wire(3, [square(b3_s, plan.rn_t), square(far, plan.rn_t)], 0.3)
+    drawing.via(*square(b3_s, c1_t), 3, 5)
+    drawing.metal(5, *square(b3_s, c1_t - 0.3), *square(c1_lower[0], c1_t + 0.3))
+
+    # input node over the neutralizer to C1's top plate, and to TopMetal2 for the input bar
     drawing.via(*input_node, 1, 4)
     a_s = input_node[0] - b
-    drawing.wire(4, [input_node, square(a_s, c1_lower[1] - 1.2)], 0.3)
-    drawing.via(*square(a_s, c1_lower[1] - 1.2), 4, 6)
-    drawing.metal(6, *square(a_s - 0.82, c1_lower[1] - 2.02), *square(a_s + 0.82, c1_lower[1] + c1 - 0.185))
+    rise_t, rise_s = plan.rn_t + 1.7, b3_s - 0.3
+    drawing.wire(4, [input_node, square(a_s, rise_t), square(rise_s, rise_t)], 0.3)
+    drawing.via(*square(rise_s, rise_t), 4, 6)
+    drawing.metal(6, *square(rise_s - 0.82, rise_t - 0.82), *square(c1_lower[0] + 0.5, rise_t + 0.82))
     exit_s = c1_lower[0] + c1 / 2
     drawing.metal(6, *square(exit_s - 0.95, c1_lower[1] + c1 - 0.6), *square(exit_s + 0.95, plan.height - 0.05))
     drawing.via(*square(exit_s, plan.height - 1.0), 6, 7)
     ports["a0"] = square(exit_s, plan.height - 1.0)
-
-    # neutralizer Rn0 from b3 to out0
-    near, far = plan.rn_heads
-    drawing.place(devices["rn_res"], *square(plan.rn_start, plan.rn_t + plan.sizes["rn_w"] / 2), rotation=-90)
-    drawing.via(*square(near, plan.rn_t), 1, 3)
-    drawing.wire(3, [square(b3_s, plan.rn_t), square(near, plan.rn_t)], 0.4)
-    drawing.via(*square(6.0, plan.out_v), 3, 4)
-    drawing.wire(4, [square(6.0, plan.out_v), square(6.0, 8.0), square(far, 8.0), square(far, plan.rn_t)], 0.3)
-    drawing.via(*square(far, plan.rn_t), 1, 4)
     return drawing, ports
-
-
-def bridge(drawing, head, bus_y):
-    """A resistor head up to the b bus on Metal4, over the buses in between."""
-    drawing.via(*head, 1, 4)
-    drawing.wire(4, [head, (head[0], bus_y)], 0.3)
-    drawing.via(head[0], bus_y, 3, 4)
 
 
 # CORE
@@ -345,14 +343,20 @@ def draw_core(plan, branch, ports):
     for quarter in range(4):
         top.cell.add(gdstk.Reference(branch.cell, (0, 0), rotation=quarter * math.pi / 2))
 
-    # replica unit in the centre, its gate resistor under the vc spoke
-    spoke_x = -4.0
-    ends = draw_unit(top, plan, spoke_x + 1.25, -4.0, -5.2, -6.0)
+    # replica unit in the centre, its vc spoke through a gap of branch 0
+    spoke_x = plan.strip(plan.gaps()[1], 0)[0]
+    x, y = spoke_x + 0.2, -4.0
+    ends = draw_unit(top, plan, x, y, y + plan.unit_ws + 1.3)
     top.via(*ends["vc"], 1, 4)
     top.wire(4, [ends["vc"], (spoke_x, b + plan.ring_v)], 0.3)
     top.via(spoke_x, b + plan.ring_v, 2, 4)
-    top.label("vrt", 2, *ends["drain"])
-    top.label("rs", 2, *ends["source"])
+    drain, source = ends["drain"], ends["source"]
+    stub(top, drain[0], drain[1], y - 1.2)
+    top.metal(1, source[0] - 0.1, source[1] - 0.15, source[0] + 0.42, source[1] + 0.15)
+    top.cut(1, source[0] + 0.27, source[1])
+    stub(top, source[0] + 0.27, source[1], y - 1.2)
+    top.label("vrt", 2, drain[0], y - 1.2)
+    top.label("rs", 2, source[0] + 0.27, y - 1.2)
 
     # input bars on TopMetal2, around the outside
     reach = b + plan.height + 2.0
