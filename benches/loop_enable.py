@@ -12,8 +12,9 @@ SETTLE_BAND = 0.01
 
 
 PROBE = """
-* probe unit: gate follows a filter gate, 1 mV across, centred on VCM
-eprobe_g probe_g 0 xdut.xcore.xu0a.g 0 1
+* probe unit: gate on vc, as every filter gate is through its rhigh, 1 mV across, centred on VCM
+* The extracted core renames the filter gates, so the probe takes vc of the top level.
+eprobe_g probe_g 0 xdut.vc 0 1
 eprobe_d probe_d 0 xdut.vcm 0 1
 vprobe_d probe_dm probe_d 0.5m
 eprobe_s probe_sm 0 xdut.vcm 0 1

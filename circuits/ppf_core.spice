@@ -20,56 +20,54 @@ xc1_2 inn b2 cap_cmim w={c1_w} l={c1_l}
 xc1_3 inp b3 cap_cmim w={c1_w} l={c1_l}
 
 * common-mode feeds
-* The outputs get feeds of their own so that they stay at VCM while en is low and
-* every triode unit is off.
+* The outputs need no feeds of their own. While en is low and every triode unit is
+* off, each output still reaches VCM through its neutralizer.
 xrf0 vcm b0 vss rhigh w=0.5u l={feed_l}   ; about 70 kohm, no load at RF
 xrf1 vcm b1 vss rhigh w=0.5u l={feed_l}
 xrf2 vcm b2 vss rhigh w=0.5u l={feed_l}
 xrf3 vcm b3 vss rhigh w=0.5u l={feed_l}
-xro0 vcm out0 vss rhigh w=0.5u l={feed_l}
-xro1 vcm out1 vss rhigh w=0.5u l={feed_l}
-xro2 vcm out2 vss rhigh w=0.5u l={feed_l}
-xro3 vcm out3 vss rhigh w=0.5u l={feed_l}
 
 * stage 2 branch 0
-xu0a b0 out0 vc vss ppf_unit
-xu0b b0 out0 vc vss ppf_unit
-xu0c b0 out0 vc vss ppf_unit
-xu0d b0 out0 vc vss ppf_unit
-xu0e b0 out0 vc vss ppf_unit
-xu0f b0 out0 vc vss ppf_unit
-xu0g b0 out0 vc vss ppf_unit
-xu0h b0 out0 vc vss ppf_unit
+* The drain, the middle diffusion of two fingers, goes to the output, which is the
+* node that pays most for junction capacitance.
+xu0a out0 b0 vc vss ppf_unit
+xu0b out0 b0 vc vss ppf_unit
+xu0c out0 b0 vc vss ppf_unit
+xu0d out0 b0 vc vss ppf_unit
+xu0e out0 b0 vc vss ppf_unit
+xu0f out0 b0 vc vss ppf_unit
+xu0g out0 b0 vc vss ppf_unit
+xu0h out0 b0 vc vss ppf_unit
 
 * stage 2 branch 1
-xu1a b1 out1 vc vss ppf_unit
-xu1b b1 out1 vc vss ppf_unit
-xu1c b1 out1 vc vss ppf_unit
-xu1d b1 out1 vc vss ppf_unit
-xu1e b1 out1 vc vss ppf_unit
-xu1f b1 out1 vc vss ppf_unit
-xu1g b1 out1 vc vss ppf_unit
-xu1h b1 out1 vc vss ppf_unit
+xu1a out1 b1 vc vss ppf_unit
+xu1b out1 b1 vc vss ppf_unit
+xu1c out1 b1 vc vss ppf_unit
+xu1d out1 b1 vc vss ppf_unit
+xu1e out1 b1 vc vss ppf_unit
+xu1f out1 b1 vc vss ppf_unit
+xu1g out1 b1 vc vss ppf_unit
+xu1h out1 b1 vc vss ppf_unit
 
 * stage 2 branch 2
-xu2a b2 out2 vc vss ppf_unit
-xu2b b2 out2 vc vss ppf_unit
-xu2c b2 out2 vc vss ppf_unit
-xu2d b2 out2 vc vss ppf_unit
-xu2e b2 out2 vc vss ppf_unit
-xu2f b2 out2 vc vss ppf_unit
-xu2g b2 out2 vc vss ppf_unit
-xu2h b2 out2 vc vss ppf_unit
+xu2a out2 b2 vc vss ppf_unit
+xu2b out2 b2 vc vss ppf_unit
+xu2c out2 b2 vc vss ppf_unit
+xu2d out2 b2 vc vss ppf_unit
+xu2e out2 b2 vc vss ppf_unit
+xu2f out2 b2 vc vss ppf_unit
+xu2g out2 b2 vc vss ppf_unit
+xu2h out2 b2 vc vss ppf_unit
 
 * stage 2 branch 3
-xu3a b3 out3 vc vss ppf_unit
-xu3b b3 out3 vc vss ppf_unit
-xu3c b3 out3 vc vss ppf_unit
-xu3d b3 out3 vc vss ppf_unit
-xu3e b3 out3 vc vss ppf_unit
-xu3f b3 out3 vc vss ppf_unit
-xu3g b3 out3 vc vss ppf_unit
-xu3h b3 out3 vc vss ppf_unit
+xu3a out3 b3 vc vss ppf_unit
+xu3b out3 b3 vc vss ppf_unit
+xu3c out3 b3 vc vss ppf_unit
+xu3d out3 b3 vc vss ppf_unit
+xu3e out3 b3 vc vss ppf_unit
+xu3f out3 b3 vc vss ppf_unit
+xu3g out3 b3 vc vss ppf_unit
+xu3h out3 b3 vc vss ppf_unit
 
 * stage 2 capacitors
 xc2_0 b1 out0 cap_cmim w={c2_w} l={c2_l}   ; C2 with eight units puts the second zero at 60 GHz, centre code

@@ -46,7 +46,7 @@ OUTPUT_SWING_UT = 2.3
 RN_W = 2.0  # neutralizer width, um
 # Wiring from b_k to out_k of the drawn core lies across R2 like the gate bridge.
 # The value is the extracted one (signoff extract signoff/ppf_core.toml ppf_core).
-WIRING_BRIDGE = 0.0
+WIRING_BRIDGE = 2.29e-15
 NEUTRALIZER_SCALE = 1.1  # from trims at ss_hot and ff_cold, see the design notes
 WIDTHS = np.arange(0.60, 6.01, 0.04)  # two fingers on a 20 nm grid
 

@@ -134,8 +134,9 @@ def turned(point, quarters):
 # Branch 0 is a strip along the top side of a square hole, pinwheel fashion, and owns the corner square at its
 # right end. Strip coordinates (u along the strip from its left end, v away from the hole) and square coordinates
 # (s, t from the square's inner corner) are both in um. The other branches are branch 0 turned about the centre.
-# The out bus is a narrow Metal1 strap under the sources and the b bus a Metal2 line above the units, which
-# the drains reach from above, so the two stage-2 nodes never run side by side on one level.
+# The out bus is a narrow Metal1 strap under the units, which takes their middle diffusions, and the b bus a
+# Metal2 line above them, which their outer diffusions reach from above, so the two stage-2 nodes never run
+# side by side on one level and the out node carries the smaller junction.
 
 class Plan:
     def __init__(self, sizes, devices):
@@ -146,7 +147,7 @@ class Plan:
 
         # rows across the strip, from the hole outwards
         self.vss_v, self.vcm_v = 0.45, 1.3
-        self.out_feed_v, self.b_feed_v, self.r1_v = 2.0, 3.4, 5.0
+        self.b_feed_v, self.r1_v = 3.4, 5.0
         self.out_v = 6.1
         self.activ_v = self.out_v + 0.305
         unit_top = self.activ_v + self.unit_ws
@@ -168,8 +169,8 @@ class Plan:
         self.first_unit = 1.5
         self.units_end = self.first_unit + 7 * self.pitch + self.nmos_width
         self.feed_span = sizes["feed_l"] + 0.56
-        self.b_feed_u, self.out_feed_u = 0.9, 2.1
-        self.half = snap(max(self.units_end + 0.6, self.out_feed_u + self.feed_span - 10.4) / 2)
+        self.b_feed_u = 0.9
+        self.half = snap(max(self.units_end + 0.6, self.b_feed_u + self.feed_span - 10.4) / 2)
 
     def strip(self, u, v):
         return u - self.half, v + self.half
@@ -184,34 +185,45 @@ class Plan:
 
 # UNIT
 
-def draw_unit(drawing, plan, x, y, resistor_y):
+def draw_unit(drawing, plan, x, y, resistor_y, flipped=False):
     """A triode unit with its gate resistor straight above it; (x, y) is the lower left corner of its Activ.
-    Returns its drain contact, the right end of its source strap and its gate resistor's far head."""
+    Returns its drain contact, the right end of its source strap and its gate resistor's far head.
+
+    A flipped unit takes its middle diffusion down to the strap and its outer diffusions up, so the strap
+    gets the smaller junction, and its gate is contacted above the middle finger gap."""
     nmos, ws, width = plan.devices["unit_nmos"], plan.unit_ws, plan.nmos_width
     drawing.place(nmos, x - plan.nmos_origin[0], y - plan.nmos_origin[1])
     top, middle = y + ws, x + width / 2
 
-    # gate strap across the fingers, contacted beyond the left one
-    # The contact sits off the drain line so that the drain can leave upwards, away from the source columns.
+    # gate strap across the fingers
+    # Unflipped, the contact sits off the drain line so that the drain can leave upwards, away from the
+    # source columns. Flipped, the middle column leaves downwards and the contact sits above it.
     fingers = [polygon.bounding_box() for polygon in nmos.get_polygons(layer=5, datatype=0)]
-    gate_x = x - 0.2
-    drawing.box(POLY, gate_x - 0.15, top + 0.17, x + max(f[1][0] for f in fingers), top + 0.51)
+    gate_x = middle if flipped else x - 0.2
+    drawing.box(POLY, min(gate_x - 0.15, x + min(f[0][0] for f in fingers)), top + 0.17,
+                x + max(f[1][0] for f in fingers), top + 0.51)
     drawing.square(CONT, gate_x, top + 0.33, 0.16)
 
     # gate resistor in line, its implants clear of the strap
     drawing.place(plan.devices["gate_res"], gate_x - 0.25, resistor_y)
     drawing.metal(1, gate_x - 0.13, top + 0.2, gate_x + 0.13, resistor_y - 0.15)
 
-    # drain in the middle, up over the strap; sources outside, down to a strap under the Activ
-    drain_y = top + 0.35
-    drawing.metal(1, middle - 0.105, top - 0.05, middle + 0.105, drain_y + 0.145)
-    drawing.cut(1, middle, drain_y)
+    # one kind of diffusion up over the strap to a cut, the other down to a strap under the Activ
+    riser_y = top + 0.35
+    columns = []
     for polygon in nmos.get_polygons(layer=8, datatype=0):
         (left, _), (right, _) = polygon.bounding_box()
-        if abs((left + right) / 2 - (plan.nmos_origin[0] + width / 2)) > 0.2:
-            drawing.metal(1, x + left - plan.nmos_origin[0], y - 0.41, x + right - plan.nmos_origin[0], y + 0.01)
+        columns.append((x + left - plan.nmos_origin[0], x + right - plan.nmos_origin[0]))
+    for left, right in columns:
+        inner = abs((left + right) / 2 - middle) <= 0.2
+        if inner != flipped:
+            centre = (left + right) / 2
+            drawing.metal(1, centre - 0.105, top - 0.05, centre + 0.105, riser_y + 0.145)
+            drawing.cut(1, centre, riser_y)
+        else:
+            drawing.metal(1, left, y - 0.41, right, y + 0.01)
     drawing.metal(1, x + 0.07, y - 0.41, x + width - 0.07, y - 0.2)
-    return {"drain": (middle, drain_y), "source": (x + width - 0.07, y - 0.305),
+    return {"drain": (middle, riser_y), "source": (x + width - 0.07, y - 0.305),
             "vc": (gate_x, resistor_y + plan.sizes["gate_l"] + 0.28)}
 
 
@@ -252,7 +264,7 @@ def draw_branch(plan):
     # triode units on the out strap, the b bus above them
     for index in range(8):
         x, y = strip(plan.first_unit + index * plan.pitch, plan.activ_v)
-        ends = draw_unit(drawing, plan, x, y, b + plan.gate_res_v)
+        ends = draw_unit(drawing, plan, x, y, b + plan.gate_res_v, flipped=True)
         drawing.cut(1, *ends["vc"])
     out_end, b_end = plan.rn_heads[0], plan.c2_lower[0] + sizes["c2_w"] / 2
     drawing.wire(1, [strip(-0.5, plan.out_v), square(out_end, plan.out_v)], 0.21)
@@ -263,14 +275,11 @@ def draw_branch(plan):
 
     # common-mode feeds, node heads at the left end, vcm heads in the corner square
     ends = {}
-    for name, u_head, v in (("b", plan.b_feed_u, plan.b_feed_v), ("out", plan.out_feed_u, plan.out_feed_v)):
+    for name, u_head, v in (("b", plan.b_feed_u, plan.b_feed_v),):
         near, far = horizontal_resistor(drawing, devices["feed_res"], u_head + 0.28, v, plan, 0.5)
         drawing.cut(1, *near)
         drawing.cut(1, *far)
         ends[name] = near, far
-    near, _ = ends["out"]
-    stub(drawing, near[0], near[1], b + plan.out_v)
-    drawing.cut(1, near[0], b + plan.out_v)
     near, _ = ends["b"]
     stub(drawing, near[0], near[1], b + plan.b_v)
     vcm_end = max(far[0] for _, far in ends.values())
