@@ -309,3 +309,43 @@ Development runs led to five changes that the plan did not have: VCM below the p
      - margin
      - None beyond the window. The trim prints code_high in each sample, and the datasheet takes the valid range from the worst sample.
      - trim at ss_hot with 20 samples (code_high 14 to 15)
+
+Changes while drawing the core
+------------------------------
+
+The extracted core first cost 3 dB of gain (failure notes, third gain attempt). These changes followed, each checked against the case it could open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - Id
+     - Change and the case checked
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The four output feeds were dropped. With en low every unit is off, which is why the outputs once had feeds.
+     - none
+     - Each output reaches VCM through its rppd neutralizer and the input feed of the lagging branch, so the operating point with en low still converges.
+     - loop_enable (operating point with en low, idle current)
+   * - D2
+     - The units' inner diffusion now goes to the stage-2 output. The replica keeps its old orientation, and a triode device is symmetric at DC.
+     - none
+     - The schematic names the output as each unit's drain, so LVS checks the orientation.
+     - ppf_core lvs, trim at every corner
+   * - D3
+     - The follower's stopper fell from 65 to 57 ohm and its coupling rose to 0.6 pF, which leaves less margin against base inductance.
+     - margin
+     - None. At ff_cold it rings by 8% with 150 pH and oscillates with 200 pH in a development run, against the 100 pH that the row covers.
+     - follower bench (0 to 100 pH at every corner)
+   * - D4
+     - The extracted core renames its inner nets, so the enable bench's probe, whose gate followed the gate of one filter unit, was left floating and the operating point failed.
+     - blocks (false fail)
+     - The probe's gate follows vc, which every filter gate follows through its rhigh.
+     - loop_enable on the extracted core
+   * - D5
+     - The b to out coupling inside the drawn units (2.3 fF a branch) adds to the gate bridge, which the neutralizer was sized for alone (review finding L2).
+     - blocks amplitude at ss_hot
+     - design/size.py adds the extracted coupling to the bridge before it sizes the neutralizer (529 ohm at tt). At ss_hot the best-code amplitude error is 0.12 dB with it and 0.29 dB without.
+     - core bench and trim at every corner on the extracted core

@@ -23,6 +23,35 @@ Attempt 3, second cut (unit width 1.40 um at VCM 0.165 V, R1 = 68 ohm, driver si
 - The plan's forecast for the driver did not hold. A quarter more driver current at ss_hot gains 0.2 dB, because its loss is its output impedance against the filter, not its bias. Fewer but denser driver devices lose gain (six emitters a side 0.5 dB, four 1.4 dB).
 - Each femtofarad of wiring on a stage-2 output costs 0.17 dB at ss_hot and on a stage-2 input 0.08 dB, so the drawn core's wiring decides the margin that is left.
 
+The drawn core then took most of that margin. The extracted figures below are the trim with no mismatch (``signoff sim signoff/henqg.toml trim --samples 0``, 2026-12-20) at ss_hot, each with the neutralizer sized for that layout's b to out wiring where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Wiring on out, b, b to out
+     - Gain at ss_hot
+   * - schematic, no wiring
+     - none
+     - -10.81 dB
+   * - first drawing, 68.6 um square, shielded Metal3 buses
+     - 14.1, 14.0, 3.3 fF
+     - -13.90 dB
+   * - compact drawing, 51.7 um square, units at 1.6 um pitch
+     - 6.3, 10.0, 2.2 fF
+     - -12.23 dB, -12.41 dB with the neutralizer resized
+   * - output feeds dropped, units drained into the outputs, neutralizer resized
+     - 6.1, 10.9, 2.3 fF
+     - -11.96 dB
+   * - follower coupling 0.4 to 0.6 pF, stopper 65 to 57 ohm
+     - the same
+     - -11.84 dB
+
+- The outputs need no common-mode feeds of their own once the neutralizer is a resistor, because each output reaches VCM through it while en is low. Dropping them gained 0.2 dB.
+- A unit of two fingers has one inner diffusion against two outer ones. With the inner one on the output, 1.7 um2 of junction area and 16 um of its perimeter move from the output to the stage-2 input of each branch, worth 0.24 dB.
+- The b to out coupling (2.3 fF) sits mostly inside the units, between their inner and outer contact columns, so no wiring change removes it. It adds to the gate bridge, so design/size.py takes the extracted value into the neutralizer.
+- The follower's smaller stopper leaves its base inductance margin smaller: at ff_cold it rings by 8% with 150 pH and oscillates with 200 pH, against 10.5% at 200 pH for the first follower.
+
 Replica source offset rejected whole samples
 --------------------------------------------
 
