@@ -18,27 +18,60 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/henqg.toml`, run by `bash .ci/run` in a clean clone on 2026-12-19. Every figure comes from the schematic with estimated wire loads. No layout is drawn and the model is not built yet, so no figure is extracted or from the model. Rows with mismatch take the worst of 20 samples at each corner.
+The tables are spec/table.md of `signoff run` on each configuration, run by `bash .ci/run` in a clean clone on 2026-12-20 (commit e23787a). "extracted core" means the filter core from its drawn layout (capacitance only) with every other block as schematic; "schematic" means no drawn block takes part. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold); every other row is the worst of the four corners.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| worst \|I-Q phase - 90\| from 57 to 64 GHz at the code with the best worst-case image rejection | at most 2.5 | 1.6243 | deg | ss_hot sample 15 | 0.0979 | 1.6243 | met on the schematic |
-| worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the same selected code | at most 0.5 | 0.4679 | dB | ss_hot sample 20 | 0.0075 | 0.4679 | met on the schematic |
-| change of I-Q phase imbalance from 100 to 600 mVpp input at 60 GHz, code 8 | at most 1 | 0.6674 | deg | ss_hot | 0.1475 | 0.6674 | met on the schematic |
-| differential input pins to the weaker differential output at 60 GHz, selected code | at least -12 | -15.666 | dB | ss_hot | -15.666 | -12.072 | missed on the schematic |
-| replica loop, worst over the codes at which it regulates | at least 55 | 73.12 | deg | ff_cold | 73.12 | 80.51 | met on the schematic |
-| flipped voltage follower holding the replica drain, worst over the same codes | at least 55 | 95.34 | deg | ss_cold | 95.34 | 98.54 | met on the schematic |
-| from enable until a filter device stays within 1% of its final resistance | at most 2 | 0.7369 | us | ss_hot | 0.4822 | 0.7369 | met on the schematic |
-| both supplies together, 60 GHz 200 mVpp drive | at most 45 | 38.676 | mW | tt | 38.676 | 38.676 | met on the schematic |
-| \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 |  | dB |  |  |  | not measured |
-| 60 GHz transient, 200 mVpp through 50 ohm, selected code, typical corner | at most 0.5 | 0.0026 | dB | tt | 0.0026 | 0.0026 | met on the schematic |
-| the same 60 GHz transient at every corner | at most 0.5 | 0.138 | dB | ss_hot | 0.0026 | 0.138 | met on the schematic |
-| lowest centre frequency over the codes | at most 55 |  | GHz |  |  |  | not measured (stretch) |
-| highest centre frequency over the codes | at least 68 |  | GHz |  |  |  | not measured (stretch) |
-| worst image rejection over a 200-run mismatch spread, 57 to 64 GHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
-| output follower into 20 fF, 10 mV step from 150 ohm and 40 fF, overshoot of the settled step | at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
+signoff/henqg.toml (kind models), verdict SIGNOFF OPEN:
 
-The gain row is missed at every corner and stands on the pending list with its best figures, and the model rows wait for the model. doc/failures.rst records each attempt.
+| Row | What | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 2.5 deg | 1.372 | ff_cold sample 6 | extracted core | met |
+| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 0.5 dB | 0.2424 | ff_cold sample 1 | extracted core | met |
+| phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code | at most 1 deg | 0.5283 | ff_cold | extracted core | met |
+| gain | input pins to the weaker differential output at 60 GHz, selected code | at least -12 dB | -11.837 | ss_hot | extracted core | met |
+| loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.49 | ff_cold | extracted core | met |
+| vrt_phase_margin | VRT holder, worst over the same codes | at least 55 deg | 96.36 | ss_cold | extracted core | met |
+| loop_settle | from enable until a filter device stays within 1% of its final resistance | at most 2 us | 0.9321 | ss_hot | extracted core | met |
+| power | both supplies, 60 GHz 200 mVpp drive | at most 45 mW | 38.357 | tt | extracted core | met |
+| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 dB |  |  | model | not measured, pending |
+| quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, selected code | at most 0.5 dB | 0.0031 | tt | extracted core | met |
+| quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.0533 | ff_cold | extracted core | met |
+| tuning_low | lowest centre frequency over the codes (stretch) | at most 55 GHz |  |  | model | not measured |
+| tuning_high | highest centre frequency over the codes (stretch) | at least 68 GHz |  |  | model | not measured |
+| image_rejection_mc | worst image rejection over 200 mismatch runs (stretch) | at least 30 dB |  |  | model | not measured |
+| follower_overshoot | output follower step overshoot, 0 to 100 pH of base wiring | at most 10 % | 0 | every corner | schematic | met |
+| bias_startup | from supplies and iref up until a filter device is within 1% of its resistance | at most 2 us | 1.2797 | ss_hot | extracted core | met |
+
+signoff/ppf_core.toml (kind analog), DRC clean, LVS matched and extracted (2675 um2, 157 fF of wiring):
+
+| Row | What | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core_amp_imbalance | extracted core, rest as schematic, selected code | at most 0.5 dB | 0.1421 | ff_cold | extracted core | met, open as a tool row |
+| core_phase_imbalance | the same with 20 samples a corner | at most 2.5 deg | 1.372 | ff_cold sample 6 | extracted core | met, open as a tool row |
+| core_amp_imbalance_mc | the same with 20 samples a corner | at most 0.5 dB | 0.2424 | ff_cold sample 1 | extracted core | met, open as a tool row |
+| core_gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.837 | ss_hot | extracted core | met, open as a tool row |
+
+Every binding row that can be measured is met. model_agreement and the stretch rows wait for the Verilog-A model and stand on the pending list. The rows of the core's own configuration are met with the extracted core, but signoff judges a row of kind analog as extracted only when every block of its bench is drawn, and only the core is, so they stand on the pending list as tool rows. The selected code and whether it sits at an end are printed for every corner and sample. At ss_hot the selected code runs from 10 to 15 over the samples (12 with no mismatch), at ff_cold from 1 to 7 (4), at tt from 6 to 15 (8) and at ss_cold from 8 to 15 (10). doc/failures.rst records how the gain row was met.
+
+## Filter core layout
+
+The filter core is drawn by layout/ppf_core.py with gdstk, and `make layout` writes build/gds/ppf_core.gds and doc/ppf_core_layout.png. Every kit device comes from its own PCell, drawn alone by KLayout (layout/devices.py), and the script reads circuits/sizes.inc on every run. The four branches form a pinwheel around a square hole, and each branch is branch 0 turned by a multiple of 90 degrees, wiring included. A branch is a strip along one side of the hole, with a corner square at the strip's end.
+
+- The eight triode units of a branch sit in one row at 1.6 um pitch, each gate resistor straight above its unit and the vc ring over the resistor heads.
+- The units' inner diffusions share a 0.21 um Metal1 strap under the row, which is the output node, so the output carries the smaller junction. The outer diffusions rise over the gate strap to a 0.2 um Metal2 line above the row, which is the stage-2 input. The two buses run more than 1 um apart on different levels.
+- The rings, the common-mode feeds and R1 lie between the row and the hole. The feeds carry their vcm heads into the corner square.
+- Each corner square holds C2 and C1 of the lagging branch and the neutralizer of its own branch, at the ends of the buses. The output port leaves the C2 plate for the outer edge on Metal5, and the inputs rise from the C1 top plates to TopMetal2 bars around the core.
+- The replica unit sits in the hole, and its vc spoke crosses the row of branch 0 through a gap between units.
+
+The core is 51.7 um square. `signoff extract signoff/ppf_core.toml ppf_core` gives 6.1 fF of wiring on each output node and 10.9 fF on each stage-2 input, equal over the four branches within 0.05 fF. Of this, 2.3 fF lies between the input and output of the same branch, mostly within the units, and design/size.py adds it to the gate bridge when it sizes the neutralizer.
+
+| Port | Drawn as | Label layer |
+|---|---|---|
+| inp, inn | TopMetal2 bars outside the core | TopMetal2 |
+| out0 to out3 | a stub from each C2 plate to the outer edge of its corner square | Metal5 |
+| vc, vcm, vss | rings around the hole | Metal2 |
+| vrt, rs | drain and source stubs of the replica | Metal2 |
+
+The planted layout fault (tests/faults/ppf_core_out2_detour.patch) sends out2 to its port through a loop of about 110 um of 3 um wide Metal1. DRC and LVS accept it, and the 20 fF that it adds to out2 alone must fail core_amp_imbalance.
 
 ## Pins
 
@@ -58,7 +91,7 @@ The gain row is missed at every corner and stands on the pending list with its b
 | Block | File | Contents |
 |---|---|---|
 | Input driver | circuits/lo_driver.spice | two npn13G2 followers, rsil-referenced emitter sinks, cap_cmim coupling, the bias of the output followers |
-| Filter core | circuits/ppf_core.spice | stage 1 (rsil, cap_cmim), stage 2 (eight separate triode units a branch with rhigh gate resistors, cap_cmim, an rppd neutralizer from the lagging input), the replica unit, the rhigh common-mode feeds |
+| Filter core | circuits/ppf_core.spice | stage 1 (rsil, cap_cmim), stage 2 (eight separate triode units a branch with rhigh gate resistors, cap_cmim, an rppd neutralizer from the lagging input), the replica unit, the rhigh common-mode feeds of the stage-2 inputs |
 | Op-amp | circuits/opamp_miller.spice | PMOS-input two-stage Miller op-amp with enable |
 | Code mirror | circuits/code_mirror.spice | base leg of 16 LSB and binary legs switched at their gates |
 | Loop bias | circuits/loop_bias.spice | the iref reference held at VRB with its start-up device, rppd strings for VCM, VRB and VRT, the flipped-follower VRT holder, the vc pull-down |
