@@ -158,13 +158,15 @@ def main():
     derive(f"unit width {width:.2f} um, the narrowest inside the window, so vc sits as high as it may")
     for row in rows:
         derive(f"  {row['corner']:8s} stage-1 zero {row['first'] / 1e9:5.1f} GHz, stage-2 zero {row['second'] / 1e9:5.1f} GHz, "
-               f"code {row['code']:5.1f}, VCM {row['vcm']:.3f} V, vc {row[-2]:.3f} / {row[0]:.3f} / {row[2]:.3f} V, bridge r {row['r']:.2f}")
+               f"code {row['code']:5.1f}, VCM {row['vcm']:.3f} V, mirror VDS {row['vrb']:.3f} V, "
+               f"vc {row[-2]:.3f} / {row[0]:.3f} / {row[2]:.3f} V, bridge r {row['r']:.2f}")
 
     # NEUTRALIZATION
     # An rppd conductance of r G2 from the lagging input cancels the bridge for the image
-    # and adds to the wanted output. rppd follows C2's trimmed G2 across corners to within
-    # a few percent, while r moves from the slow to the fast corners, so it is sized for
-    # the middle of the corners' bridge, less the share that its own parasitics add.
+    # and adds to the wanted output. rppd is 11% high at the slow corners, where r is
+    # lowest, and 11% low at ff_cold, where r is highest, so it follows the bridge only in
+    # part. It is sized for the middle of the corners' bridge plus the drawn wiring, less
+    # the share that its own parasitics add.
     bridges = [row["r"] for row in rows]
     r_wire = 2 * math.pi * CENTRE * WIRING_BRIDGE * r2
     r_mid = (min(bridges) + max(bridges)) / 2 + r_wire
