@@ -356,3 +356,72 @@ The followers and driver were since split into separate single-emitter npn13G2 d
 - The split and the lighter follower took the followers' amplitude sigma down by a factor of four, and the worst amplitude of 20 from 0.431 to 0.154 dB.
 - The triode units now lead phase (0.42 of 0.47 deg) and share amplitude with the followers. Area at the units is the remaining lever for phase, at the gain cost given above. Within the followers the transistors (0.034 dB) and the sinks (0.023 dB, 0.15 deg) remain, the first for more separate devices and the second for area.
 - ss_hot now sits at 44.04 dB, within 0.3 dB of the 44.31 dB floor. With stage 2 ideal the same codes give only 42.14 dB, so the ideal R2 of every code now falls away from the best one. We read this as the bridge moving the effective R2 by about one code, which at 373cbd1 happens to bring code 12 close to the best R2. The floor at ss_hot is then set by where the codes fall, and it will move with any change to the loop's strings or mirror.
+
+At 939f6a5, the design as drawn
+-------------------------------
+
+``make budgets COMMIT=939f6a5`` (2026-12-20 12:16 UTC) reran the three records on the design that CI signs off, with the units drained into the outputs, no output feeds, the 0.6 pF follower coupling and 57 ohm stopper, and the neutralizer (529 ohm) sized for the gate bridge plus the 2.3 fF of b to out wiring that the drawn core adds. The script simulates the schematic core, which has none of that wiring, so its neutralizer is too strong there. At ss_hot the schematic core gives 37.5 dB of image rejection and 0.23 dB of amplitude error at code 12, while the extracted core in the trim gives 41.5 dB and 0.12 dB (``signoff sim signoff/henqg.toml trim --samples 0``, the same day). The gain and mismatch shares below are read with that in mind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - tt, code 8
+     - ss_hot, code 12
+   * - driver
+     - -1.48 dB
+     - -2.46 dB
+   * - coupling capacitor
+     - -0.54 dB
+     - -0.42 dB
+   * - stage 1
+     - -0.13 dB
+     - -0.15 dB
+   * - unit junctions
+     - -0.75 dB
+     - -0.84 dB
+   * - stage 2, bridge and neutralizer
+     - -2.77 dB
+     - -2.55 dB
+   * - output load (followers' input)
+     - -2.80 dB
+     - -3.50 dB
+   * - output follower
+     - -0.09 dB
+     - -0.49 dB
+   * - ideal two-stage filter that remains
+     - +0.39 dB
+     - -0.16 dB
+   * - total, schematic core
+     - -8.18 dB
+     - -10.57 dB
+
+The extracted core gives -9.56 dB at tt and -11.84 dB at ss_hot in the clean-clone run, so the drawn wiring costs 1.4 dB at tt and 1.3 dB at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatched at ss_hot, code 12
+     - Amplitude sigma
+     - Phase sigma
+   * - triode units
+     - 0.030 dB
+     - 0.376 deg
+   * - loop
+     - 0.008 dB
+     - 0.265 deg
+   * - followers
+     - 0.045 dB
+     - 0.305 deg
+   * - C2, neutralizers, stage 1
+     - 0.005 dB or less
+     - 0.076 deg or less
+   * - driver
+     - 0
+     - 0
+   * - all groups
+     - 0.051 dB
+     - 0.531 deg
+
+- Phase now spreads from the triode units, the followers and the loop in about equal parts, and amplitude from the followers and the units. Within the followers, the transistors and the current sinks with their bias share it (0.042 and 0.028 dB).
+- Area would pay first at the triode units for phase, at the gain cost of their bridge, and at the follower sinks for amplitude, at no gain cost.
