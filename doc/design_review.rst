@@ -242,7 +242,7 @@ The first whole macro was read block by block with its bench logs at every corne
    * - S5
      - Mismatch gains little from the overdrive, and another group carries most of the amplitude spread.
      - margin
-     - The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx. The output followers and the driver carried most of the amplitude spread. Each follower is now three single-emitter devices and each driver side ten, which took the worst of 10 samples at ss_hot with only bipolar mismatch from 0.42 to 0.26 dB. The device-group table is in the budgets note.
+     - The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx. The output followers and the driver carried most of the amplitude spread. Each follower is now two single-emitter devices at 0.9 mA and each driver side ten. With every library mismatched, the worst of 12 samples at ss_hot fell from 0.38 dB (one three-emitter follower) to 0.15 dB in a development run. The device-group tables are in the budgets note.
      - trim with 20 samples at every corner, the mismatch budget, 200 samples at ff_cold
    * - S6
      - VRB under the code mirror's saturation voltage at ss_hot would change the mirror ratio.
@@ -257,7 +257,7 @@ The first whole macro was read block by block with its bench logs at every corne
    * - S8
      - The follower's stability against base wiring inductance was unshown.
      - margin
-     - The follower bench steps 0, 25, 50 and 100 pH in series with the base and reports the worst overshoot. No corner overshoots at 100 pH, and the margin is about a factor of two (ff_cold rings by 10.5% at 200 pH in a development run).
+     - The follower bench steps 0, 25, 50 and 100 pH in series with the base and reports the worst overshoot. No corner overshoots at 100 pH. The margin is a factor of 1.5: with the final follower, ff_cold rings by 8% at 150 pH and oscillates at 200 pH in a development run.
      - follower bench (follower_overshoot at every corner)
    * - S9
      - The driver's rsil-referenced bias fell to two thirds at ss_hot.
