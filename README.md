@@ -18,7 +18,7 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on each configuration, run by `bash .ci/run` in a clean clone on 2026-12-20 (commit e23787a). "extracted core" means the filter core from its drawn layout (capacitance only) with every other block as schematic; "schematic" means no drawn block takes part. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold); every other row is the worst of the four corners.
+The tables are spec/table.md of `signoff run` on each configuration, run by `bash .ci/run` in a clean clone on 2026-12-20 (commit e23787a, and again on de06561 with the same figures; 25 min on 8 cores). "extracted core" means the filter core from its drawn layout (capacitance only) with every other block as schematic; "schematic" means no drawn block takes part. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold); every other row is the worst of the four corners.
 
 signoff/henqg.toml (kind models), verdict SIGNOFF OPEN:
 
