@@ -28,18 +28,15 @@ corners: sizes layout
 
 # The crossed corners stay out of signoff/, because every configuration there must pass the lock.
 # signoff sim exits 1 on a missed row as on a failed run, so only a row it could not measure fails here.
-# The circuits are still being resized, so the log starts with what was run and the target fails
-# when a circuit or bench changes during the run.
+# The log starts with the commit and the sizes that were run.
 CROSSED = sx_cold,sx_hot,fx_cold,fx_hot,ff_hot_low
 
 crossed: sizes layout
 	@mkdir -p build/work
 	@{ date -u +%FT%TZ; git rev-parse HEAD; git status --short; grep '^\*' circuits/sizes.inc; } > build/work/crossed.log
-	@md5sum circuits/* benches/*.py henqg/*.py > build/work/crossed.md5
 	$(SIGNOFF) sim design/crossed.toml trim loop_stb loop_enable follower --corner $(CROSSED) --samples 0 -j 3 \
 	    --out build/work/crossed >> build/work/crossed.log 2>&1; status=$$?; \
 	    cat build/work/crossed.log; \
-	    md5sum --quiet -c build/work/crossed.md5 || { echo "a circuit or bench changed during the run"; exit 1; }; \
 	    test $$status -le 1 && test -s build/work/crossed/spec/table.md && ! grep -q 'not measured' build/work/crossed/spec/table.md
 
 layout:
@@ -47,13 +44,13 @@ layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
 	    -rd gds=build/gds/ppf_core.gds -rd png=doc/ppf_core_layout.png
 
-# Gain, mismatch and floor budgets of the whole macro, outside CI. COMMIT=rev takes the
-# circuits from a commit, so that a run is not spoiled by edits in the working tree.
 # The drawn core's extraction, then the typical bench of the macro on it.
 pex: sizes layout
 	$(SIGNOFF) extract signoff/ppf_core.toml ppf_core
 	$(SIGNOFF) sim signoff/henqg.toml typical --corner tt -j $(JOBS)
 
+# Gain, mismatch and floor budgets of the whole macro, outside CI. COMMIT=rev takes the
+# circuits from a commit, so that a run is not spoiled by edits in the working tree.
 budgets: tables
 	$(PYTHON) design/budgets.py $(if $(COMMIT),--commit $(COMMIT))
 

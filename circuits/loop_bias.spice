@@ -19,7 +19,7 @@ xpmirror pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA, long agai
 
 * CASCODE GATE
 * A diode matched to the cascodes sits on its own copy of the string below VRB.
-xvcas_source vcas pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 10 uA
+xvcas_source vcas pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA
 xvcas_diode vcas vcas vrb_copy vss sg13_lv_nmos w=16u l=2u ng=1 $ matched to xref_cascode
 xrcb1 vrb_copy cb6 vss rppd w=1u l=5.6u $ string unit
 xrcb2 cb6 cb5 vss rppd w=1u l=5.6u $ string unit
@@ -35,7 +35,7 @@ xrcb7 cb1 vss vss rppd w=1u l=5.6u $ string unit
 * replica holds 100 mV at tt. VCM sits at 0.165 V and follows rppd to 0.185 V at the
 * slow corners, where vc has the least room. VRB at 0.10 to 0.125 V leaves the
 * code_mirror legs near saturation, which the reference held at VRB makes harmless.
-xvcm_source vcm_top pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 10 uA
+xvcm_source vcm_top pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA
 xvcm_dummy vcm_top vcm_top vcm vss sg13_lv_nmos w=8u l=2u ng=1 $ copy of xvrt_diode, equal PMOS VSD in both strings
 xrcm1 vcm cm9 vss rppd w=1u l=5.6u $ one third of 50 mV
 xrcm2 cm9 cm8 vss rppd w=1u l=5.6u $ one third of 50 mV
@@ -50,7 +50,7 @@ xrcm10 cm1 vss vss rppd w=1u l=5.6u $ string unit
 xvcm_cap vcm vss cap_cmim w=40u l=40u $ 2.4 pF, settles in 0.3 us
 
 * VRT STRING
-xvrt_source vgate pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 10 uA
+xvrt_source vgate pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA
 xvrt_diode vgate vgate vrt_ref vss sg13_lv_nmos w=8u l=2u ng=1 $ 11 uA, VGS copied by the follower
 xrrt1 vrt_ref rt12 vss rppd w=1u l=5.6u $ string unit
 xrrt2 rt12 rt11 vss rppd w=1u l=5.6u $ string unit

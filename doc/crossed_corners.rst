@@ -68,7 +68,7 @@ The figures below come from ``make crossed`` on 2026-12-20 at commit 939f6a5, wh
     signoff sim design/crossed.toml trim loop_stb loop_enable follower \
         --corner sx_cold,sx_hot,fx_cold,fx_hot,ff_hot_low --samples 0 -j 3 --out build/work/crossed
 
-The target writes the commit, the changed files and the sizes.inc header at the top of build/work/crossed.log. It fails when a bench gives no figure or when a circuit or bench changes during the run. A missed row is recorded and does not stop it.
+The target writes the commit, the changed files and the sizes.inc header at the top of build/work/crossed.log. It fails when a bench gives no figure. A missed row is recorded and does not stop it.
 
 The filter core is the extracted one and every other block is schematic, as in the sign-off configuration, and no figure has mismatch. The phase and amplitude rows take the worst of 20 mismatch samples, which --samples 0 leaves out, so their figures here are nominal and are compared with the limits only as a guide.
 
