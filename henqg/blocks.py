@@ -1,0 +1,354 @@
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from henqg import fixture, quadrature, spice
+
+TNOM = 27.0
+TEMPERATURES = (-40.0, 27.0, 105.0)
+OMEGA = 2 * np.pi * fixture.LO_FREQUENCY
+SIGMA_COUNT = 100  # separate instances a device for the kit's mismatch
+LEADING, LAGGING = 1, 3  # C2 and the neutralizer come from stage-2 inputs k+1 and k+3
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def kit_value(text, element, key):
+    """A parameter of one element line, such as l of the first string unit."""
+    found = re.search(rf"^{element}\s.*?\b{key}=([0-9.]+)u", text, re.I | re.M)
+    if not found:
+        raise FitError(f"no {key} on {element}")
+    return float(found.group(1))
+
+
+# PASSIVES
+
+def passives_deck(setting, temperature, string_w, string_l):
+    steps = []
+    for index, temperature in enumerate(TEMPERATURES):
+        steps += [f"option temp={temperature:g}", "op"]
+        steps += [f"let {name}_t{index} = 0.01 / -i(v{name})\nprint {name}_t{index}" for name in ("r1", "rn", "str")]
+        steps += [f"ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}"]
+        steps += [f"let c{stage}_t{index} = -imag(i(vc{stage})) / {OMEGA:.8g}\nprint c{stage}_t{index}" for stage in (1, 2)]
+    body = f"""
+vr1 r1 0 dc 0.01 ac 1
+xr1 r1 0 0 rsil w={{r1_w}} l={{r1_l}}
+vrn rn 0 dc 0.01 ac 1
+xrn rn 0 0 rppd w={{rn_w}} l={{rn_l}}
+vstr str 0 dc 0.01 ac 1
+xstr str 0 0 rppd w={string_w}u l={string_l}u
+vc1 c1 0 dc 0 ac 1
+xc1 c1 0 cap_cmim w={{c1_w}} l={{c1_l}}
+vc2 c2 0 dc 0 ac 1
+xc2 c2 0 cap_cmim w={{c2_w}} l={{c2_l}}
+.control
+{chr(10).join(steps)}
+option temp={temperature:g}
+ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
+let r1_cend = -imag(i(vr1)) / {OMEGA:.8g}
+let rn_cend = -imag(i(vrn)) / {OMEGA:.8g}
+print r1_cend rn_cend
+.endc
+"""
+    return setting.deck("henqg model: filter passives at three temperatures", body, parents=[])
+
+
+def temperature_law(values):
+    """Value at tnom and its first and second temperature coefficients."""
+    shift = np.array(TEMPERATURES) - TNOM
+    second, first, at_tnom = np.polyfit(shift, values, 2)
+    return at_tnom, first / at_tnom, second / at_tnom
+
+
+# REPLICA LOOP
+
+def loop_deck(setting, code):
+    vdd = setting.vdd
+    pins = []
+    for bit, level in enumerate(fixture.code_bits(code)):
+        pins += [f"vcode{bit} code{bit}_s 0 {vdd * level:.4g}", f"rcode{bit} code{bit}_s code{bit} 1k"]
+    body = f"""
+vvdd vdd 0 {{vdd}}
+iiref vdd iref 10u
+riref vdd iref 1meg
+{chr(10).join(pins)}
+ven en_s 0 {vdd:.4g}
+ren en_s en 1k
+xcore in_p in_n f0 f1 f2 f3 vc vcm vrt rs 0 ppf_core
+xbias iref en vc vcm vrb vrt ibias vrt_hold vrt_hold vdd 0 loop_bias
+xamp vrb rs vc en ibias vdd 0 opamp_miller
+vreplica rs mirror_out 0
+xmirror mirror_out iref code0 code1 code2 code3 vdd 0 code_mirror
+.control
+op
+let vc = v(vc)
+let vrs = v(rs)
+let vrb = v(vrb)
+let vrt = v(vrt)
+let vcm = v(vcm)
+let replica_a = i(vreplica)
+print vc vrs vrb vrt vcm replica_a
+.endc
+"""
+    return setting.deck(f"henqg model: replica loop at code {code}", body, parents=[])
+
+
+def run_loop(setting):
+    """The loop's operating point at every code, and the codes at which it regulates."""
+    found = {}
+    for code in fixture.CODES:
+        try:
+            log = spice.run(loop_deck(setting, code), setting.folder, f"loop_{code}")
+            values = spice.values(log)
+            spice.need(values, "vc", "vrs", "vrb", "vrt", "vcm", "replica_a")
+            found[code] = values
+        except spice.SimulationError:
+            continue
+    offset = fixture.loop_offset(found.values(), setting.vdd)
+    regulating = {code: values for code, values in found.items() if fixture.regulates(values, setting.vdd, offset)}
+    if len(regulating) < 3:
+        raise FitError(f"the replica loop regulates at {len(regulating)} codes")
+    return regulating
+
+
+# UNIT TRIODE
+
+def unit_deck(setting, loops):
+    """One filter unit at each code's bias: DC at the replica's terminals, then its two-port at VCM."""
+    steps = []
+    for code, loop in loops.items():
+        steps += [
+            f"alter vgate dc={loop['vc']:.6f}",
+            f"alter vd dc={loop['vrt']:.6f}",
+            f"alter vs dc={loop['vrs']:.6f}",
+            "op",
+            f"let dc_{code} = -i(vd) / (v(d) - v(s))",
+            f"print dc_{code}",
+            f"alter vd dc={loop['vcm']:.6f}",
+            f"alter vs dc={loop['vcm']:.6f}",
+        ]
+        for driven in ("d", "s"):
+            other = "s" if driven == "d" else "d"
+            steps += [
+                f"alter v{driven} ac=1",
+                f"alter v{other} ac=0",
+                f"ac lin 3 {fixture.LO_FREQUENCY - 1e9:g} {fixture.LO_FREQUENCY + 1e9:g}",
+                "let drain_in = -i(vd)",
+                "let source_in = -i(vs)",
+                f"wrdata unit_{code}_{driven}.txt drain_in source_in",
+            ]
+    body = f"""
+vgate gate_feed 0 dc 0.9
+vd d 0 dc 0.2 ac 0
+vs s 0 dc 0.1 ac 0
+xm d g s 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}
+xrg gate_feed g 0 rhigh w=0.5u l={{gate_l}}
+.control
+{chr(10).join(steps)}
+.endc
+"""
+    return setting.deck("henqg model: one filter unit at the loop's bias", body, parents=[])
+
+
+@dataclass
+class Unit:
+    g_dc: float  # at the replica's terminals
+    g_ac: float  # input to output at VCM and 60 GHz
+    bridge_c: float
+    c_in: float
+    g_in: float
+    c_out: float
+    g_out: float
+
+
+def read_unit(folder, code, g_dc):
+    """Pi model of one unit from its admittances, the source (stage-2 input) driven and then the drain."""
+    columns = {}
+    for driven in ("d", "s"):
+        _, (drain, source) = quadrature.read_complex(folder / f"unit_{code}_{driven}.txt", 2)
+        columns[driven] = (drain[1], source[1])  # the middle point, 60 GHz
+    y_dd, y_sd = columns["d"]
+    y_ds, y_ss = columns["s"]
+    series = -(y_sd + y_ds) / 2
+    shunt_in, shunt_out = y_ss - series, y_dd - series
+    return Unit(g_dc, series.real, series.imag / OMEGA, shunt_in.imag / OMEGA, shunt_in.real,
+                shunt_out.imag / OMEGA, shunt_out.real)
+
+
+# FOLLOWER AND DRIVER
+
+def ports_deck(setting):
+    body = f"""
+vvcc vcc 0 {{vcc}}
+xdrv lo_p lo_n drive_p drive_n vbb vbn vcc 0 lo_driver
+rsource_p source_p 0 {fixture.SOURCE_OHMS / 2:g}
+rsource_n source_n 0 {fixture.SOURCE_OHMS / 2:g}
+csource_p source_p lo_p 2p
+csource_n source_n lo_n 2p
+idrive 0 drive_p dc 0 ac 1
+rdrive_p drive_p 0 1meg
+rdrive_n drive_n 0 1meg
+iprobe 0 probe dc 0 ac 1
+rprobe probe 0 1g
+xprobe probe probe_out vbb vbn vcc 0 lo_buffer
+cprobe probe_out 0 {fixture.LOAD}
+.options method=gear reltol=1e-4
+.control
+op
+ac lin 15 57e9 64e9
+wrdata ports.txt v(drive_p) v(probe)
+.endc
+"""
+    return setting.deck("henqg model: driver output and follower input", body, parents=[])
+
+
+def read_ports(folder):
+    frequency, (driver, follower) = quadrature.read_complex(folder / "ports.txt", 2)
+    omega = 2 * np.pi * frequency
+    admittance = 1 / follower
+    return {
+        "driver_r": float(np.mean(driver.real)),
+        "driver_l": float(np.mean(driver.imag / omega)),
+        "load_g": float(np.mean(admittance.real)),
+        "load_c": float(np.mean(admittance.imag / omega)),
+    }
+
+
+# WIRING
+
+NAMED = ["inp", "inn"] + [f"b{k}" for k in range(4)] + [f"out{k}" for k in range(4)]
+
+
+def subckt_text(text, name):
+    found = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.I | re.M | re.S)
+    if not found:
+        raise FitError(f"the netlist has no subckt {name}")
+    return found.group(0)
+
+
+def wiring(netlist_text, parent_text):
+    """Wiring capacitance of the core by the model's classes, averaged over the four branches.
+
+    Capacitors of the core's netlist (none in the schematic) are summed between
+    the named nets; any other net counts as ground. Couplings from the inputs
+    straight to the outputs, under 0.1 fF each, are left out.
+    """
+    pairs = {}
+    for line in subckt_text(netlist_text, "ppf_core").splitlines():
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "cC":
+            continue
+        nodes = [node if node in NAMED else "gnd" for node in words[1:3]]
+        key = tuple(sorted(nodes))
+        pairs[key] = pairs.get(key, 0.0) + spice_number(words[3])
+
+    def pair(a, b):
+        return pairs.get(tuple(sorted((a, b))), 0.0)
+
+    def mean(values):
+        return float(np.mean(values))
+
+    source = {0: "inp", 1: "inp", 2: "inn", 3: "inn"}  # R1
+    cap_source = {0: "inp", 1: "inn", 2: "inn", 3: "inp"}  # C1
+    wire = {
+        "wire_in": mean([pair(name, "gnd") for name in ("inp", "inn")]),
+        "wire_b": mean([pair(f"b{k}", "gnd") for k in range(4)]),
+        "wire_out": mean([pair(f"out{k}", "gnd") for k in range(4)]),
+        "wire_bridge": mean([pair(f"b{k}", f"out{k}") for k in range(4)]),
+        "wire_c2": mean([pair(f"b{(k + LEADING) % 4}", f"out{k}") for k in range(4)]),
+        "wire_rn": mean([pair(f"b{(k + LAGGING) % 4}", f"out{k}") for k in range(4)]),
+        "wire_bb": mean([pair(f"b{k}", f"b{(k + 1) % 4}") for k in range(4)]),
+        "wire_c1_even": mean([pair(f"b{k}", cap_source[k]) for k in (0, 2)]),
+        "wire_c1_odd": mean([pair(f"b{k}", cap_source[k]) for k in (1, 3)]),
+        "wire_r1_odd": mean([pair(f"b{k}", source[k]) for k in (1, 3)]),
+    }
+    # the top level's estimated loads on the filter's own nets
+    for line in parent_text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw_"):
+            if words[1] in ("in_p", "in_n"):
+                wire["top_in"] = spice_number(words[3])
+            if words[1] in ("f0", "f1", "f2", "f3"):
+                wire["top_out"] = spice_number(words[3])
+    return wire
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    found = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not found:
+        raise FitError(f"not a SPICE number: {word}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+# MISMATCH
+
+def mismatch_header(header_text):
+    """The corner's header with the kit's mismatch section of each device library."""
+    lines = []
+    for line in header_text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and re.search(r"corner(MOSlv|RES|CAP|HBT)\.lib$", words[1]):
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def sigma_deck(setting, header_path, loop):
+    """SIGMA_COUNT separate instances of each filter device, each drawing its own mismatch."""
+    lines, measures = [], []
+    for index in range(SIGMA_COUNT):
+        lines += [
+            f"vr1_{index} r1_{index} 0 dc 0.01",
+            f"xr1_{index} r1_{index} 0 0 rsil w={{r1_w}} l={{r1_l}}",
+            f"vrn_{index} rn_{index} 0 dc 0.01",
+            f"xrn_{index} rn_{index} 0 0 rppd w={{rn_w}} l={{rn_l}}",
+            f"vc1_{index} c1_{index} 0 dc 0 ac 1",
+            f"xc1_{index} c1_{index} 0 cap_cmim w={{c1_w}} l={{c1_l}}",
+            f"vc2_{index} c2_{index} 0 dc 0 ac 1",
+            f"xc2_{index} c2_{index} 0 cap_cmim w={{c2_w}} l={{c2_l}}",
+            f"vd_{index} d_{index} 0 dc {loop['vcm']:.6f} ac 1",
+            f"vs_{index} s_{index} 0 dc {loop['vcm']:.6f}",
+            f"xm_{index} d_{index} g_{index} s_{index} 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}",
+            f"xrg_{index} gate_feed g_{index} 0 rhigh w=0.5u l={{gate_l}}",
+        ]
+    for index in range(SIGMA_COUNT):
+        measures += [
+            f"let r1_{index} = -0.01 / i(vr1_{index})",
+            f"let rn_{index} = -0.01 / i(vrn_{index})",
+            f"print r1_{index} rn_{index}",
+        ]
+    measures += ["ac lin 1 {0:g} {0:g}".format(fixture.LO_FREQUENCY)]
+    for index in range(SIGMA_COUNT):
+        measures += [
+            f"let c1_{index} = -imag(i(vc1_{index})) / {OMEGA:.8g}",
+            f"let c2_{index} = -imag(i(vc2_{index})) / {OMEGA:.8g}",
+            f"let g2_{index} = real(i(vs_{index}))",
+            f"print c1_{index} c2_{index} g2_{index}",
+        ]
+    body = f"""
+vgate gate_feed 0 dc {loop['vc']:.6f}
+{chr(10).join(lines)}
+.control
+op
+{chr(10).join(measures)}
+.endc
+"""
+    head = ["henqg model: mismatch of the filter devices", f'.include "{header_path}"', f'.include "{setting.netlist}"']
+    return "\n".join(head) + "\n" + body.strip() + "\n.end\n"
+
+
+def read_sigmas(log):
+    values = spice.values(log)
+    sigma = {}
+    for name in ("r1", "rn", "c1", "c2", "g2"):
+        draws = np.array(spice.need(values, *(f"{name}_{index}" for index in range(SIGMA_COUNT))))
+        if np.ptp(draws) == 0:
+            raise FitError(f"{name}: every instance drew the same value, so no mismatch reached it")
+        sigma[name] = float(np.std(draws, ddof=1) / abs(np.mean(draws)))
+    return sigma

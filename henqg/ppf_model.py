@@ -1,0 +1,117 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from henqg import fixture, quadrature, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "ppf.va"
+BRANCHES = range(4)
+MISMATCH = ("r1", "c1", "g2", "c2", "rn")
+WIDE = (20e9, 140e9, 1201)  # for the centre frequency, 0.1 GHz steps
+
+
+def compile_model(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "ppf.osdi"
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise spice.SimulationError(f"openvaf failed on {SOURCE.name}: {done.stdout[-400:]}{done.stderr[-400:]}")
+    return target
+
+
+def model_card(name, parameters):
+    words = " ".join(f"{key}={value:.8g}" if isinstance(value, float) else f"{key}={value}"
+                     for key, value in sorted(parameters.items()))
+    return f".model {name} henqg_ppf {words}"
+
+
+def copy_lines(index, parameters, drive):
+    """One filter from the driver's Thevenin equivalent, its own nodes suffixed by index."""
+    name = f"_{index}"
+    return [
+        model_card(f"ppf{name}", parameters),
+        f"vsp{name} sp{name} 0 dc 0 ac 0.5",
+        f"vsn{name} sn{name} 0 dc 0 ac 0.5 180",
+        f"rdp{name} sp{name} dp{name} {drive['driver_r']:.6g}",
+        f"ldp{name} dp{name} inp{name} {max(drive['driver_l'], 1e-15):.6g}",
+        f"rdn{name} sn{name} dn{name} {drive['driver_r']:.6g}",
+        f"ldn{name} dn{name} inn{name} {max(drive['driver_l'], 1e-15):.6g}",
+        f"n{name} inp{name} inn{name} f0{name} f1{name} f2{name} f3{name} b0{name} b1{name} b2{name} b3{name} ppf{name}",
+    ]
+
+
+def run(folder, name, osdi, temperature, copies, drive, sweep, stage_inputs=False):
+    """AC of one or more model copies; returns the frequency and per copy the outputs (and stage-2 inputs)."""
+    lines = []
+    for index, parameters in enumerate(copies):
+        lines += copy_lines(index, parameters, drive)
+    nodes = [f"f{k}" for k in BRANCHES] + ([f"b{k}" for k in BRANCHES] if stage_inputs else [])
+    writes = [f"wrdata {name}_{index}.txt " + " ".join(f"v({node}_{index})" for node in nodes) for index in range(len(copies))]
+    start, stop, points = sweep
+    deck = f"""henqg model: {name}
+.temp {temperature:g}
+{chr(10).join(lines)}
+.control
+pre_osdi {osdi}
+ac lin {points} {start:g} {stop:g}
+{chr(10).join(writes)}
+.endc
+.end
+"""
+    spice.run(deck, folder, name)
+    results = []
+    for index in range(len(copies)):
+        frequency, vectors = quadrature.read_complex(Path(folder) / f"{name}_{index}.txt", len(nodes))
+        results.append(vectors)
+    return frequency, results
+
+
+def balance(frequency, outputs):
+    return quadrature.balance(frequency, outputs[0], outputs[2], outputs[1], outputs[3])
+
+
+def sequences(nodes):
+    """Wanted and image sequence of four phase voltages; the wanted one has Q lagging I by 90 degrees."""
+    wanted = sum(node * (1j) ** k for k, node in enumerate(nodes)) / 4
+    image = sum(node * (-1j) ** k for k, node in enumerate(nodes)) / 4
+    return wanted, image
+
+
+def stage2_rejection_db(vectors):
+    wanted_in, image_in = sequences(vectors[4:8])
+    wanted_out, image_out = sequences(vectors[0:4])
+    ratio = np.abs(wanted_out / image_out) / np.abs(wanted_in / image_in)
+    return 20 * np.log10(ratio)
+
+
+def centre_frequency(frequency, rejection_db):
+    """Where the tuned stage's image rejection peaks, refined by a parabola through the top three points."""
+    peak = int(np.argmax(rejection_db))
+    if peak in (0, len(frequency) - 1):
+        raise quadrature.MeasureError(f"the rejection peaks at the end of the sweep, {frequency[peak] / 1e9:.1f} GHz")
+    left, middle, right = rejection_db[peak - 1:peak + 2]
+    step = frequency[1] - frequency[0]
+    offset = 0.5 * (left - right) / (left - 2 * middle + right)
+    return float(frequency[peak] + offset * step)
+
+
+def draw_mismatch(parameters, sigma, count, seed):
+    """count copies of the parameters with branch mismatch drawn from the devices' own sigmas.
+
+    A branch holds one R1, one C1, one C2 and one neutralizer, and unit_count
+    triode units whose draws average.
+    """
+    generator = np.random.default_rng(seed)
+    units = int(round(parameters["unit_count"]))
+    copies = []
+    for _ in range(count):
+        copy = dict(parameters)
+        for name in MISMATCH:
+            spread = sigma[name] / np.sqrt(units) if name == "g2" else sigma[name]
+            for k in BRANCHES:
+                copy[f"d{name}_{k}"] = float(generator.normal(0.0, spread))
+        copies.append(copy)
+    return copies
