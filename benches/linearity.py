@@ -16,7 +16,7 @@ def main():
             phases = {}
             for drive in (LOW, HIGH):
                 name = f"tran_{code}_{round(drive * 1e3)}"
-                result, _, found = transient.run(setting, code, drive, name, driver=drive == HIGH)
+                result, _, found = transient.run(setting, code, drive, name)
                 phases[drive] = float(result.phase_deg[0])
                 if drive == HIGH:
                     least = transient.driver_current_ratio(found)

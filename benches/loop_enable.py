@@ -11,57 +11,14 @@ STOP = 3.5e-6
 SETTLE_BAND = 0.01
 
 
-PROBE = """
-* probe unit: gate on vc, as every filter gate is through its rhigh, 1 mV across, centred on VCM
-* The extracted core renames the filter gates, so the probe takes vc of the top level.
-eprobe_g probe_g 0 xdut.vc 0 1
-eprobe_d probe_d 0 xdut.vcm 0 1
-vprobe_d probe_dm probe_d 0.5m
-eprobe_s probe_sm 0 xdut.vcm 0 1
-vprobe_s probe_s probe_sm -0.5m
-xprobe probe_dm probe_g probe_s 0 sg13_lv_nmos w={unit_w} l={unit_l} ng={unit_ng}
-"""
-
-
 def enable_deck(setting, code):
-    vdd = setting.vdd
-    body = f"""
-{fixture.surroundings(code, vdd, enable=f"0 0 {EDGE:g} 0 {EDGE + 20e-12:g} {vdd:.4g}")}
-{PROBE}
-.options method=gear reltol=1e-4
-.control
-save vprobe_d#branch vvdd#branch v(xdut.vc)
-tran 1n {STOP:g} 0 2n
-meas tran idle_a avg vvdd#branch from={EDGE / 2:g} to={EDGE:g}
-meas tran vc_idle find v(xdut.vc) at={EDGE:g}
-wrdata enable_{code}.txt vprobe_d#branch
-.endc
-"""
-    return setting.deck(f"henqg enable at code {code}", body)
+    return setting.fill("enable.sp.template", **fixture.code_values(code), edge=f"{EDGE:g}", edge_end=f"{EDGE + 20e-12:g}",
+                        idle_from=f"{EDGE / 2:g}", stop=f"{STOP:g}")
 
 
 def power_up_deck(setting, code):
     """Both supplies and iref ramp from zero with en tied to vdd, from no operating point."""
-    vdd = setting.vdd
-    surroundings = fixture.surroundings(code, vdd)
-    for old, new in ((f"vvdd vdd 0 {{vdd}}", f"vvdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"),
-                     (f"vvcc vcc 0 {{vcc}}", f"vvcc vcc 0 pwl(0 0 {RAMP:g} {{vcc}})"),
-                     ("iiref vdd iref 10u", f"iiref vdd iref pwl(0 0 {RAMP:g} 10u)"),
-                     (f"ven en_s 0 {vdd:.4g}", "ven en_s vdd 0")):
-        if old not in surroundings:
-            raise spice.SimulationError(f"power-up: no line '{old}' in the surroundings")
-        surroundings = surroundings.replace(old, new)
-    body = f"""
-{surroundings}
-{PROBE}
-.options method=gear reltol=1e-4
-.control
-save vprobe_d#branch
-tran 1n {STOP:g} 0 2n uic
-wrdata power_up_{code}.txt vprobe_d#branch
-.endc
-"""
-    return setting.deck(f"henqg power-up at code {code}", body)
+    return setting.fill("power_up.sp.template", **fixture.code_values(code), ramp=f"{RAMP:g}", stop=f"{STOP:g}")
 
 
 def settle_time(time, current, edge=EDGE):

@@ -13,6 +13,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def code_values(code):
+    """The code and its bits, as the bench templates name them."""
+    return {"code": code, **{f"bit{bit}": level for bit, level in enumerate(code_bits(code))}}
+
+
 def surroundings(code, vdd, enable="dc", drive=None, frequency=LO_FREQUENCY):
     """SPICE lines around xdut.
 

@@ -1,9 +1,11 @@
 import os
 import re
+import string
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 
 # levels above the leaf blocks, which the netlist from signoff does not carry
 PARENTS = ["circuits/replica_loop.spice", "circuits/henqg.spice"]
@@ -44,6 +46,15 @@ class Setting:
         lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / parent}"' for parent in parents]
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+    def fill(self, template, **values):
+        """A deck from one of the templates in benches/, with this run's header and netlist."""
+        return fill(template, ROOT=ROOT, SIGNOFF_HEADER=self.header, SIGNOFF_NETLIST=self.netlist, **values)
+
+
+def fill(template, **values):
+    """The text of benches/TEMPLATE with its $names replaced. A name left without a value raises KeyError."""
+    return string.Template((BENCHES / template).read_text()).substitute(values)
 
 
 def run(text, folder, name):

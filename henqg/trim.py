@@ -22,18 +22,7 @@ class CodeRun:
 
 
 def ac_deck(setting, code):
-    body = f"""
-{fixture.surroundings(code, setting.vdd)}
-.control
-op
-{fixture.print_loop()}
-let fingerprint = i(vvcc)
-print fingerprint
-ac lin {POINTS} {BAND[0]:g} {BAND[1]:g}
-wrdata ac_{code}.txt v(i_p) v(i_n) v(q_p) v(q_n) v(lo_p) v(lo_n)
-.endc
-"""
-    return setting.deck(f"henqg trim at code {code}", body)
+    return setting.fill("trim_ac.sp.template", **fixture.code_values(code), points=POINTS, band_low=f"{BAND[0]:g}", band_high=f"{BAND[1]:g}")
 
 
 def run_code(setting, code):

@@ -1,0 +1,73 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from henqg import fixture, spice, transient, trim
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+VDD = 1.2
+CODE = 11
+
+
+def bench(name):
+    found = importlib.util.spec_from_file_location(f"bench_{name}", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def setting(tmp_path):
+    made = object.__new__(spice.Setting)
+    made.header, made.netlist, made.folder = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path
+    made.vdd, made.vcc = VDD, 1.5
+    return made
+
+
+def decks(setting):
+    enable = bench("loop_enable")
+    return {
+        "trim_ac": trim.ac_deck(setting, CODE),
+        "transient": transient.tran_deck(setting, CODE, 0.2, "tran_typical"),
+        "enable": enable.enable_deck(setting, CODE),
+        "power_up": enable.power_up_deck(setting, CODE),
+        "loop_stb": bench("loop_stb").stb_deck(setting, CODE),
+    }
+
+
+def fixture_lines(deck):
+    """The lines from the supplies to the loads, with the code pins and en written as numbers."""
+    lines = [line for line in deck.split("\n") if line and line[0] not in "*."]
+    names = [line.split()[0] for line in lines]
+    lines = lines[names.index("vvdd"):names.index("cload_q_n") + 1]
+    bits = fixture.code_bits(CODE)
+    lines = [re.sub(r"\{bit(\d) \* vdd\}", lambda match: f"{VDD * bits[int(match[1])]:.4g}", line) for line in lines]
+    return [line.replace("{vdd}", f"{VDD:.4g}") if line.startswith("ven ") else line for line in lines]
+
+
+def test_every_template_is_filled(setting):
+    made = decks(setting)
+    assert sorted(made) == sorted(path.name.removesuffix(".sp.template") for path in BENCHES.glob("*.sp.template"))
+    for name, deck in made.items():
+        assert "$" not in deck, name
+        assert deck.startswith("henqg ") and deck.rstrip().endswith(".end"), name
+        assert f'.include "{setting.netlist}"' in deck, name
+
+
+def test_code_pins_follow_the_code(setting):
+    for name, deck in decks(setting).items():
+        assert ".param bit0=1 bit1=1 bit2=0 bit3=1" in deck, name
+
+
+def test_templates_agree_with_the_fixture_of_the_budgets(setting):
+    made = decks(setting)
+    assert fixture_lines(made["trim_ac"]) == fixture.surroundings(CODE, VDD).split("\n")
+    assert fixture_lines(made["transient"]) == fixture.surroundings(CODE, VDD, drive=0.2).split("\n")
+    assert fixture_lines(made["enable"]) == fixture.surroundings(CODE, VDD, enable=f"0 0 5e-08 0 5.002e-08 {VDD:.4g}").split("\n")
+
+
+def test_a_missing_value_is_refused():
+    with pytest.raises(KeyError):
+        spice.fill("trim_ac.sp.template", code=3)
