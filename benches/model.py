@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -47,10 +48,10 @@ def fit(setting, temperature, selected):
     ac_e1, ac_e0 = np.polyfit(codes - 8, ac_ratio - 1, 1)
     nearest = int(codes[np.argmin(np.abs(codes - selected))])
     unit = units[nearest]
+    swing = blocks.large_signal(setting, loops[nearest])
 
     # ports and wiring
-    spice.run(blocks.ports_deck(setting), folder, "ports")
-    drive = blocks.read_ports(folder)
+    drive = blocks.read_ports(folder, spice.run(blocks.ports_deck(setting), folder, "ports"))
     parent = (spice.ROOT / "circuits" / "henqg.spice").read_text()
     wire = blocks.wiring(netlist, parent)
 
@@ -64,6 +65,7 @@ def fit(setting, temperature, selected):
         "unit_cin": unit.c_in, "unit_gin": unit.g_in, "unit_cout": unit.c_out, "unit_gout": unit.g_out,
         "c2": laws["c2"][0], "c2_tc1": laws["c2"][1], "c2_tc2": laws["c2"][2],
         "rn": laws["rn"][0], "rn_tc1": laws["rn"][1], "rn_tc2": laws["rn"][2], "rn_cpar": 2 * rn_end,
+        "cm1": swing["cm1"], "cm2": swing["cm2"], "ds2": swing["ds2"],
         "feed_r": FEED_OHMS,
         "load_g": drive["load_g"], "load_c": drive["load_c"] + wire.pop("top_out", 0.0),
     }
@@ -74,7 +76,9 @@ def fit(setting, temperature, selected):
     print(f"* unit at 60 GHz over the replica {100 * ac_e0:+.2f} % at code 8, {100 * ac_e1:+.3f} % a code")
     print(f"* unit at code {nearest}: {1e3 * unit.g_ac:.4f} mS, bridge {1e15 * unit.bridge_c:.3f} fF, "
           f"input {1e15 * unit.c_in:.3f} fF, output {1e15 * unit.c_out:.3f} fF")
-    print(f"* driver {drive['driver_r']:.2f} ohm + {1e12 * drive['driver_l']:.2f} pH, "
+    print(f"* gate follows {100 * swing['bootstrap']:.1f} % of a common-mode swing; G over its value at rest: "
+          f"{swing['cm1']:+.3f} /V and {swing['cm2']:+.2f} /V2 of common mode, {swing['ds2']:+.2f} /V2 across")
+    print(f"* driver gain {drive['driver_gain']:.3f}, output {drive['driver_r']:.2f} ohm + {1e12 * drive['driver_l']:.2f} pH, "
           f"follower {1e3 * drive['load_g']:.3f} mS + {1e15 * drive['load_c']:.2f} fF")
     print("* wiring " + ", ".join(f"{key} {1e15 * value:.2f} fF" for key, value in sorted(wire.items())))
     return parameters, drive, loops, units
@@ -96,6 +100,8 @@ def main():
         transistors = runs[selected].balance
         parameters, drive, loops, units = fit(setting, temperature, selected)
         osdi = ppf_model.compile_model(folder)
+        # kept beside the run for the longer records of design/model_sweeps.py
+        (folder / "model_parameters.json").write_text(json.dumps({"temperature": temperature, "drive": drive, "model": parameters}, indent=1))
 
         # agreement at the selected code
         frequency, (outputs,) = ppf_model.run(folder, "agreement", osdi, temperature, [parameters], drive,

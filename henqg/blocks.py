@@ -184,8 +184,10 @@ def ports_deck(setting):
     body = f"""
 vvcc vcc 0 {{vcc}}
 xdrv lo_p lo_n drive_p drive_n vbb vbn vcc 0 lo_driver
-rsource_p source_p 0 {fixture.SOURCE_OHMS / 2:g}
-rsource_n source_n 0 {fixture.SOURCE_OHMS / 2:g}
+vsource_p source_p_s 0 dc 0 ac 0
+vsource_n source_n_s 0 dc 0 ac 0
+rsource_p source_p_s source_p {fixture.SOURCE_OHMS / 2:g}
+rsource_n source_n_s source_n {fixture.SOURCE_OHMS / 2:g}
 csource_p source_p lo_p 2p
 csource_n source_n lo_n 2p
 idrive 0 drive_p dc 0 ac 1
@@ -200,16 +202,26 @@ cprobe probe_out 0 {fixture.LOAD}
 op
 ac lin 15 57e9 64e9
 wrdata ports.txt v(drive_p) v(probe)
+alter idrive ac=0
+alter iprobe ac=0
+alter vsource_p ac=1
+ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
+let driver_gain = abs(v(drive_p))
+print driver_gain
 .endc
 """
     return setting.deck("henqg model: driver output and follower input", body, parents=[])
 
 
-def read_ports(folder):
+def read_ports(folder, log):
+    """The driver as a Thevenin source behind R and L, its gain from the source's open-circuit voltage, and the
+    follower's input as G and C."""
+    (gain,) = spice.need(spice.values(log), "driver_gain")
     frequency, (driver, follower) = quadrature.read_complex(folder / "ports.txt", 2)
     omega = 2 * np.pi * frequency
     admittance = 1 / follower
     return {
+        "driver_gain": float(gain),
         "driver_r": float(np.mean(driver.real)),
         "driver_l": float(np.mean(driver.imag / omega)),
         "load_g": float(np.mean(admittance.real)),
@@ -352,3 +364,74 @@ def read_sigmas(log):
             raise FitError(f"{name}: every instance drew the same value, so no mismatch reached it")
         sigma[name] = float(np.std(draws, ddof=1) / abs(np.mean(draws)))
     return sigma
+
+
+# UNIT LARGE SIGNAL
+
+COMMON_STEPS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # common mode of the unit's terminals off VCM
+DRAIN_STEPS = (0.005, 0.05, 0.1, 0.15)  # across the unit, centred
+
+
+def bootstrap_deck(setting, loop):
+    """How far the floating gate follows a common-mode swing of the unit's terminals at 60 GHz."""
+    body = f"""
+vgate gate_feed 0 dc {loop['vc']:.6f}
+vd d 0 dc {loop['vcm']:.6f} ac 1
+vs s 0 dc {loop['vcm']:.6f} ac 1
+xm d g s 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}
+xrg gate_feed g 0 rhigh w=0.5u l={{gate_l}}
+.control
+op
+ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
+let bootstrap = real(v(g))
+print bootstrap
+.endc
+"""
+    return setting.deck("henqg model: gate bootstrap of one unit", body, parents=[])
+
+
+def large_signal_deck(setting, loop, bootstrap):
+    """Conductance of one unit as its terminals swing together (gate following) and apart."""
+    steps = []
+    for index, shift in enumerate(COMMON_STEPS):
+        centre = loop["vcm"] + shift
+        steps += [
+            f"alter vgate dc={loop['vc'] + bootstrap * shift:.6f}",
+            f"alter vd dc={centre + DRAIN_STEPS[0] / 2:.6f}",
+            f"alter vs dc={centre - DRAIN_STEPS[0] / 2:.6f}",
+            "op",
+            f"let common_{index} = -i(vd) / {DRAIN_STEPS[0]:g}",
+            f"print common_{index}",
+        ]
+    for index, across in enumerate(DRAIN_STEPS):
+        steps += [
+            f"alter vgate dc={loop['vc']:.6f}",
+            f"alter vd dc={loop['vcm'] + across / 2:.6f}",
+            f"alter vs dc={loop['vcm'] - across / 2:.6f}",
+            "op",
+            f"let across_{index} = -i(vd) / {across:g}",
+            f"print across_{index}",
+        ]
+    body = f"""
+vgate gate_feed 0 dc {loop['vc']:.6f}
+vd d 0 dc {loop['vcm']:.6f}
+vs s 0 dc {loop['vcm']:.6f}
+xm d g s 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}
+xrg gate_feed g 0 rhigh w=0.5u l={{gate_l}}
+.control
+{chr(10).join(steps)}
+.endc
+"""
+    return setting.deck("henqg model: one unit at large signal", body, parents=[])
+
+
+def large_signal(setting, loop):
+    """Coefficients of G (1 + cm1 vcm + cm2 vcm^2 + ds2 vds^2), vcm and vds being the unit's swings."""
+    found = spice.values(spice.run(bootstrap_deck(setting, loop), setting.folder, "bootstrap"))
+    (bootstrap,) = spice.need(found, "bootstrap")
+    found = spice.values(spice.run(large_signal_deck(setting, loop, bootstrap), setting.folder, "large_signal"))
+    common = np.array(spice.need(found, *(f"common_{index}" for index in range(len(COMMON_STEPS)))))
+    across = np.array(spice.need(found, *(f"across_{index}" for index in range(len(DRAIN_STEPS)))))
+    cm2, cm1, _ = np.polyfit(COMMON_STEPS, common / common[COMMON_STEPS.index(0.0)], 2)
+    ds2, _ = np.polyfit(np.square(DRAIN_STEPS), across / across[0], 1)
+    return {"bootstrap": float(bootstrap), "cm1": float(cm1), "cm2": float(cm2), "ds2": float(ds2)}

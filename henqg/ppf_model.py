@@ -28,13 +28,21 @@ def model_card(name, parameters):
     return f".model {name} henqg_ppf {words}"
 
 
-def copy_lines(index, parameters, drive):
-    """One filter from the driver's Thevenin equivalent, its own nodes suffixed by index."""
+def copy_lines(index, parameters, drive, peak=None):
+    """One filter from the driver's Thevenin equivalent, its own nodes suffixed by index.
+
+    With peak (volts at each source pin) the sources are 60 GHz sines for a transient.
+    """
     name = f"_{index}"
+    if peak is None:
+        sources = [f"vsp{name} sp{name} 0 dc 0 ac 0.5", f"vsn{name} sn{name} 0 dc 0 ac 0.5 180"]
+    else:
+        emf = peak * drive["driver_gain"]
+        sources = [f"vsp{name} sp{name} 0 dc 0 sin(0 {emf:.6g} {fixture.LO_FREQUENCY:g})",
+                   f"vsn{name} sn{name} 0 dc 0 sin(0 {-emf:.6g} {fixture.LO_FREQUENCY:g})"]
     return [
         model_card(f"ppf{name}", parameters),
-        f"vsp{name} sp{name} 0 dc 0 ac 0.5",
-        f"vsn{name} sn{name} 0 dc 0 ac 0.5 180",
+        *sources,
         f"rdp{name} sp{name} dp{name} {drive['driver_r']:.6g}",
         f"ldp{name} dp{name} inp{name} {max(drive['driver_l'], 1e-15):.6g}",
         f"rdn{name} sn{name} dn{name} {drive['driver_r']:.6g}",
@@ -115,3 +123,29 @@ def draw_mismatch(parameters, sigma, count, seed):
                 copy[f"d{name}_{k}"] = float(generator.normal(0.0, spread))
         copies.append(copy)
     return copies
+
+
+def transient(folder, name, osdi, temperature, parameters, drive, drives, periods=40, fitted=12):
+    """Balance at 60 GHz for each differential peak-to-peak drive at the source pins, one copy a drive."""
+    lines = []
+    for index, volts in enumerate(drives):
+        lines += copy_lines(index, parameters, drive, peak=volts / 4)
+    period = 1 / fixture.LO_FREQUENCY
+    writes = [f"wrdata {name}_{index}.txt " + " ".join(f"v(f{k}_{index})" for k in BRANCHES) for index in range(len(drives))]
+    deck = f"""henqg model: {name}
+.temp {temperature:g}
+{chr(10).join(lines)}
+.control
+pre_osdi {osdi}
+tran {period / 100:.6g} {periods * period:.6g} 0 {period / 100:.6g}
+{chr(10).join(writes)}
+.endc
+.end
+"""
+    spice.run(deck, folder, name)
+    results = []
+    for index, volts in enumerate(drives):
+        time, waves = quadrature.read_tran(Path(folder) / f"{name}_{index}.txt")
+        results.append(quadrature.tran_balance(time, waves[0], waves[2], waves[1], waves[3],
+                                               fixture.LO_FREQUENCY, fitted, drive=volts / 2))
+    return results

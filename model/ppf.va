@@ -35,6 +35,9 @@ module henqg_ppf(inp, inn, out0, out1, out2, out3, b0, b1, b2, b3);
     parameter real unit_gin = 0;
     parameter real unit_cout = 0 from [0:inf);       // one unit at its output
     parameter real unit_gout = 0;
+    parameter real cm1 = 0;                          // G per volt of the unit's common-mode swing, gate following
+    parameter real cm2 = 0;
+    parameter real ds2 = 0;                          // G per volt squared across the unit
     parameter real c2 = 13.5e-15 from (0:inf);
     parameter real c2_tc1 = 0;
     parameter real c2_tc2 = 0;
@@ -66,6 +69,14 @@ module henqg_ppf(inp, inn, out0, out1, out2, out3, b0, b1, b2, b3);
     parameter real drn_0 = 0, drn_1 = 0, drn_2 = 0, drn_3 = 0;
 
     real dt, r1_t, c1_t, c2_t, rn_t, string_t, g_replica, g2;
+
+    // large-signal factor of a unit's conductance, 1 at rest
+    analog function real swing;
+        input input_v, output_v;
+        real input_v, output_v;
+        swing = 1 + cm1 * 0.5 * (input_v + output_v) + cm2 * 0.25 * (input_v + output_v) * (input_v + output_v)
+                + ds2 * (input_v - output_v) * (input_v - output_v);
+    endfunction
 
     analog begin
         dt = $temperature - 300.15;
@@ -102,11 +113,11 @@ module henqg_ppf(inp, inn, out0, out1, out2, out3, b0, b1, b2, b3);
         I(b2) <+ 0.5 * r1_cpar * ddt(V(b2));
         I(b3) <+ 0.5 * r1_cpar * ddt(V(b3));
 
-        // stage 2 units, G (1 + j r) with r = w bridge_c / G of one unit
-        I(b0, out0) <+ g2 * (1 + dg2_0) * V(b0, out0) + (unit_count * bridge_c + wire_bridge) * ddt(V(b0, out0));
-        I(b1, out1) <+ g2 * (1 + dg2_1) * V(b1, out1) + (unit_count * bridge_c + wire_bridge) * ddt(V(b1, out1));
-        I(b2, out2) <+ g2 * (1 + dg2_2) * V(b2, out2) + (unit_count * bridge_c + wire_bridge) * ddt(V(b2, out2));
-        I(b3, out3) <+ g2 * (1 + dg2_3) * V(b3, out3) + (unit_count * bridge_c + wire_bridge) * ddt(V(b3, out3));
+        // stage 2 units, G (1 + j r) with r = w bridge_c / G of one unit, and their large-signal factor
+        I(b0, out0) <+ g2 * (1 + dg2_0) * swing(V(b0), V(out0)) * V(b0, out0) + (unit_count * bridge_c + wire_bridge) * ddt(V(b0, out0));
+        I(b1, out1) <+ g2 * (1 + dg2_1) * swing(V(b1), V(out1)) * V(b1, out1) + (unit_count * bridge_c + wire_bridge) * ddt(V(b1, out1));
+        I(b2, out2) <+ g2 * (1 + dg2_2) * swing(V(b2), V(out2)) * V(b2, out2) + (unit_count * bridge_c + wire_bridge) * ddt(V(b2, out2));
+        I(b3, out3) <+ g2 * (1 + dg2_3) * swing(V(b3), V(out3)) * V(b3, out3) + (unit_count * bridge_c + wire_bridge) * ddt(V(b3, out3));
 
         // stage 2 capacitors from the leading input
         I(b1, out0) <+ (c2_t * (1 + dc2_0) + wire_c2) * ddt(V(b1, out0));
