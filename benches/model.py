@@ -41,19 +41,22 @@ def fit(setting, temperature, selected):
     loop_e1, loop_e0 = np.polyfit(codes - 8, replica / ideal - 1, 1)
 
     # the filter unit at the loop's bias
-    spice.run(blocks.unit_deck(setting, loops), folder, "unit")
+    unit_netlist = blocks.FilterUnit(netlist)
+    if unit_netlist.count != UNIT_COUNT:
+        raise blocks.FitError(f"branch 0 has {unit_netlist.count} units, not {UNIT_COUNT}")
+    spice.run(blocks.unit_deck(setting, loops, unit_netlist), folder, "unit")
     unit_found = spice.values((folder / "unit.log").read_text())
     units = {code: blocks.read_unit(folder, code, unit_found[f"dc_{code}"]) for code in codes}
     ac_ratio = np.array([units[code].g_ac / units[code].g_dc for code in codes])
     ac_e1, ac_e0 = np.polyfit(codes - 8, ac_ratio - 1, 1)
     nearest = int(codes[np.argmin(np.abs(codes - selected))])
     unit = units[nearest]
-    swing = blocks.large_signal(setting, loops[nearest])
+    swing = blocks.large_signal(setting, loops[nearest], unit_netlist)
 
     # ports and wiring
     drive = blocks.read_ports(folder, spice.run(blocks.ports_deck(setting), folder, "ports"))
     parent = (spice.ROOT / "circuits" / "henqg.spice").read_text()
-    wire = blocks.wiring(netlist, parent)
+    wire = blocks.wiring(netlist, parent, unit_netlist)
 
     parameters = {
         "code": selected, "n0": float(N0), "mirror": MIRROR, "string_units": float(STRING_UNITS),
@@ -81,13 +84,13 @@ def fit(setting, temperature, selected):
     print(f"* driver gain {drive['driver_gain']:.3f}, output {drive['driver_r']:.2f} ohm + {1e12 * drive['driver_l']:.2f} pH, "
           f"follower {1e3 * drive['load_g']:.3f} mS + {1e15 * drive['load_c']:.2f} fF")
     print("* wiring " + ", ".join(f"{key} {1e15 * value:.2f} fF" for key, value in sorted(wire.items())))
-    return parameters, drive, loops, units
+    return parameters, drive, loops, unit_netlist
 
 
-def sigmas(setting, loop):
+def sigmas(setting, loop, unit):
     header = setting.folder / "header_mismatch.spice"
     header.write_text(blocks.mismatch_header(setting.header.read_text()))
-    log = spice.run(blocks.sigma_deck(setting, header, loop), setting.folder, "sigma")
+    log = spice.run(blocks.sigma_deck(setting, header, loop, unit), setting.folder, "sigma")
     return blocks.read_sigmas(log)
 
 
@@ -98,7 +101,7 @@ def main():
     try:
         runs, selected, _ = trim.search(setting)
         transistors = runs[selected].balance
-        parameters, drive, loops, units = fit(setting, temperature, selected)
+        parameters, drive, loops, unit = fit(setting, temperature, selected)
         osdi = ppf_model.compile_model(folder)
         # kept beside the run for the longer records of design/model_sweeps.py
         (folder / "model_parameters.json").write_text(json.dumps({"temperature": temperature, "drive": drive, "model": parameters}, indent=1))
@@ -112,12 +115,12 @@ def main():
         error = abs(model.amplitude_db[at] - transistors.amplitude_db[at_transistors])
 
         # centre frequency at both ends of the code range
-        ends = [dict(parameters, code=code) for code in (0, 15)]
+        ends = [ppf_model.tuned_stage(parameters, code) for code in (0, 15)]
         wide, results = ppf_model.run(folder, "tuning", osdi, temperature, ends, drive, ppf_model.WIDE, stage_inputs=True)
         centres = [ppf_model.centre_frequency(wide, ppf_model.stage2_rejection_db(vectors)) for vectors in results]
 
         # mismatch spread at the selected code
-        sigma = sigmas(setting, loops[min(loops, key=lambda code: abs(code - selected))])
+        sigma = sigmas(setting, loops[min(loops, key=lambda code: abs(code - selected))], unit)
         copies = ppf_model.draw_mismatch(parameters, sigma, MISMATCH_RUNS, MISMATCH_SEED)
         band, spread = ppf_model.run(folder, "mismatch", osdi, temperature, copies, drive,
                                      (trim.BAND[0], trim.BAND[1], trim.POINTS))

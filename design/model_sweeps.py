@@ -60,7 +60,7 @@ def tuning(run, folder):
     osdi = ppf_model.compile_model(folder)
     rows, series, summary = [], {}, []
     for corner, fit in fits.items():
-        copies = [dict(fit["model"], code=code) for code in range(16)]
+        copies = [ppf_model.tuned_stage(fit["model"], code) for code in range(16)]
         frequency, results = ppf_model.run(folder, f"tuning_{corner}", osdi, fit["temperature"], copies, fit["drive"],
                                            ppf_model.WIDE, stage_inputs=True)
         centres = [ppf_model.centre_frequency(frequency, ppf_model.stage2_rejection_db(vectors)) / 1e9 for vectors in results]

@@ -116,7 +116,7 @@ def run_loop(setting):
 
 # UNIT TRIODE
 
-def unit_deck(setting, loops):
+def unit_deck(setting, loops, unit):
     """One filter unit at each code's bias: DC at the replica's terminals, then its two-port at VCM."""
     steps = []
     for code, loop in loops.items():
@@ -144,8 +144,7 @@ def unit_deck(setting, loops):
 vgate gate_feed 0 dc 0.9
 vd d 0 dc 0.2 ac 0
 vs s 0 dc 0.1 ac 0
-xm d g s 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}
-xrg gate_feed g 0 rhigh w=0.5u l={{gate_l}}
+{chr(10).join(unit.lines())}
 .control
 {chr(10).join(steps)}
 .endc
@@ -241,21 +240,27 @@ def subckt_text(text, name):
     return found.group(0)
 
 
-def wiring(netlist_text, parent_text):
+def wiring(netlist_text, parent_text, unit):
     """Wiring capacitance of the core by the model's classes, averaged over the four branches.
 
     Capacitors of the core's netlist (none in the schematic) are summed between
-    the named nets; any other net counts as ground. Couplings from the inputs
-    straight to the outputs, under 0.1 fF each, are left out.
+    the named nets. Those on a unit's gate net are left to the unit bench, and
+    any other net counts as ground.
     """
+    core = subckt_text(netlist_text, "ppf_core")
     pairs = {}
-    for line in subckt_text(netlist_text, "ppf_core").splitlines():
+
+    def add(a, b, value):
+        key = tuple(sorted((a, b)))
+        pairs[key] = pairs.get(key, 0.0) + value
+
+    for line in core.splitlines():
         words = line.split()
         if len(words) < 4 or words[0][0] not in "cC":
             continue
-        nodes = [node if node in NAMED else "gnd" for node in words[1:3]]
-        key = tuple(sorted(nodes))
-        pairs[key] = pairs.get(key, 0.0) + spice_number(words[3])
+        if unit.gates & set(words[1:3]):
+            continue
+        add(*(node if node in NAMED else "gnd" for node in words[1:3]), spice_number(words[3]))
 
     def pair(a, b):
         return pairs.get(tuple(sorted((a, b))), 0.0)
@@ -276,6 +281,9 @@ def wiring(netlist_text, parent_text):
         "wire_c1_even": mean([pair(f"b{k}", cap_source[k]) for k in (0, 2)]),
         "wire_c1_odd": mean([pair(f"b{k}", cap_source[k]) for k in (1, 3)]),
         "wire_r1_odd": mean([pair(f"b{k}", source[k]) for k in (1, 3)]),
+        "wire_through_even": mean([pair(f"out{k}", source[k]) for k in (0, 2)]),
+        "wire_through_c1": mean([pair(f"out{k}", cap_source[k]) for k in (1, 3)]),
+        "wire_through_r1": mean([pair(f"out{k}", source[k]) for k in (1, 3)]),
     }
     # the top level's estimated loads on the filter's own nets
     for line in parent_text.splitlines():
@@ -286,6 +294,48 @@ def wiring(netlist_text, parent_text):
             if words[1] in ("f0", "f1", "f2", "f3"):
                 wire["top_out"] = spice_number(words[3])
     return wire
+
+
+class FilterUnit:
+    """One filter unit as the core's netlist draws it, between d (output), s (stage-2 input) and gate_feed (vc).
+
+    From an extracted core it is the devices of one gate net of branch 0, the gate resistor and every
+    capacitor on that gate net; from the schematic, an instance of ppf_unit.
+    """
+
+    def __init__(self, netlist_text):
+        core = subckt_text(netlist_text, "ppf_core")
+        rows = [line.split() for line in core.splitlines() if line.strip() and line.split()[0][0] in "xXcC"]
+        if any(len(words) >= 6 and words[1:5] == ["out0", "b0", "vc", "vss"] and words[5].lower() == "ppf_unit" for words in rows):
+            self.extracted, self.gates, self.count = False, set(), sum(
+                1 for words in rows if len(words) >= 6 and words[1:3] == ["out0", "b0"] and words[5].lower() == "ppf_unit")
+            return
+        devices = [words for words in rows if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "sg13_lv_nmos"
+                   and {words[1], words[3]} == {"out0", "b0"}]
+        if not devices:
+            raise FitError("the core's netlist has neither ppf_unit instances nor devices between out0 and b0")
+        self.extracted = True
+        self.gates = {words[2] for words in rows if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "sg13_lv_nmos"}
+        self.count = len({words[2] for words in devices})
+        gate = devices[0][2]
+        self.rows = [words for words in devices if words[2] == gate]
+        self.rows += [words for words in rows if words[0][0] in "xX" and "rhigh" in (word.lower() for word in words) and gate in words[1:3]]
+        self.rows += [words for words in rows if words[0][0] in "cC" and gate in words[1:3]]
+        self.gate = gate
+
+    def lines(self, suffix=""):
+        if not self.extracted:
+            return [f"xunit{suffix} d{suffix} s{suffix} gate_feed 0 ppf_unit"]
+        names = {"out0": f"d{suffix}", "b0": f"s{suffix}", self.gate: f"g{suffix}", "vc": "gate_feed", "vss": "0"}
+        lines = []
+        for words in self.rows:
+            count = 2 if words[0][0] in "cC" else (4 if words[5:6] and words[5].lower() == "sg13_lv_nmos" else 3)
+            nodes = [names.get(node, "0") for node in words[1:1 + count]]
+            lines.append(" ".join([f"{words[0]}_unit{suffix}", *nodes, *words[1 + count:]]))
+        return lines
+
+    def gate_node(self, suffix=""):
+        return f"g{suffix}" if self.extracted else f"xunit{suffix}.g"
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -311,7 +361,7 @@ def mismatch_header(header_text):
     return "\n".join(lines) + "\n"
 
 
-def sigma_deck(setting, header_path, loop):
+def sigma_deck(setting, header_path, loop, unit):
     """SIGMA_COUNT separate instances of each filter device, each drawing its own mismatch."""
     lines, measures = [], []
     for index in range(SIGMA_COUNT):
@@ -326,8 +376,7 @@ def sigma_deck(setting, header_path, loop):
             f"xc2_{index} c2_{index} 0 cap_cmim w={{c2_w}} l={{c2_l}}",
             f"vd_{index} d_{index} 0 dc {loop['vcm']:.6f} ac 1",
             f"vs_{index} s_{index} 0 dc {loop['vcm']:.6f}",
-            f"xm_{index} d_{index} g_{index} s_{index} 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}",
-            f"xrg_{index} gate_feed g_{index} 0 rhigh w=0.5u l={{gate_l}}",
+            *unit.lines(f"_{index}"),
         ]
     for index in range(SIGMA_COUNT):
         measures += [
@@ -372,25 +421,24 @@ COMMON_STEPS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # common mode of the unit's termin
 DRAIN_STEPS = (0.005, 0.05, 0.1, 0.15)  # across the unit, centred
 
 
-def bootstrap_deck(setting, loop):
+def bootstrap_deck(setting, loop, unit):
     """How far the floating gate follows a common-mode swing of the unit's terminals at 60 GHz."""
     body = f"""
 vgate gate_feed 0 dc {loop['vc']:.6f}
 vd d 0 dc {loop['vcm']:.6f} ac 1
 vs s 0 dc {loop['vcm']:.6f} ac 1
-xm d g s 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}
-xrg gate_feed g 0 rhigh w=0.5u l={{gate_l}}
+{chr(10).join(unit.lines())}
 .control
 op
 ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
-let bootstrap = real(v(g))
+let bootstrap = real(v({unit.gate_node()}))
 print bootstrap
 .endc
 """
     return setting.deck("henqg model: gate bootstrap of one unit", body, parents=[])
 
 
-def large_signal_deck(setting, loop, bootstrap):
+def large_signal_deck(setting, loop, bootstrap, unit):
     """Conductance of one unit as its terminals swing together (gate following) and apart."""
     steps = []
     for index, shift in enumerate(COMMON_STEPS):
@@ -416,8 +464,7 @@ def large_signal_deck(setting, loop, bootstrap):
 vgate gate_feed 0 dc {loop['vc']:.6f}
 vd d 0 dc {loop['vcm']:.6f}
 vs s 0 dc {loop['vcm']:.6f}
-xm d g s 0 sg13_lv_nmos w={{unit_w}} l={{unit_l}} ng={{unit_ng}}
-xrg gate_feed g 0 rhigh w=0.5u l={{gate_l}}
+{chr(10).join(unit.lines())}
 .control
 {chr(10).join(steps)}
 .endc
@@ -425,11 +472,11 @@ xrg gate_feed g 0 rhigh w=0.5u l={{gate_l}}
     return setting.deck("henqg model: one unit at large signal", body, parents=[])
 
 
-def large_signal(setting, loop):
+def large_signal(setting, loop, unit):
     """Coefficients of G (1 + cm1 vcm + cm2 vcm^2 + ds2 vds^2), vcm and vds being the unit's swings."""
-    found = spice.values(spice.run(bootstrap_deck(setting, loop), setting.folder, "bootstrap"))
+    found = spice.values(spice.run(bootstrap_deck(setting, loop, unit), setting.folder, "bootstrap"))
     (bootstrap,) = spice.need(found, "bootstrap")
-    found = spice.values(spice.run(large_signal_deck(setting, loop, bootstrap), setting.folder, "large_signal"))
+    found = spice.values(spice.run(large_signal_deck(setting, loop, bootstrap, unit), setting.folder, "large_signal"))
     common = np.array(spice.need(found, *(f"common_{index}" for index in range(len(COMMON_STEPS)))))
     across = np.array(spice.need(found, *(f"across_{index}" for index in range(len(DRAIN_STEPS)))))
     cm2, cm1, _ = np.polyfit(COMMON_STEPS, common / common[COMMON_STEPS.index(0.0)], 2)

@@ -95,6 +95,16 @@ def stage2_rejection_db(vectors):
     return 20 * np.log10(ratio)
 
 
+def tuned_stage(parameters, code):
+    """Parameters for the centre-frequency run at one code.
+
+    The input's wiring straight to the outputs bypasses the stage-2 inputs, so it
+    is left out when the tuned stage's own rejection is taken.
+    """
+    through = {key: 0.0 for key in parameters if key.startswith("wire_through")}
+    return dict(parameters, code=code, **through)
+
+
 def centre_frequency(frequency, rejection_db):
     """Where the tuned stage's image rejection peaks, refined by a parabola through the top three points."""
     peak = int(np.argmax(rejection_db))

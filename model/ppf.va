@@ -58,6 +58,9 @@ module henqg_ppf(inp, inn, out0, out1, out2, out3, b0, b1, b2, b3);
     parameter real wire_c1_even = 0 from [0:inf);    // beside C1 of branches 0 and 2, which share R1's input
     parameter real wire_c1_odd = 0 from [0:inf);     // beside C1 of branches 1 and 3
     parameter real wire_r1_odd = 0 from [0:inf);     // beside R1 of branches 1 and 3
+    parameter real wire_through_even = 0 from [0:inf);   // filter input straight to outputs 0 and 2
+    parameter real wire_through_c1 = 0 from [0:inf);     // C1's input straight to outputs 1 and 3
+    parameter real wire_through_r1 = 0 from [0:inf);     // R1's input straight to outputs 1 and 3
     parameter real load_g = 0;                       // output follower and its wiring
     parameter real load_c = 0 from [0:inf);
 
@@ -104,6 +107,12 @@ module henqg_ppf(inp, inn, out0, out1, out2, out3, b0, b1, b2, b3);
         I(inn, b3) <+ wire_r1_odd * ddt(V(inn, b3));
         I(inp) <+ (r1_cpar + wire_in) * ddt(V(inp));
         I(inn) <+ (r1_cpar + wire_in) * ddt(V(inn));
+        I(inp, out0) <+ wire_through_even * ddt(V(inp, out0));
+        I(inn, out2) <+ wire_through_even * ddt(V(inn, out2));
+        I(inn, out1) <+ wire_through_c1 * ddt(V(inn, out1));
+        I(inp, out3) <+ wire_through_c1 * ddt(V(inp, out3));
+        I(inp, out1) <+ wire_through_r1 * ddt(V(inp, out1));
+        I(inn, out3) <+ wire_through_r1 * ddt(V(inn, out3));
         I(b0, b1) <+ wire_bb * ddt(V(b0, b1));
         I(b1, b2) <+ wire_bb * ddt(V(b1, b2));
         I(b2, b3) <+ wire_bb * ddt(V(b2, b3));
