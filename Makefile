@@ -4,7 +4,7 @@ SIGNOFF = signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes typical corners crossed layout pex budgets test unit signoff pending clean
+.PHONY: all tables sizes typical corners crossed layout pex budgets model sweep-tuning sweep-drive datasheet-plots test unit signoff pending clean
 
 all: sizes
 
@@ -53,6 +53,35 @@ pex: sizes layout
 # circuits from a commit, so that a run is not spoiled by edits in the working tree.
 budgets: tables
 	$(PYTHON) design/budgets.py $(if $(COMMIT),--commit $(COMMIT))
+
+# The Verilog-A model compiled, then fitted and compared at every corner by the model bench.
+# signoff sim exits 1 on a missed row, and tuning_high is a stretch row that ss_hot misses, so
+# only a row that could not be measured fails here.
+MODEL_RUN = build/model/fit
+
+model: sizes layout
+	@mkdir -p build/model
+	openvaf model/ppf.va -o build/model/ppf.osdi
+	$(SIGNOFF) sim signoff/henqg.toml model -j $(JOBS) --out $(MODEL_RUN); status=$$?; \
+	    test $$status -le 1 && ! grep -q 'not measured' $(MODEL_RUN)/spec/table.md
+
+sweep-tuning: model
+	$(PYTHON) design/model_sweeps.py tuning $(MODEL_RUN)/spec/model
+
+sweep-drive: model
+	$(PYTHON) design/model_sweeps.py drive $(MODEL_RUN)/spec/model
+
+# Plots of doc/datasheet.md from the folder that a signoff run or sim left. LABEL names the run on
+# every plot, for example LABEL="clean-clone CI run at commit abc1234". The typical and idle benches
+# may come from other folders, and the 200-sample trim is drawn when it exists, named by MC200_LABEL.
+RUN ?= build/signoff/henqg
+TYPICAL_RUN ?= $(RUN)
+IDLE_RUN ?= $(RUN)
+MC200 ?= build/signoff/ff_cold_200
+
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(RUN) --typical $(TYPICAL_RUN) --idle $(IDLE_RUN) --mc200 $(MC200) \
+	    $(if $(LABEL),--label "$(LABEL)") $(if $(MC200_LABEL),--mc200-label "$(MC200_LABEL)")
 
 unit:
 	$(PYTHON) -m pytest -q tests

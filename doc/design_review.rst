@@ -349,3 +349,43 @@ The extracted core first cost 3 dB of gain (failure notes, third gain attempt). 
      - blocks amplitude at ss_hot
      - design/size.py adds the extracted coupling to the bridge before it sizes the neutralizer (529 ohm at tt). At ss_hot the best-code amplitude error is 0.12 dB with it and 0.29 dB without.
      - core bench and trim at every corner on the extracted core
+
+The model and the benches
+-------------------------
+
+The Verilog-A model, its fit and the bench decks were checked against the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - A model fitted from the very circuit it is compared with tracks most slips, so model_agreement cannot catch a slip that every block bench also sees.
+     - none
+     - The model takes the filter's conductance from the replica loop and the unit's own AC over DC ratio, which is the design's premise that the replica equals a filter unit. A slip against that premise (a replica of another length) moves the transistors and not the model.
+     - planted fault replica_long (model_agreement at every corner)
+   * - M2
+     - The schematic unit (two fingers in one device) carries 19% less gate bridge than the two single-finger devices that the extraction gives, and the wiring on a unit's gate follows the LO. A model fitted from a schematic unit missed the extracted core by 0.12 dB at ff_cold.
+     - blocks (false fail)
+     - The unit bench takes one unit as the core's netlist draws it, with its gate resistor and every capacitor on its gate net. Wiring between named nets goes to the model's wiring classes, and the input's wiring straight to the outputs is kept.
+     - model bench at every corner (failure notes, model fit)
+   * - M3
+     - The model's mismatch holds the filter's devices only. The followers' and the loop's shares (0.305 and 0.265 deg of the 0.531 deg phase sigma at ss_hot) are left out, so image_rejection_mc reads high against the transistors.
+     - margin
+     - None. The row is a stretch row of the filter, and the transistor rows with 20 samples a corner judge the whole macro.
+     - model bench (irr_min_db), trim with 20 samples
+   * - M4
+     - The model's drive sweep holds the units' large-signal conductance but a linear driver and no followers. It gives 0.06 deg of shift from 100 to 600 mVpp at ff_cold against the transistors' 0.53 deg.
+     - none
+     - The drive row is judged on transistors (linearity bench). The record says what the model leaves out.
+     - make sweep-drive (doc/drive_sweep.rst)
+   * - M5
+     - en low switches only the loop. The driver and the output followers stay biased from vcc, so the macro draws nearly its full power while disabled (27 to 50 mW over corners).
+     - none
+     - The receiver gates vcc to idle the LO path. en defines the filter's state while the loop is off, which is what the specification asks of it.
+     - idle bench (datasheet, Supply current)

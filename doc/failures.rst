@@ -172,3 +172,13 @@ In the 200-sample run at ff_cold, two samples lost one code in the middle of the
 
 - Cause: henqg/spice.py treated "gmin stepping failed" as a failed run.
 - Fix: only a failed source step or a transient operating point counts as a failure, with tests on both logs.
+
+Model fit on the extracted core
+-------------------------------
+
+The model bench (``signoff sim signoff/henqg.toml model``, four corners, 2026-12-20) passed at every stage below, but the first two fits agreed with the transistors for the wrong reasons or not closely.
+
+- First fit: the unit bench used a schematic unit, and the extracted core's capacitors were summed between named nets with every other net as ground. Amplitude imbalance at 60 GHz agreed within 0.037 dB, but the I-Q phase at tt was 90.00 deg in the model against 90.22 deg on the transistors.
+- Second fit: the wiring from the input straight to the outputs (0.01 to 0.06 fF) was added, which closed the phase at tt, and the wiring to each gate net was split by the gate's bootstrap factor into ground and bridge. The amplitude error rose to 0.12 dB at ff_cold and 0.11 dB at ss_hot.
+- Cause: the extraction gives each unit as two single-finger devices with their own diffusion areas, which carry 19% more gate bridge than the two-finger device of the schematic (0.43 against 0.36 fF at tt, from a deck of both forms at the loop's bias), and a gate net's wiring does not follow the simple split. On the schematic core, the first fit agreed within 0.004 dB and 0.04 deg at every corner, so the model's equations were not the cause.
+- Fix: the unit bench takes one unit as the core's netlist gives it, its devices, its gate resistor and every capacitor on its gate net. The worst amplitude error is now 0.021 dB (ff_cold) and the phase agrees within 0.05 deg.

@@ -121,8 +121,18 @@ Other targets:
 | make budgets | the gain, mismatch and ss_hot floor budgets from development runs, outside CI (doc/budgets.rst) |
 | make layout | draws the filter core into build/gds/ppf_core.gds and renders doc/ppf_core_layout.png |
 | make pex | extracts the drawn core and runs the typical bench on it |
+| make model | compiles model/ppf.va with OpenVAF, then fits and compares it at every corner with the model bench |
+| make sweep-tuning | the model's centre frequency at every code and corner (doc/tuning.rst, doc/tuning.png) |
+| make sweep-drive | the model's phase and amplitude at 50 to 800 mVpp of drive at every corner (doc/drive_sweep.rst) |
+| make datasheet-plots | the datasheet's curves from the folder of a signoff run (RUN=..., LABEL=...) |
 | make unit | the Python tests alone |
 
-The benches are command benches in benches/, built on henqg/. henqg/quadrature.py takes phase and amplitude from .ac data (the complex ratio of the differential outputs, every phase difference folded into -180 to 180 degrees) and from transients (a least-squares sine fit over whole periods). The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. A code counts only when its operating point converged and the loop regulates.
+The follower bench is a plain ngspice deck (benches/follower.sp) with a post script. Every bench that needs the trim's selected code is a command bench in benches/, built on henqg/, and fills its deck from a template beside it (benches/*.sp.template) that can be read and run by hand. henqg/quadrature.py takes phase and amplitude from .ac data (the complex ratio of the differential outputs, every phase difference folded into -180 to 180 degrees) and from transients (a least-squares sine fit over whole periods). The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. A code counts only when its operating point converged and the loop regulates.
 
-Design notes are in doc/: the review of the plan and of the changes since (doc/design_review.rst), the failures met on the way (doc/failures.rst), the gain and mismatch budgets (doc/budgets.rst), the crossed corners (doc/crossed_corners.rst) and the 200-sample run at ff_cold (doc/ff_cold_200.rst).
+## Model
+
+model/ppf.va is a Verilog-A model of both filter stages for system simulation. Stage 1 is R1 and C1 with their temperature laws. Stage 2 takes its conductance from the replica loop, G = (N0 + code) m / (6 R_string) with the loop's fitted error and the unit's ratio of 60 GHz to DC conductance, and carries the gate bridge G (1 + j r), the neutralizer, the units' junctions, the drawn core's wiring by class and the followers' input as load. Each branch has its own mismatch parameters, and parameters alone carry the corner. A large-signal factor of the units' conductance (common mode with the gate following, and swing across) serves the drive sweep.
+
+The model bench (benches/model.py) runs at each corner. It runs the transistor trim, then the block benches through the same header and netlist (the passives at three temperatures, the replica loop at every code, one filter unit as the core's netlist draws it at each code's bias, the driver's output and the follower's input), fits the model, and compares. It prints model.amp_imbalance_error_db at the transistors' selected code, the centre of the tuned stage at codes 0 and 15, and the worst image rejection over 200 fixed-seed mismatch runs of the model with sigmas measured on 100 separate instances of each device under the kit's mismatch models.
+
+Design notes are in doc/: the datasheet (doc/datasheet.md), the review of the plan and of the changes since (doc/design_review.rst), the failures met on the way (doc/failures.rst), the gain and mismatch budgets (doc/budgets.rst), the crossed corners (doc/crossed_corners.rst), the 200-sample run at ff_cold (doc/ff_cold_200.rst), and the model's tuning and drive records (doc/tuning.rst, doc/drive_sweep.rst).

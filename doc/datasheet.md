@@ -1,0 +1,245 @@
+# henqg quadrature LO generator
+
+henqg generates the four LO phases for the I and Q mixers of a 60 GHz level-sensing radar receiver on IHP SG13G2. It covers 57 to 64 GHz. A differential LO enters through npn13G2 emitter followers and is AC-coupled into a two-stage RC polyphase filter. Four npn13G2 emitter followers, AC-coupled and rebiased, drive the mixer LO inputs.
+
+The first filter stage is rsil and cap_cmim. The second stage uses sg13_lv NMOS devices in triode as its resistors, eight separate units a branch, and each gate is fed from the control voltage vc through an rhigh resistor so that the LO swing bootstraps VGS. A replica loop holds 100 mV across one more unit, centred on the filter common mode, while a 4-bit binary mirror sinks a scaled copy of the reference current from it. The code therefore sets the second-stage resistance, and the receiver trims the second-stage pole onto the band at each corner and temperature. An rppd neutralizer from the lagging stage-2 input to each output cancels the gate capacitance that bridges every triode resistor.
+
+```
+            vcc 1.5 V                                   vdd 1.2 V
+ lo_p ──┐                                          iref ─┐  code[3:0]  en
+ lo_n ──┤ lo_driver ──Cc── stage 1 ── stage 2 ──Cc── lo_buffer x4 ── i_p i_n q_p q_n
+        │ (2 EF)           rsil+cmim  triode+cmim     (EF, rebiased)   (20 fF each)
+        │                      ▲      +rppd neutralizer
+        │                  vcm │          ▲ gates via rhigh, vc
+        │                  ┌───┴──────────┴───────────────────────┐
+        │                  │ replica_loop: loop_bias, replica,    │
+        │                  │ code_mirror, opamp_miller            │
+        │                  └──────────────────────────────────────┘
+```
+
+The filter core is drawn and extracted. It is 51.7 um square, with four-fold rotational symmetry around the replica unit.
+
+![Filter core layout](ppf_core_layout.png)
+
+*Filter core layout, rendered by `make layout` from build/gds/ppf_core.gds.*
+
+## Pins
+
+The order is that of the subcircuit in circuits/henqg.spice.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| lo_p, lo_n | input | vcc | differential LO, biased inside, to be driven AC-coupled from 50 ohm differential |
+| i_p, i_n, q_p, q_n | output | vcc | quadrature LO, Q lags I by 90 degrees, each loaded by the mixer LO input (20 fF) |
+| code0 to code3 | input | vdd | trim code, static CMOS levels, code0 is the LSB |
+| en | input | vdd | loop enable, active high, vc is pulled to vss while low |
+| iref | input | vdd | 10 uA reference current into the macro |
+| vcc | supply | | 1.5 V, followers and their bias |
+| vdd | supply | | 1.2 V, replica loop |
+| vss | ground | | substrate and both returns |
+
+## Operating conditions
+
+Every row of the specification is judged at these four corners. The supplies are each 5% either way, and the temperature spans -40 to 105 C. Slow is taken cold for headroom and hot for the largest filter RC (rsil rises by 3100 ppm/K), and fast and cold gives the smallest RC.
+
+| Corner | MOS | rsil, rppd, rhigh | cap_cmim | npn13G2 | vdd | vcc | Temperature |
+|---|---|---|---|---|---|---|---|
+| tt | tt | typical | typical | typical | 1.20 V | 1.500 V | 27 C |
+| ss_cold | ss | wcs | wcs | wcs | 1.14 V | 1.425 V | -40 C |
+| ss_hot | ss | wcs | wcs | wcs | 1.14 V | 1.425 V | 105 C |
+| ff_cold | ff | bcs | bcs | bcs | 1.26 V | 1.575 V | -40 C |
+
+The testbenches apply these conditions, and the results below hold only under them.
+
+- LO from 57 to 64 GHz, from a 50 ohm differential source through 2 pF on each pin, 200 mVpp differential for the transient figures and 100 to 600 mVpp for the drive row.
+- 20 fF on each output.
+- iref from a 10 uA current source with 1 Mohm in parallel (0.7 uA more at tt). The loop's strings are centred for this source.
+- Code and en driven through 1 kohm with static CMOS levels. The code must be one of the valid codes of the corner (see Trim code).
+- en high for at least 2 us before the outputs are used (loop_settle row).
+
+## Results
+
+A figure comes from one of the runs below, named in the tables by its letter. "Extracted core" means the filter core from its drawn layout (capacitance only, no wiring inductance) with every other block as schematic. "Schematic" means that no drawn block takes part, and "model" means the Verilog-A model of the filter.
+
+| Run | What was run |
+|---|---|
+| A | `bash .ci/run` in a clean clone, which runs `signoff run` on signoff/henqg.toml and signoff/ppf_core.toml, at commit de06561 (README, Results). HEAD e2608d9 differs from it only in comments of circuits/loop_bias.spice, the Makefile and a design note, so the circuits are the same. |
+| B | `signoff sim signoff/henqg.toml trim --out build/work/sheet_trim -j 3`, started at commit e2608d9 on 2026-12-20, with no mismatch and with the default 20 fixed-seed mismatch samples at each corner, extracted core. While it ran, the trim's deck moved into a template in benches/ (commit 7d6de8f), and the samples that started later used the template. It draws the same circuit and sources, and no circuit changed during the run. |
+| C | `signoff sim signoff/henqg.toml typical --out build/work/sheet_typical -j 2` at commit e2608d9 on 2026-12-20, no mismatch, extracted core. |
+| D | `signoff sim signoff/henqg.toml idle --out build/work/sheet_idle -j 2` at commit e2608d9 on 2026-12-20, with benches/idle.sp and its bench entry added, no mismatch, extracted core. |
+| E | `make budgets COMMIT=939f6a5` ("Gain, mismatch and floor budgets", section "At 939f6a5, the design as drawn"), schematic core. |
+| F | `make crossed` at commit 939f6a5 ("Crossed corners", section "Run"), no mismatch, extracted core. |
+| G | `signoff sim signoff/henqg.toml trim --corner ff_cold --samples 200 --schematic` at commit fc86c76 ("Mismatch at ff_cold over 200 samples", section "Run"), schematic core. |
+
+The circuits of 939f6a5 are those of e2608d9, apart from comments. fc86c76 predates the compact core drawing and the final follower, so run G describes an earlier design.
+
+### Specification rows
+
+Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners. Every other row is the worst of the four corners without mismatch. Imbalance is taken at the code that the trim selects at each corner, the one with the best worst-case image rejection from 57 to 64 GHz.
+
+| Row | Condition | Limit | Result | Where | Netlist | Run |
+|---|---|---|---|---|---|---|
+| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz, 20 samples a corner | at most 2.5 deg | 1.372 deg | ff_cold sample 6 | extracted core | A |
+| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz, 20 samples a corner | at most 0.5 dB | 0.242 dB | ff_cold sample 1 | extracted core | A |
+| phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code | at most 1 deg | 0.528 deg | ff_cold | extracted core | A |
+| gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.84 dB | ss_hot | extracted core | A |
+| loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.5 deg | ff_cold | extracted core | A |
+| vrt_phase_margin | VRT holder, worst over the same codes | at least 55 deg | 96.4 deg | ss_cold | extracted core | A |
+| loop_settle | from en rising until a filter device stays within 1% of its final resistance | at most 2 us | 0.932 us | ss_hot | extracted core | A |
+| bias_startup | from supplies and iref up (1 us ramps, en tied high) until a filter device stays within 1% | at most 2 us | 1.280 us | ss_hot | extracted core | A |
+| power | both supplies, 60 GHz, 200 mVpp drive, at tt | at most 45 mW | 38.36 mW | tt | extracted core | A |
+| quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, amplitude imbalance at tt | at most 0.5 dB | 0.0031 dB | tt | extracted core | A |
+| quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.053 dB | ff_cold | extracted core | A |
+| follower_overshoot | output follower step into 20 fF, 0 to 100 pH of base wiring | at most 10 % | 0 % | every corner | schematic | A |
+| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 dB | _from the model bench_ | | model | pending |
+| tuning_low (stretch) | lowest centre frequency over the codes | at most 55 GHz | _from the model bench_ | | model | pending |
+| tuning_high (stretch) | highest centre frequency over the codes | at least 68 GHz | _from the model bench_ | | model | pending |
+| image_rejection_mc (stretch) | worst image rejection over 200 mismatch runs, 57 to 64 GHz | at least 30 dB | _from the model bench_ | | model | pending |
+
+Every binding row on transistors is met in run A. The model rows were not measured there, because the model was not built at that commit, and they stood on the pending list. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its extracted rows repeat the figures above (0.142 dB amplitude imbalance without mismatch at ff_cold, and the same 1.372 deg, 0.242 dB and -11.84 dB). signoff holds those rows open as tool rows, because it judges a row of kind analog as extracted only when every block of its bench is drawn.
+
+### Per corner without mismatch
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| selected code | 8 | 10 | 12 | 4 | B, C |
+| gain at 60 GHz, .ac (dB) | -9.56 | -9.97 | -11.84 | -8.50 | B |
+| gain at 64 GHz, the lowest in the band (dB) | -9.94 | -10.42 | -12.55 | -8.72 | B |
+| worst image rejection, 57 to 64 GHz (dB) | 54.2 | 54.8 | 41.5 | 41.2 | B |
+| phase imbalance, .ac, 57 to 64 GHz (deg) | 0.223 | 0.208 | 0.706 | 0.982 | B |
+| amplitude imbalance, .ac, 57 to 64 GHz (dB) | 0.015 | 0.020 | 0.125 | 0.142 | B |
+| amplitude imbalance, 60 GHz transient (dB) | 0.0031 | 0.0076 | 0.0465 | 0.0533 | C |
+| phase imbalance, 60 GHz transient (deg) | 0.232 | 0.238 | 0.205 | 0.610 | C |
+| power, both supplies, 200 mVpp drive (mW) | 38.36 | 27.16 | 28.74 | 50.30 | C |
+
+Runs B and C repeat the figures of run A exactly where they overlap (1.372 deg, 0.2424 dB and -11.837 dB in run B, and 38.357 mW, 0.0031 dB and 0.0533 dB in run C).
+
+- The gain row is judged at 60 GHz. At ss_hot the gain falls with frequency and crosses -12 dB near 61 GHz, reaching -12.55 dB at 64 GHz.
+- With mismatch the gain at ss_hot ranges from -11.99 to -11.70 dB over the 20 samples of run B. The gain row is judged without mismatch, and its margin at ss_hot is 0.16 dB.
+- The power row is set at tt only. At ff_cold the macro draws 50.3 mW, almost all of it from vcc in the driver and followers, whose sinks follow rppd.
+
+## Trim code
+
+The loop regulates at a code when vc stays 50 mV under vdd and the replica source sits within 1 mV of where the loop holds it in that sample. A code outside that range may rail the loop, so the receiver must set a code from the range that is valid at its corner. The trim selects the code with the best worst-case image rejection from 57 to 64 GHz among the valid codes. The code is a static pin, and the on-chip imbalance detector that will search for it at start-up is a later block.
+
+| Corner | Selected code | At an end | Valid codes | Valid in every sample | Selected code over 20 samples (run B) | Selected code over 20 samples (run A) |
+|---|---|---|---|---|---|---|
+| tt | 8 | no | 0 to 15 | 0 to 15 | 6 to 15 | 6 to 15 |
+| ss_cold | 10 | no | 0 to 15 | 0 to 13, without 2 and 5 | 8 to 15 | 8 to 15 |
+| ss_hot | 12 | no | 0 to 15 | 0 to 12 | 10 to 15 | 10 to 15 |
+| ff_cold | 4 | no | 0 to 15 | 0 to 15 | 1 to 7 | 1 to 7 |
+
+The first four columns are run B without mismatch, and the code and end flag agree with run C. A code is valid in every sample when the loop regulates there in each of the 20 samples of run B.
+
+- The top of the range falls with mismatch at the slow corners, to code 13 at ss_cold and code 12 at ss_hot in the worst sample. Replica mismatch moves the vc that a code needs by about 10 mV, and the ceiling is fixed.
+- In one sample each at tt and ss_cold, and in three at ss_hot, the trim selected code 15 at the top end of the range. Each of these samples still meets both imbalance rows.
+- In ss_cold samples 16 and 17, ngspice found no operating point at code 2 and at code 5 (source stepping failed), so the trim did not count those codes. Both lie well below the codes selected at ss_cold, and we have not investigated them further.
+- Run G gave selected codes from 0 to 7 over 200 samples at ff_cold, with code 0 at the end of the range in one sample.
+
+## Supply current
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| power with en high, 200 mVpp drive (mW) | 38.36 | 27.16 | 28.74 | 50.30 | C |
+| vdd current with en low (uA) | 78.8 | 76.8 | 79.0 | 79.0 | D |
+| vcc current with en low (mA) | 25.41 | 18.90 | 20.00 | 31.78 | D |
+| power with en low (mW) | 38.21 | 27.02 | 28.59 | 50.16 | D |
+
+The idle figures are read from the end of a 2 us transient with en low, code 8 and the LO source at rest, because ngspice replaces a failed operating point with a transient one without an error. The vdd current includes the reference source and its 1 Mohm. Its averages from 1.0 to 1.2 us and from 1.8 to 2.0 us agreed within the printed digits at every corner, and vc sat under 0.1 mV.
+
+en switches only the loop. The driver and output followers stay biased from vcc while en is low, so the macro saves little power in that state. No bench has measured the vdd current alone with en high.
+
+## Curves
+
+The plots are made by `make datasheet-plots`, which runs doc/plots.py on the folder that a signoff run or sim left. Each plot names its run at its lower edge. The plots below come from run B.
+
+![Imbalance against frequency](imbalance.png)
+
+*Amplitude ratio and phase error against frequency at the selected code of each corner, no mismatch (run B).*
+
+![Gain against frequency](gain.png)
+
+*Gain from the input pins to the weaker differential output at the selected code, no mismatch (run B).*
+
+![Image rejection against code](image_rejection_vs_code.png)
+
+*Worst image rejection from 57 to 64 GHz against code. The bold lines are the corners without mismatch and the faint lines the 20 samples of each corner. A star marks the selected code (run B).*
+
+![Mismatch histograms](mismatch_20.png)
+
+*Worst amplitude and phase imbalance at each sample's own selected code, 20 samples a corner, stacked by corner (run B).*
+
+![Mismatch at ff_cold over 200 samples](mismatch_ff_cold_200.png)
+
+*The same at ff_cold over 200 samples (run G, schematic core at commit fc86c76). Every sample meets both rows, with 1.37 deg and 0.247 dB worst.*
+
+## Budgets
+
+We took the gain and mismatch of the whole macro apart at tt (code 8) and ss_hot (code 12) in run E. That run simulates the schematic core, which lacks the drawn wiring that the neutralizer is sized against, so its shares differ a little from the extracted figures above. The drawn wiring costs 1.4 dB of gain at tt and 1.3 dB at ss_hot against it.
+
+Gain, idealizing one element after another (dB):
+
+| Element | tt, code 8 | ss_hot, code 12 |
+|---|---|---|
+| driver | -1.48 | -2.46 |
+| coupling capacitor | -0.54 | -0.42 |
+| stage 1 | -0.13 | -0.15 |
+| unit junctions | -0.75 | -0.84 |
+| stage 2, bridge and neutralizer | -2.77 | -2.55 |
+| output load (followers' input) | -2.80 | -3.50 |
+| output follower | -0.09 | -0.49 |
+| ideal two-stage filter that remains | +0.39 | -0.16 |
+| total, schematic core | -8.18 | -10.57 |
+
+Mismatch at ss_hot and code 12, one device group at a time over 20 samples:
+
+| Group | Amplitude sigma (dB) | Phase sigma (deg) |
+|---|---|---|
+| triode units | 0.030 | 0.376 |
+| loop | 0.008 | 0.265 |
+| output followers | 0.045 | 0.305 |
+| C2, neutralizers, stage 1 | 0.005 or less | 0.076 or less |
+| driver | 0 | 0 |
+| all groups | 0.051 | 0.531 |
+
+- The followers' input and the bridged stage 2 take most of the gain. The followers lose little themselves.
+- Phase spreads from the triode units, the followers and the loop in about equal parts. Amplitude spreads from the followers and the units.
+- The driver's mismatch reaches the filter as common mode and cancels in each differential output.
+- Area would pay first at the triode units for phase, at the gain cost of their larger bridge, and at the follower sinks for amplitude.
+
+## Crossed corners
+
+The locked corners move MOS, npn13G2 and passives together. Run F moved them apart at five crossings, with the extracted core and no mismatch, and every row judged there was met. These are not sign-off corners.
+
+| Crossing | MOS, hbt | res, cap | Temperature, vdd | Code | At an end | Gain (dB) | Image rejection (dB) | Phase (deg) | Amplitude (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| sx_cold | ss, wcs | bcs | -40 C, 1.14 V | 3 | no | -10.21 | 39.9 | 0.82 | 0.175 |
+| sx_hot | ss, wcs | bcs | 105 C, 1.14 V | 4 | no | -11.86 | 53.4 | 0.24 | 0.010 |
+| fx_cold | ff, bcs | wcs | -40 C, 1.26 V | 12 | no | -8.11 | 54.9 | 0.21 | 0.021 |
+| fx_hot | ff, bcs | wcs | 105 C, 1.26 V | 15 | yes | -9.13 | 41.6 | 0.94 | 0.127 |
+| ff_hot_low | ff, bcs | bcs | 105 C, 1.14 V | 5 | no | -9.97 | 53.4 | 0.25 | 0.008 |
+
+- Gain at sx_hot (-11.86 dB) is as close to the limit as at the locked ss_hot corner.
+- At fx_hot, slow and hot passives put the stage-1 zero lower than at any locked corner, and the trim selects code 15 with image rejection still rising. A mismatch sample there has no code above its best, so this crossing is the margin case of the code range.
+- Loop and VRT holder margins stay above 69 and 94 degrees, settling under 0.8 us and start-up under 1.1 us at every crossing.
+
+## Changes from the 28 nm design
+
+henqg takes its topology from "A 55-70GHz Two-Stage Tunable Polyphase Filter with Feedback Control for Quadrature Generation with <2 deg and <0.32 dB Phase/Amplitude Imbalance in 28nm CMOS Process" by Zhang, Taghivand and Rudell. Section II gives the two-stage filter whose second-stage resistors are triode NMOS with a resistor in series with each gate, and the replica loop that sets R from V/(N I). Section IV and Table I give its figures (2 deg and 0.32 dB measured over a 7 GHz band whose centre tunes from 55 to 70 GHz, 3.5 dB insertion loss and 150 ohm in parallel with 18 fF at the input in extracted simulation, 81 uW for the feedback loop and its op-amp). We kept the topology and changed what SG13G2, the radar receiver and the specification forced.
+
+| Item | 28 nm design | henqg | Why |
+|---|---|---|---|
+| Bridged gate capacitance | not treated | rppd neutralizer (529 ohm) from stage-2 input k+1 to output k | A 130 nm triode device carries far more gate capacitance for the same conductance, and that capacitance bridges each resistor at 60 GHz (bridge ratio 0.20 to 0.28 over corners, 0.17 more from the drawn wiring). It is reactive, so no code removes it. Without neutralization the amplitude row failed at ss_hot and ff_cold before any mismatch (0.69 and 0.90 dB). A capacitor from the opposite phase was tried first. The rppd conductance from the lagging phase cancels the bridge for the image and adds to the wanted output, which raised best-code image rejection at ss_hot from 38.5 to 44.0 dB and gained about 0.5 dB. |
+| Overdrive and common mode | triode devices at the 28 nm supply, 100 mV across the replica | VCM near 0.16 V at tt (0.146 to 0.178 V over corners), vc ceiling vdd - 50 mV, unit 1.40 um wide where the first cut had 2.50 um | A unit's parasitics and its bridge ratio scale with its width, which scales with 1/Vov. The low common mode gives the most overdrive that fits a 1.14 V loop supply. The specification asked for VCM near 0.25 V, and the first cut at 0.25 V missed the gain row by up to 3.7 dB. |
+| Buffers | linear CMOS buffers on the test chip before and after the filter (Section III) | npn13G2 emitter followers, ten single-emitter devices each driver side and two at 0.9 mA at each output with a 57 ohm base stopper | The specification sets emitter followers at both ends of the filter. The kit draws one 10% area mismatch for a whole npn13G2 whatever its Nx, so every follower is made of separate single-emitter devices, which took the followers' amplitude sigma from 0.19 to about 0.05 dB. A capacitively loaded follower has a negative input resistance near 60 GHz, and the stopper keeps the step free of overshoot with up to 100 pH in the base. |
+| Impedance levels | 150 ohm in parallel with 18 fF at the input | R1 68 ohm (rsil), C1 39.0 fF, R2 197 ohm (eight units of 1574 ohm), C2 13.5 fF, both zeros at 60 GHz | The gain row counts the followers' input (about 11 fF a node) as load. R2 near three times R1 keeps stage 2 from loading stage 1. R1 is as low as the driver can carry 600 mVpp into it at every corner within the power row. Raising R2 instead gains nothing, because C2 shrinks against fixed loads. |
+| Gate resistor | 2 kohm poly in series with each gate | 20 kohm rhigh | The resistor keeps the gate bootstrapped from 57 GHz up, and its value is chosen against the drive row (100 to 600 mVpp). |
+| Control | three cascoded replicas, external control current of 55 to 90 uA, V_RBIAS of 100 mV | one replica unit at 100 mV from an rppd string centred on VCM, VRT held by a flipped voltage follower, a 4-bit binary mirror with a base leg of N0 = 16 LSB sinking I_unit (16 + code) | The code is a pin driven by the receiver's registers. The 100 mV and the replica current both come from iref, so R2 depends neither on the absolute iref nor on vdd. rsil drifts by 3100 ppm/K, so the stage-1 zero moves from 38.5 GHz (ss_hot) to 97.7 GHz (ff_cold) and stage 2 is retrimmed against it. N0 = 16 spreads the codes over rppd and cap_cmim tolerance, op-amp offset and replica error, where 32 left too little range at ss_hot. |
+| Mirror reference and start-up | not described | the iref diode closes over a cascode that holds its drain at VRB, with a weak start-up device from vdd | VRB sits under the mirror's saturation voltage at ss_hot, so the reference drain must sit at the legs' own voltage to keep the ratio. The cascoded bias has a state with no current, which the start-up device leaves (bias_startup row). |
+| Enable | not described | en low pulls vc to vss and disables the op-amp | A defined state for the filter devices while the loop is off. Each output still reaches VCM through its neutralizer, so the operating point with en low converges. |
+| Units and layout | not described (an L-compensated filter layout, Section IV) | eight separate units a branch, pinwheel core around the replica | The kit draws L once per instance, so separate units average their draws (copies made with m share one). The four branches are rotations of one drawn branch. |
+| Supplies and power | 1.8 V op-amp supply, 81 uW for the loop and its op-amp | 1.5 V followers and 1.2 V loop, 38.4 mW at tt | The figures are not comparable. The 28 nm figure leaves out the buffers, while almost all of henqg's power is in its driver and followers. |
+
+## Verilog-A model
+
+The model's tuning curve, model_agreement, image rejection over 200 mismatch runs and the drive sweep from 50 to 800 mVpp will come from the model bench.
