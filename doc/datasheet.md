@@ -242,4 +242,41 @@ henqg takes its topology from "A 55-70GHz Two-Stage Tunable Polyphase Filter wit
 
 ## Verilog-A model
 
-The model's tuning curve, model_agreement, image rejection over 200 mismatch runs and the drive sweep from 50 to 800 mVpp will come from the model bench.
+model/ppf.va models both filter stages for system simulation (module henqg_ppf, ports inp, inn, out0 to out3 and the stage-2 inputs b0 to b3 for probing). It compiles with OpenVAF and runs in ngspice from `pre_osdi`. The model bench fits it at each corner from block benches through the corner's own header and netlist, so every parameter below comes from a simulation at that corner. Figures are from run M.
+
+| Parameter group | Fitted from |
+|---|---|
+| R1, C1, C2, the neutralizer and the string unit, with their temperature laws | the passives at -40, 27 and 105 C |
+| loop error, G = (16 + code) m / (6 R_string) (1 + e0 + e1 (code - 8)) | the replica loop at every code (replica current over VRT - rs) |
+| unit ratio of its 60 GHz conductance at VCM to the replica's DC conductance, gate bridge, junctions | one unit as the core's netlist draws it, with its gate resistor and gate wiring, at each code's bias |
+| large-signal factor of the unit (common mode with the gate following, and swing across) | the same unit at DC over 200 mV of common mode and 150 mV across |
+| driver as R + L behind its open-circuit gain, followers' input as G and C | the driver and one follower from 57 to 64 GHz |
+| wiring between the named nets of the core, by class | the capacitors of the core's netlist |
+| branch mismatch sigmas | 100 separate instances of each device under the kit's mismatch models |
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| transistors' selected code | 8 | 10 | 12 | 4 |
+| amplitude imbalance at 60 GHz, model (dB) | +0.003 | +0.006 | +0.030 | +0.080 |
+| amplitude imbalance at 60 GHz, transistors (dB) | -0.001 | +0.001 | +0.038 | +0.059 |
+| model_agreement, their difference (dB) | 0.004 | 0.004 | 0.008 | 0.021 |
+| worst image rejection in band without mismatch, model / transistors (dB) | 55.3 / 54.2 | 55.7 / 54.8 | 41.7 / 41.5 | 40.5 / 41.2 |
+| centre of the tuned stage at code 0 (GHz) | 42.98 | 38.48 | 36.77 | 50.85 |
+| centre of the tuned stage at code 15 (GHz) | 76.32 | 69.28 | 65.59 | 89.22 |
+| worst image rejection over 200 mismatch runs (dB) | 41.2 | 40.7 | 37.2 | 36.2 |
+| loop error at code 8 against the ideal ratio | -5.6 % | +1.5 % | -2.7 % | -8.7 % |
+| sigma of one unit's conductance | 4.4 % | 4.7 % | 3.6 % | 5.2 % |
+
+- model_agreement is met at every corner, with 0.021 dB worst at ff_cold against 0.15 dB. On the schematic core the model agrees within 0.004 dB and 0.04 deg at every corner, which shows that the residual on the extracted core is in the wiring classes.
+- The centre is where the image rejection of the tuned stage peaks (image sequence at the outputs over that at the stage-2 inputs). The whole filter has a second peak at the fixed stage-1 zero. tuning_low is met at every corner (50.85 GHz worst, ff_cold). tuning_high, a stretch row, is missed at ss_hot, where code 15 reaches 65.6 GHz against 68 GHz. The code range sits high at ss_hot (selected code 12), and a wider range would take a fifth code bit or a coarser step.
+- image_rejection_mc, a stretch row, is met with 36.2 dB worst (ff_cold) against 30 dB. The model's mismatch holds the filter's devices only, so it reads high against the whole macro, whose followers and loop add about as much phase spread again (Budgets).
+
+![Tuning curve](tuning.png)
+
+*Centre of the tuned stage against code at each corner, from `make sweep-tuning` (doc/tuning.rst names its run).*
+
+The drive sweep from 50 to 800 mVpp (`make sweep-drive`, doc/drive_sweep.rst) runs the model in transient at the selected code of each corner. The model's phase error moves by less than 0.1 deg from 100 to 600 mVpp at every corner, against 0.53 deg on the transistors at ff_cold (phase_shift_vs_drive). The model holds the units' large-signal conductance but a linear driver and no followers, so most of the transistors' shift with drive comes from outside the filter's units.
+
+![Drive sweep](drive_sweep.png)
+
+*I-Q phase error at 60 GHz against drive, model (doc/drive_sweep.rst names its run).*
