@@ -18,9 +18,9 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on each configuration, run by `bash .ci/run` in a clean clone on 2026-12-20 (commit e23787a, and again on de06561 with the same figures; 25 min on 8 cores). "extracted core" means the filter core from its drawn layout (capacitance only) with every other block as schematic; "schematic" means no drawn block takes part. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold); every other row is the worst of the four corners.
+The tables are spec/table.md of `signoff run` on each configuration, run by `bash .ci/run` in a clean clone with an empty HOME on 2026-12-20. signoff/henqg.toml is from the run at commit 32abe78 (22 min on 8 cores), which met every row but ended SIGNOFF FAIL because the stretch row tuning_high stood on the pending list, where signoff takes only rows that fail. signoff/ppf_core.toml is from the runs at de06561 and e2608d9, which gave the same figures; the core's circuit and layout script have not changed since. "extracted core" means the filter core from its drawn layout (capacitance only) with every other block as schematic; "schematic" means no drawn block takes part. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold); every other row is the worst of the four corners.
 
-signoff/henqg.toml (kind models), verdict SIGNOFF OPEN:
+signoff/henqg.toml (kind models):
 
 | Row | What | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -32,12 +32,12 @@ signoff/henqg.toml (kind models), verdict SIGNOFF OPEN:
 | vrt_phase_margin | VRT holder, worst over the same codes | at least 55 deg | 96.36 | ss_cold | extracted core | met |
 | loop_settle | from enable until a filter device stays within 1% of its final resistance | at most 2 us | 0.9321 | ss_hot | extracted core | met |
 | power | both supplies, 60 GHz 200 mVpp drive | at most 45 mW | 38.357 | tt | extracted core | met |
-| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 dB |  |  | model | not measured, pending |
+| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz, the transistors' selected code | at most 0.15 dB | 0.0209 | ff_cold | model against extracted core | met |
 | quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, selected code | at most 0.5 dB | 0.0031 | tt | extracted core | met |
 | quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.0533 | ff_cold | extracted core | met |
-| tuning_low | lowest centre frequency over the codes (stretch) | at most 55 GHz |  |  | model | not measured |
-| tuning_high | highest centre frequency over the codes (stretch) | at least 68 GHz |  |  | model | not measured |
-| image_rejection_mc | worst image rejection over 200 mismatch runs (stretch) | at least 30 dB |  |  | model | not measured |
+| tuning_low | lowest centre frequency over the codes (stretch) | at most 55 GHz | 50.85 | ff_cold | model | met |
+| tuning_high | highest centre frequency over the codes (stretch) | at least 68 GHz | 65.59 | ss_hot | model | missed, stretch |
+| image_rejection_mc | worst image rejection over 200 mismatch runs (stretch) | at least 30 dB | 36.22 | ff_cold | model | met |
 | follower_overshoot | output follower step overshoot, 0 to 100 pH of base wiring | at most 10 % | 0 | every corner | schematic | met |
 | bias_startup | from supplies and iref up until a filter device is within 1% of its resistance | at most 2 us | 1.2797 | ss_hot | extracted core | met |
 
@@ -50,7 +50,7 @@ signoff/ppf_core.toml (kind analog), DRC clean, LVS matched and extracted (2675 
 | core_amp_imbalance_mc | the same with 20 samples a corner | at most 0.5 dB | 0.2424 | ff_cold sample 1 | extracted core | met, open as a tool row |
 | core_gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.837 | ss_hot | extracted core | met, open as a tool row |
 
-Every binding row that can be measured is met. model_agreement and the stretch rows wait for the Verilog-A model and stand on the pending list. The rows of the core's own configuration are met with the extracted core, but signoff judges a row of kind analog as extracted only when every block of its bench is drawn, and only the core is, so they stand on the pending list as tool rows. The selected code and whether it sits at an end are printed for every corner and sample. At ss_hot the selected code runs from 10 to 15 over the samples (12 with no mismatch), at ff_cold from 1 to 7 (4), at tt from 6 to 15 (8) and at ss_cold from 8 to 15 (10). doc/failures.rst records how the gain row was met.
+Every binding row is met. Of the stretch rows, which gate nothing, tuning_high is missed: at ss_hot the selected code is 12 and code 15 centres the tuned stage at 65.6 GHz, so a range reaching 68 GHz there would take a fifth code bit or a coarser step. signoff prints it as a missed stretch row, and it cannot stand on the pending list, which holds only rows that fail. The rows of the core's own configuration are met with the extracted core, but signoff judges a row of kind analog as extracted only when every block of its bench is drawn, and only the core is, so they stand on the pending list as tool rows. The selected code and whether it sits at an end are printed for every corner and sample. At ss_hot the selected code runs from 10 to 15 over the samples (12 with no mismatch), at ff_cold from 1 to 7 (4), at tt from 6 to 15 (8) and at ss_cold from 8 to 15 (10). doc/failures.rst records how the gain row was met.
 
 ## Filter core layout
 
@@ -134,5 +134,15 @@ The follower bench is a plain ngspice deck (benches/follower.sp) with a post scr
 model/ppf.va is a Verilog-A model of both filter stages for system simulation. Stage 1 is R1 and C1 with their temperature laws. Stage 2 takes its conductance from the replica loop, G = (N0 + code) m / (6 R_string) with the loop's fitted error and the unit's ratio of 60 GHz to DC conductance, and carries the gate bridge G (1 + j r), the neutralizer, the units' junctions, the drawn core's wiring by class and the followers' input as load. Each branch has its own mismatch parameters, and parameters alone carry the corner. A large-signal factor of the units' conductance (common mode with the gate following, and swing across) serves the drive sweep.
 
 The model bench (benches/model.py) runs at each corner. It runs the transistor trim, then the block benches through the same header and netlist (the passives at three temperatures, the replica loop at every code, one filter unit as the core's netlist draws it at each code's bias, the driver's output and the follower's input), fits the model, and compares. It prints model.amp_imbalance_error_db at the transistors' selected code, the centre of the tuned stage at codes 0 and 15, and the worst image rejection over 200 fixed-seed mismatch runs of the model with sigmas measured on 100 separate instances of each device under the kit's mismatch models.
+
+## Planted faults
+
+Each is a patch under tests/faults/ that signoff applies to a copy of the project, and the named row must then fail at some corner. The figures in brackets are from `signoff sim` of the row's bench on a patched copy, made while the faults were written; CI checks only that the row fails.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| follower_no_stopper.patch | the output follower's base stopper left out | follower_overshoot (153% at ff_cold) |
+| replica_long.patch | the replica drawn at 0.30 um in schematic and layout while the filter units stay at 0.13 um | model_agreement (0.17 dB at ss_hot, 0.15 dB at ff_cold) |
+| ppf_core_out2_detour.patch | out2 taken to its port through a long loop of wide Metal1 | core_amp_imbalance |
 
 Design notes are in doc/: the datasheet (doc/datasheet.md), the review of the plan and of the changes since (doc/design_review.rst), the failures met on the way (doc/failures.rst), the gain and mismatch budgets (doc/budgets.rst), the crossed corners (doc/crossed_corners.rst), the 200-sample run at ff_cold (doc/ff_cold_200.rst), and the model's tuning and drive records (doc/tuning.rst, doc/drive_sweep.rst).

@@ -63,7 +63,9 @@ A figure comes from one of the runs below, named in the tables by its letter. "E
 
 | Run | What was run |
 |---|---|
-| A | `bash .ci/run` in a clean clone, which runs `signoff run` on signoff/henqg.toml and signoff/ppf_core.toml, at commit de06561 (README, Results). HEAD e2608d9 differs from it only in comments of circuits/loop_bias.spice, the Makefile and a design note, so the circuits are the same. |
+| A | `bash .ci/run` in a clean clone with an empty HOME at commit 32abe78, which ran `signoff run signoff/henqg.toml` (extracted core, 20 fixed-seed samples a corner where a row has samples). Every row was met, and the run ended SIGNOFF FAIL only because the stretch row tuning_high stood on the pending list, where signoff allows only rows that fail. The circuits and layout are those of e2608d9. |
+| A0 | `bash .ci/run` in a clean clone at commit de06561, for signoff/ppf_core.toml (DRC, LVS, extraction and the core's rows), repeated on e2608d9 with the same figures. The core's circuit and layout script have not changed since. |
+| M | the model bench in run A, at the four corners. `make model` at commit 3f780dd, and again at ac16ea5 within `make sweep-tuning sweep-drive`, gave the same figures. doc/tuning.rst and doc/drive_sweep.rst come from the fits at ac16ea5. |
 | B | `signoff sim signoff/henqg.toml trim --out build/work/sheet_trim -j 3`, started at commit e2608d9 on 2026-12-20, with no mismatch and with the default 20 fixed-seed mismatch samples at each corner, extracted core. While it ran, the trim's deck moved into a template in benches/ (commit 7d6de8f), and the samples that started later used the template. It draws the same circuit and sources, and no circuit changed during the run. |
 | C | `signoff sim signoff/henqg.toml typical --out build/work/sheet_typical -j 2` at commit e2608d9 on 2026-12-20, no mismatch, extracted core. |
 | D | `signoff sim signoff/henqg.toml idle --out build/work/sheet_idle -j 2` at commit e2608d9 on 2026-12-20, with benches/idle.sp and its bench entry added, no mismatch, extracted core. |
@@ -91,12 +93,12 @@ Rows with samples take the worst of 20 fixed-seed mismatch samples at each of th
 | quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, amplitude imbalance at tt | at most 0.5 dB | 0.0031 dB | tt | extracted core | A |
 | quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.053 dB | ff_cold | extracted core | A |
 | follower_overshoot | output follower step into 20 fF, 0 to 100 pH of base wiring | at most 10 % | 0 % | every corner | schematic | A |
-| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 dB | _from the model bench_ | | model | pending |
-| tuning_low (stretch) | lowest centre frequency over the codes | at most 55 GHz | _from the model bench_ | | model | pending |
-| tuning_high (stretch) | highest centre frequency over the codes | at least 68 GHz | _from the model bench_ | | model | pending |
-| image_rejection_mc (stretch) | worst image rejection over 200 mismatch runs, 57 to 64 GHz | at least 30 dB | _from the model bench_ | | model | pending |
+| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 dB | 0.021 dB | ff_cold | model against extracted core | M |
+| tuning_low (stretch) | lowest centre frequency over the codes | at most 55 GHz | 50.85 GHz | ff_cold | model | M |
+| tuning_high (stretch) | highest centre frequency over the codes | at least 68 GHz | 65.59 GHz, missed | ss_hot | model | M |
+| image_rejection_mc (stretch) | worst image rejection over 200 mismatch runs, 57 to 64 GHz | at least 30 dB | 36.22 dB | ff_cold | model | M |
 
-Every binding row on transistors is met in run A. The model rows were not measured there, because the model was not built at that commit, and they stood on the pending list. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its extracted rows repeat the figures above (0.142 dB amplitude imbalance without mismatch at ff_cold, and the same 1.372 deg, 0.242 dB and -11.84 dB). signoff holds those rows open as tool rows, because it judges a row of kind analog as extracted only when every block of its bench is drawn.
+Every binding row is met in run A, and of the stretch rows only tuning_high is missed. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its extracted rows repeat the figures above (0.142 dB amplitude imbalance without mismatch at ff_cold, and the same 1.372 deg, 0.242 dB and -11.84 dB). signoff holds those rows open as tool rows, because it judges a row of kind analog as extracted only when every block of its bench is drawn.
 
 ### Per corner without mismatch
 
@@ -151,23 +153,23 @@ en switches only the loop. The driver and output followers stay biased from vcc 
 
 ## Curves
 
-The plots are made by `make datasheet-plots`, which runs doc/plots.py on the folder that a signoff run or sim left. Each plot names its run at its lower edge. The plots below come from run B.
+The plots are made by `make datasheet-plots`, which runs doc/plots.py on the folder that a signoff run or sim left. Each plot names its run at its lower edge. The plots below come from run A.
 
 ![Imbalance against frequency](imbalance.png)
 
-*Amplitude ratio and phase error against frequency at the selected code of each corner, no mismatch (run B).*
+*Amplitude ratio and phase error against frequency at the selected code of each corner, no mismatch (run A).*
 
 ![Gain against frequency](gain.png)
 
-*Gain from the input pins to the weaker differential output at the selected code, no mismatch (run B).*
+*Gain from the input pins to the weaker differential output at the selected code, no mismatch (run A).*
 
 ![Image rejection against code](image_rejection_vs_code.png)
 
-*Worst image rejection from 57 to 64 GHz against code. The bold lines are the corners without mismatch and the faint lines the 20 samples of each corner. A star marks the selected code (run B).*
+*Worst image rejection from 57 to 64 GHz against code. The bold lines are the corners without mismatch and the faint lines the 20 samples of each corner. A star marks the selected code (run A).*
 
 ![Mismatch histograms](mismatch_20.png)
 
-*Worst amplitude and phase imbalance at each sample's own selected code, 20 samples a corner, stacked by corner (run B).*
+*Worst amplitude and phase imbalance at each sample's own selected code, 20 samples a corner, stacked by corner (run A).*
 
 ![Mismatch at ff_cold over 200 samples](mismatch_ff_cold_200.png)
 
