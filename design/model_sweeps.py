@@ -5,8 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from henqg import ppf_model, quadrature, spice
 
 ROOT = Path(__file__).resolve().parent.parent
