@@ -1,11 +1,9 @@
 import json
-import os
 import sys
 
 import numpy as np
 
 from henqg import blocks, fixture, ppf_model, spice, trim
-from henqg.quadrature import MeasureError
 
 # as the code mirror and the loop's strings are built
 N0 = 16
@@ -17,7 +15,7 @@ MISMATCH_RUNS = 200
 MISMATCH_SEED = 60
 
 
-def fit(setting, temperature, selected):
+def fit(setting, selected):
     """Model parameters at this corner from the block benches."""
     folder = setting.folder
     netlist = setting.netlist.read_text()
@@ -25,7 +23,7 @@ def fit(setting, temperature, selected):
     string_l = blocks.kit_value(netlist, "xrrt1", "l")
 
     # passives
-    found = spice.values(spice.run(blocks.passives_deck(setting, temperature, string_w, string_l), folder, "passives"))
+    found = spice.values(spice.run(blocks.passives_deck(setting, string_w, string_l), folder, "passives"))
     laws = {}
     for name in ("r1", "rn", "str", "c1", "c2"):
         values = spice.need(found, *(f"{name}_t{index}" for index in range(len(blocks.TEMPERATURES))))
@@ -35,7 +33,8 @@ def fit(setting, temperature, selected):
     # replica loop against code
     loops = blocks.run_loop(setting)
     codes = np.array(sorted(loops))
-    string_r = laws["str"][0] * (1 + laws["str"][1] * (temperature - blocks.TNOM) + laws["str"][2] * (temperature - blocks.TNOM) ** 2)
+    shift = setting.temperature - blocks.TNOM
+    string_r = laws["str"][0] * (1 + laws["str"][1] * shift + laws["str"][2] * shift ** 2)
     ideal = (N0 + codes) * MIRROR / (STRING_UNITS * string_r)
     replica = np.array([loops[code]["replica_a"] / (loops[code]["vrt"] - loops[code]["vrs"]) for code in codes])
     loop_e1, loop_e0 = np.polyfit(codes - 8, replica / ideal - 1, 1)
@@ -84,7 +83,7 @@ def fit(setting, temperature, selected):
     print(f"* driver gain {drive['driver_gain']:.3f}, output {drive['driver_r']:.2f} ohm + {1e12 * drive['driver_l']:.2f} pH, "
           f"follower {1e3 * drive['load_g']:.3f} mS + {1e15 * drive['load_c']:.2f} fF")
     print("* wiring " + ", ".join(f"{key} {1e15 * value:.2f} fF" for key, value in sorted(wire.items())))
-    return parameters, drive, loops, unit_netlist
+    return parameters, drive, loops[nearest], unit_netlist
 
 
 def sigmas(setting, loop, unit):
@@ -96,12 +95,12 @@ def sigmas(setting, loop, unit):
 
 def main():
     setting = spice.Setting()
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+    temperature = setting.temperature
     folder = setting.folder
     try:
         runs, selected, _ = trim.search(setting)
         transistors = runs[selected].balance
-        parameters, drive, loops, unit = fit(setting, temperature, selected)
+        parameters, drive, loop, unit = fit(setting, selected)
         osdi = ppf_model.compile_model(folder)
         # kept beside the run for the longer records of design/model_sweeps.py
         (folder / "model_parameters.json").write_text(json.dumps({"temperature": temperature, "drive": drive, "model": parameters}, indent=1))
@@ -120,12 +119,12 @@ def main():
         centres = [ppf_model.centre_frequency(wide, ppf_model.stage2_rejection_db(vectors)) for vectors in results]
 
         # mismatch spread at the selected code
-        sigma = sigmas(setting, loops[min(loops, key=lambda code: abs(code - selected))], unit)
+        sigma = sigmas(setting, loop, unit)
         copies = ppf_model.draw_mismatch(parameters, sigma, MISMATCH_RUNS, MISMATCH_SEED)
         band, spread = ppf_model.run(folder, "mismatch", osdi, temperature, copies, drive,
                                      (trim.BAND[0], trim.BAND[1], trim.POINTS))
         worst = [float(np.min(ppf_model.balance(band, outputs).image_rejection_db)) for outputs in spread]
-    except (MeasureError, spice.SimulationError, blocks.FitError, KeyError) as error_found:
+    except (ValueError, spice.SimulationError, blocks.FitError, KeyError) as error_found:
         sys.exit(f"model failed: {error_found}")
 
     print("* sigma of one device: " + ", ".join(f"{name} {100 * value:.3f} %" for name, value in sigma.items()))

@@ -411,7 +411,7 @@ def ideal_filter(net, frequency):
         words = words_of(line)
         if subckt != "ppf_core" or not words or words[0][0] not in "rc":
             continue
-        elements.append((words[0][0], words[1], words[2], number(words[3])))
+        elements.append((words[0][0], words[1], words[2], spice.number(words[3])))
     nodes = sorted({node for _, a, b, _ in elements for node in (a, b)} - set(sources) - grounds)
     index = {node: k for k, node in enumerate(nodes)}
     outputs = []
@@ -431,14 +431,6 @@ def ideal_filter(net, frequency):
         outputs.append([volts[index[f"out{k}"]] for k in range(4)])
     out = np.array(outputs).T
     return quadrature.balance(np.atleast_1d(frequency), out[0], out[2], out[1], out[3])
-
-
-def number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumkg])?", word)
-    if not found:
-        raise SystemExit(f"not a value: {word}")
-    return float(found.group(1)) * scale.get(found.group(2), 1.0)
 
 
 def image_ratio(frequency, zero):

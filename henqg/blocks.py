@@ -26,10 +26,10 @@ def kit_value(text, element, key):
 
 # PASSIVES
 
-def passives_deck(setting, temperature, string_w, string_l):
+def passives_deck(setting, string_w, string_l):
     steps = []
-    for index, temperature in enumerate(TEMPERATURES):
-        steps += [f"option temp={temperature:g}", "op"]
+    for index, step_temperature in enumerate(TEMPERATURES):
+        steps += [f"option temp={step_temperature:g}", "op"]
         steps += [f"let {name}_t{index} = 0.01 / -i(v{name})\nprint {name}_t{index}" for name in ("r1", "rn", "str")]
         steps += [f"ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}"]
         steps += [f"let c{stage}_t{index} = -imag(i(vc{stage})) / {OMEGA:.8g}\nprint c{stage}_t{index}" for stage in (1, 2)]
@@ -46,7 +46,7 @@ vc2 c2 0 dc 0 ac 1
 xc2 c2 0 cap_cmim w={{c2_w}} l={{c2_l}}
 .control
 {chr(10).join(steps)}
-option temp={temperature:g}
+option temp={setting.temperature:g}
 ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
 let r1_cend = -imag(i(vr1)) / {OMEGA:.8g}
 let rn_cend = -imag(i(vrn)) / {OMEGA:.8g}
@@ -66,34 +66,7 @@ def temperature_law(values):
 # REPLICA LOOP
 
 def loop_deck(setting, code):
-    vdd = setting.vdd
-    pins = []
-    for bit, level in enumerate(fixture.code_bits(code)):
-        pins += [f"vcode{bit} code{bit}_s 0 {vdd * level:.4g}", f"rcode{bit} code{bit}_s code{bit} 1k"]
-    body = f"""
-vvdd vdd 0 {{vdd}}
-iiref vdd iref 10u
-riref vdd iref 1meg
-{chr(10).join(pins)}
-ven en_s 0 {vdd:.4g}
-ren en_s en 1k
-xcore in_p in_n f0 f1 f2 f3 vc vcm vrt rs 0 ppf_core
-xbias iref en vc vcm vrb vrt ibias vrt_hold vrt_hold vdd 0 loop_bias
-xamp vrb rs vc en ibias vdd 0 opamp_miller
-vreplica rs mirror_out 0
-xmirror mirror_out iref code0 code1 code2 code3 vdd 0 code_mirror
-.control
-op
-let vc = v(vc)
-let vrs = v(rs)
-let vrb = v(vrb)
-let vrt = v(vrt)
-let vcm = v(vcm)
-let replica_a = i(vreplica)
-print vc vrs vrb vrt vcm replica_a
-.endc
-"""
-    return setting.deck(f"henqg model: replica loop at code {code}", body, parents=[])
+    return setting.fill("replica_loop.sp.template", **fixture.code_values(code))
 
 
 def run_loop(setting):
@@ -180,36 +153,7 @@ def read_unit(folder, code, g_dc):
 # FOLLOWER AND DRIVER
 
 def ports_deck(setting):
-    body = f"""
-vvcc vcc 0 {{vcc}}
-xdrv lo_p lo_n drive_p drive_n vbb vbn vcc 0 lo_driver
-vsource_p source_p_s 0 dc 0 ac 0
-vsource_n source_n_s 0 dc 0 ac 0
-rsource_p source_p_s source_p {fixture.SOURCE_OHMS / 2:g}
-rsource_n source_n_s source_n {fixture.SOURCE_OHMS / 2:g}
-csource_p source_p lo_p 2p
-csource_n source_n lo_n 2p
-idrive 0 drive_p dc 0 ac 1
-rdrive_p drive_p 0 1meg
-rdrive_n drive_n 0 1meg
-iprobe 0 probe dc 0 ac 1
-rprobe probe 0 1g
-xprobe probe probe_out vbb vbn vcc 0 lo_buffer
-cprobe probe_out 0 {fixture.LOAD}
-.options method=gear reltol=1e-4
-.control
-op
-ac lin 15 57e9 64e9
-wrdata ports.txt v(drive_p) v(probe)
-alter idrive ac=0
-alter iprobe ac=0
-alter vsource_p ac=1
-ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
-let driver_gain = abs(v(drive_p))
-print driver_gain
-.endc
-"""
-    return setting.deck("henqg model: driver output and follower input", body, parents=[])
+    return setting.fill("ports.sp.template", frequency=f"{fixture.LO_FREQUENCY:g}")
 
 
 def read_ports(folder, log):
@@ -219,6 +163,8 @@ def read_ports(folder, log):
     frequency, (driver, follower) = quadrature.read_complex(folder / "ports.txt", 2)
     omega = 2 * np.pi * frequency
     admittance = 1 / follower
+    if np.any(driver.imag <= 0):
+        raise FitError("the driver's output is not inductive in the band, so R + L does not describe it")
     return {
         "driver_gain": float(gain),
         "driver_r": float(np.mean(driver.real)),
@@ -260,7 +206,7 @@ def wiring(netlist_text, parent_text, unit):
             continue
         if unit.gates & set(words[1:3]):
             continue
-        add(*(node if node in NAMED else "gnd" for node in words[1:3]), spice_number(words[3]))
+        add(*(node if node in NAMED else "gnd" for node in words[1:3]), spice.number(words[3]))
 
     def pair(a, b):
         return pairs.get(tuple(sorted((a, b))), 0.0)
@@ -290,9 +236,9 @@ def wiring(netlist_text, parent_text, unit):
         words = line.split()
         if len(words) == 4 and words[0].lower().startswith("cw_"):
             if words[1] in ("in_p", "in_n"):
-                wire["top_in"] = spice_number(words[3])
+                wire["top_in"] = spice.number(words[3])
             if words[1] in ("f0", "f1", "f2", "f3"):
-                wire["top_out"] = spice_number(words[3])
+                wire["top_out"] = spice.number(words[3])
     return wire
 
 
@@ -338,16 +284,6 @@ class FilterUnit:
         return f"g{suffix}" if self.extracted else f"xunit{suffix}.g"
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(word):
-    found = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?[a-z]*", word.lower())
-    if not found:
-        raise FitError(f"not a SPICE number: {word}")
-    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
-
-
 # MISMATCH
 
 def mismatch_header(header_text):
@@ -363,7 +299,7 @@ def mismatch_header(header_text):
 
 def sigma_deck(setting, header_path, loop, unit):
     """SIGMA_COUNT separate instances of each filter device, each drawing its own mismatch."""
-    lines, measures = [], []
+    lines, resistors, capacitors = [], [], []
     for index in range(SIGMA_COUNT):
         lines += [
             f"vr1_{index} r1_{index} 0 dc 0.01",
@@ -378,15 +314,12 @@ def sigma_deck(setting, header_path, loop, unit):
             f"vs_{index} s_{index} 0 dc {loop['vcm']:.6f}",
             *unit.lines(f"_{index}"),
         ]
-    for index in range(SIGMA_COUNT):
-        measures += [
+        resistors += [
             f"let r1_{index} = -0.01 / i(vr1_{index})",
             f"let rn_{index} = -0.01 / i(vrn_{index})",
             f"print r1_{index} rn_{index}",
         ]
-    measures += ["ac lin 1 {0:g} {0:g}".format(fixture.LO_FREQUENCY)]
-    for index in range(SIGMA_COUNT):
-        measures += [
+        capacitors += [
             f"let c1_{index} = -imag(i(vc1_{index})) / {OMEGA:.8g}",
             f"let c2_{index} = -imag(i(vc2_{index})) / {OMEGA:.8g}",
             f"let g2_{index} = real(i(vs_{index}))",
@@ -397,7 +330,9 @@ vgate gate_feed 0 dc {loop['vc']:.6f}
 {chr(10).join(lines)}
 .control
 op
-{chr(10).join(measures)}
+{chr(10).join(resistors)}
+ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
+{chr(10).join(capacitors)}
 .endc
 """
     head = ["henqg model: mismatch of the filter devices", f'.include "{header_path}"', f'.include "{setting.netlist}"']

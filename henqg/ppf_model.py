@@ -44,11 +44,27 @@ def copy_lines(index, parameters, drive, peak=None):
         model_card(f"ppf{name}", parameters),
         *sources,
         f"rdp{name} sp{name} dp{name} {drive['driver_r']:.6g}",
-        f"ldp{name} dp{name} inp{name} {max(drive['driver_l'], 1e-15):.6g}",
+        f"ldp{name} dp{name} inp{name} {drive['driver_l']:.6g}",
         f"rdn{name} sn{name} dn{name} {drive['driver_r']:.6g}",
-        f"ldn{name} dn{name} inn{name} {max(drive['driver_l'], 1e-15):.6g}",
+        f"ldn{name} dn{name} inn{name} {drive['driver_l']:.6g}",
         f"n{name} inp{name} inn{name} f0{name} f1{name} f2{name} f3{name} b0{name} b1{name} b2{name} b3{name} ppf{name}",
     ]
+
+
+def simulate(folder, name, osdi, temperature, lines, analysis, nodes, copies):
+    """One deck of model copies and one analysis, each copy's nodes written to NAME_INDEX.txt."""
+    writes = [f"wrdata {name}_{index}.txt " + " ".join(f"v({node}_{index})" for node in nodes) for index in range(copies)]
+    deck = f"""henqg model: {name}
+.temp {temperature:g}
+{chr(10).join(lines)}
+.control
+pre_osdi {osdi}
+{analysis}
+{chr(10).join(writes)}
+.endc
+.end
+"""
+    spice.run(deck, folder, name)
 
 
 def run(folder, name, osdi, temperature, copies, drive, sweep, stage_inputs=False):
@@ -57,19 +73,8 @@ def run(folder, name, osdi, temperature, copies, drive, sweep, stage_inputs=Fals
     for index, parameters in enumerate(copies):
         lines += copy_lines(index, parameters, drive)
     nodes = [f"f{k}" for k in BRANCHES] + ([f"b{k}" for k in BRANCHES] if stage_inputs else [])
-    writes = [f"wrdata {name}_{index}.txt " + " ".join(f"v({node}_{index})" for node in nodes) for index in range(len(copies))]
     start, stop, points = sweep
-    deck = f"""henqg model: {name}
-.temp {temperature:g}
-{chr(10).join(lines)}
-.control
-pre_osdi {osdi}
-ac lin {points} {start:g} {stop:g}
-{chr(10).join(writes)}
-.endc
-.end
-"""
-    spice.run(deck, folder, name)
+    simulate(folder, name, osdi, temperature, lines, f"ac lin {points} {start:g} {stop:g}", nodes, len(copies))
     results = []
     for index in range(len(copies)):
         frequency, vectors = quadrature.read_complex(Path(folder) / f"{name}_{index}.txt", len(nodes))
@@ -141,18 +146,8 @@ def transient(folder, name, osdi, temperature, parameters, drive, drives, period
     for index, volts in enumerate(drives):
         lines += copy_lines(index, parameters, drive, peak=volts / 4)
     period = 1 / fixture.LO_FREQUENCY
-    writes = [f"wrdata {name}_{index}.txt " + " ".join(f"v(f{k}_{index})" for k in BRANCHES) for index in range(len(drives))]
-    deck = f"""henqg model: {name}
-.temp {temperature:g}
-{chr(10).join(lines)}
-.control
-pre_osdi {osdi}
-tran {period / 100:.6g} {periods * period:.6g} 0 {period / 100:.6g}
-{chr(10).join(writes)}
-.endc
-.end
-"""
-    spice.run(deck, folder, name)
+    analysis = f"tran {period / 100:.6g} {periods * period:.6g} 0 {period / 100:.6g}"
+    simulate(folder, name, osdi, temperature, lines, analysis, [f"f{k}" for k in BRANCHES], len(drives))
     results = []
     for index, volts in enumerate(drives):
         time, waves = quadrature.read_tran(Path(folder) / f"{name}_{index}.txt")

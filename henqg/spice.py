@@ -40,6 +40,7 @@ class Setting:
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vcc = float(os.environ["SIGNOFF_VCC"])
+        self.temperature = float(os.environ["SIGNOFF_TEMP"])
         self.sample = os.environ.get("SIGNOFF_SEED", "")
 
     def deck(self, title, body, parents=PARENTS):
@@ -78,6 +79,17 @@ def check(log, name):
         raise SimulationError(f"{name}: {found.group(0).strip()}")
     if found := FALLBACK.search(log):
         raise SimulationError(f"{name}: operating point did not converge ({found.group(0).strip()})")
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(word):
+    """A SPICE value such as 1.2e-15, 5f or 10meg; units after the scale are ignored."""
+    found = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {word}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
 
 
 def values(log):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from henqg import fixture, spice, transient, trim
+from henqg import blocks, fixture, spice, transient, trim
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.2
@@ -34,7 +34,12 @@ def decks(setting):
         "enable": enable.enable_deck(setting, CODE),
         "power_up": enable.power_up_deck(setting, CODE),
         "loop_stb": bench("loop_stb").stb_deck(setting, CODE),
+        "replica_loop": blocks.loop_deck(setting, CODE),
     }
+
+
+def model_decks(setting):
+    return {"ports": blocks.ports_deck(setting)}
 
 
 def fixture_lines(deck):
@@ -48,7 +53,7 @@ def fixture_lines(deck):
 
 
 def test_every_template_is_filled(setting):
-    made = decks(setting)
+    made = {**decks(setting), **model_decks(setting)}
     assert sorted(made) == sorted(path.name.removesuffix(".sp.template") for path in BENCHES.glob("*.sp.template"))
     for name, deck in made.items():
         assert "$" not in deck, name
