@@ -24,9 +24,14 @@ def fitted(run):
     return found
 
 
+RECORDS = [f"doc/{name}.{kind}" for name in ("tuning", "drive_sweep") for kind in ("rst", "csv", "png")]
+
+
 def provenance(run):
+    """The run and the commit, which counts as clean when only these records differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--short", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout
+    dirty = [line[3:] for line in status.splitlines() if line[3:] not in RECORDS]
     state = "with uncommitted changes" if dirty else "clean"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     return f"the model bench's fits in {run}, commit {commit} ({state}), {stamp}"
