@@ -65,7 +65,7 @@ A figure comes from one of the runs below, named in the tables by its letter. "E
 |---|---|
 | A | `bash .ci/run` in a clean clone with an empty HOME at commit 32abe78, which ran `signoff run signoff/henqg.toml` (extracted core, 20 fixed-seed samples a corner where a row has samples). Every row was met, and the run ended SIGNOFF FAIL only because the stretch row tuning_high stood on the pending list, where signoff allows only rows that fail. The circuits and layout are those of e2608d9. |
 | A0 | `bash .ci/run` in a clean clone at commit de06561, for signoff/ppf_core.toml (DRC, LVS, extraction and the core's rows), repeated on e2608d9 with the same figures. The core's circuit and layout script have not changed since. |
-| M | the model bench in run A, at the four corners. `make model` at commit 3f780dd, and again at ac16ea5 within `make sweep-tuning sweep-drive`, gave the same figures. doc/tuning.rst and doc/drive_sweep.rst come from the fits at ac16ea5. |
+| M | the model bench in run A, at the four corners. `make model` at commit 3f780dd gave the same figures, and so did `make sweep-tuning sweep-drive` at 80df77f, whose fits doc/tuning.rst and doc/drive_sweep.rst come from. |
 | B | `signoff sim signoff/henqg.toml trim --out build/work/sheet_trim -j 3`, started at commit e2608d9 on 2026-12-20, with no mismatch and with the default 20 fixed-seed mismatch samples at each corner, extracted core. While it ran, the trim's deck moved into a template in benches/ (commit 7d6de8f), and the samples that started later used the template. It draws the same circuit and sources, and no circuit changed during the run. |
 | C | `signoff sim signoff/henqg.toml typical --out build/work/sheet_typical -j 2` at commit e2608d9 on 2026-12-20, no mismatch, extracted core. |
 | D | `signoff sim signoff/henqg.toml idle --out build/work/sheet_idle -j 2` at commit e2608d9 on 2026-12-20, with benches/idle.sp and its bench entry added, no mismatch, extracted core. |
