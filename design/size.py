@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import lookup  # noqa: E402
-from henqg.fixture import VC_HEADROOM  # noqa: E402
+from henqg.fixture import IREF, IREF_SOURCE_OHMS, IREF_TOLERANCE, VC_HEADROOM  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "circuits" / "sizes.inc"
@@ -33,12 +33,22 @@ GATE_OHMS = 20e3  # bootstraps the gate from 1 GHz up
 FEED_OHMS = 70e3
 UNIT_L = 0.13
 FINGERS = 2
-# loop_bias string: VCM is ten rppd units carrying the bench's iref, 10 uA with 1 Mohm from
-# vdd into a pin near 0.5 V, so VCM follows rppd across corners and vc with it
+# loop_bias string: VCM is ten rppd units carrying iref and the current of its source
+# resistance, so VCM follows rppd across corners and the absolute iref, and vc with both.
 STRING_UNIT_L = 5.6
 VCM_UNITS = 10
 VRB_UNITS = 7
-IREF_PIN = 0.5
+# The iref pin sits at the VGS of the iref diode, from the trim's operating point at
+# each corner. A lower pin means more current through the source resistance.
+IREF_PIN = {"tt": 0.33, "ss_cold": 0.37, "ss_hot": 0.31, "ff_cold": 0.33}
+# The top of the iref range is checked where vc has the least room, as the trim judges
+# it: the code that the trim selects there with no mismatch and two either side under
+# the trim's own ceiling. The table reads vc 19 mV under the trim's operating point at
+# that current (the PMOS mirror's gain, the VRT holder's error and the replica's VDS
+# are not in it), and the trim selects one code under the sizing's estimate.
+HIGH_IREF_CORNERS = ("ss_cold", "ss_hot")
+TRIM_CODE = {"ss_cold": 10, "ss_hot": 12}
+TABLE_VC_OFFSET = 0.019
 # The op-amp's output source runs in weak inversion and keeps its gain only with
 # about 2.3 thermal voltages across it, 75 mV at 105 C, so the window is the
 # tighter of that and the shared vc ceiling.
@@ -68,9 +78,28 @@ def passives(corner):
     }
 
 
-def common_mode(corner, kit):
-    current = 10e-6 + (VDD[corner] - IREF_PIN) / 1e6
+def string_current(corner, source=IREF):
+    return source + (VDD[corner] - IREF_PIN[corner]) / IREF_SOURCE_OHMS
+
+
+def common_mode(corner, kit, source=IREF):
+    current = string_current(corner, source)
     return VCM_UNITS * kit["rppd_unit"] * current, VRB_UNITS * kit["rppd_unit"] * current
+
+
+def gate_voltages(corner, conductance, width, vcm, code, centre=None):
+    """vc at the centre code, by default the one nearest the predicted code, and two either side.
+
+    conductance is the unit's at the predicted code. A code past the table's end reads inf.
+    """
+    centre = round(code) if centre is None else centre
+    found = {}
+    for step in (-2, -1, 0, 1, 2):
+        try:
+            found[step] = lookup.triode_vg(corner, conductance * (BASE_LEG + centre + step) / (BASE_LEG + code) / width, vcm=vcm)
+        except ValueError:
+            found[step] = math.inf
+    return found
 
 
 def square_side(capacitance, kit):
@@ -129,20 +158,22 @@ def main():
             code = units - BASE_LEG
             vcm, vrb = common_mode(corner, k)
             row = {"corner": corner, "first": first, "second": second, "code": code, "vcm": vcm, "vrb": vrb}
-            for step in (-2, -1, 0, 1, 2):
-                try:
-                    vg = lookup.triode_vg(corner, g_unit * (BASE_LEG + round(code) + step) / (BASE_LEG + code) / width, vcm=vcm)
-                except ValueError:
-                    vg = math.inf
-                row[step] = vg
+            row |= gate_voltages(corner, g_unit, width, vcm, code)
             row["r"] = lookup.triode(corner, row[0], vds=0.001, vcm=vcm)["r"] if math.isfinite(row[0]) else math.nan
+            if corner in HIGH_IREF_CORNERS:
+                row["vcm_high"], _ = common_mode(corner, k, IREF * (1 + IREF_TOLERANCE))
+                estimate = gate_voltages(corner, g_unit, width, row["vcm_high"], code, TRIM_CODE[corner])
+                row["high"] = {step: vc + TABLE_VC_OFFSET for step, vc in estimate.items()}
             rows.append(row)
             if corner in WINDOW_CORNERS:
                 thermal = 8.617e-5 * (TEMP[corner] + 273.15)
                 ceiling = VDD[corner] - max(VC_HEADROOM, OUTPUT_SWING_UT * thermal)
                 # two codes either side cover op-amp offset and the replica error
                 if max(row[step] for step in (-2, -1, 0, 1, 2)) > ceiling:
-                    verdict.append(f"{corner}: vc {row[2]:.3f} V above {ceiling:.2f} V")
+                    verdict.append(f"{corner}: vc {row[2]:.3f} V above {ceiling:.3f} V")
+                if corner in HIGH_IREF_CORNERS and max(row["high"].values()) > VDD[corner] - VC_HEADROOM:
+                    verdict.append(f"{corner}: vc {row['high'][2]:.3f} V above {VDD[corner] - VC_HEADROOM:.3f} V "
+                                   f"at {1e6 * string_current(corner, IREF * (1 + IREF_TOLERANCE)):.2f} uA")
                 if not 2 <= round(code) <= 13:
                     verdict.append(f"{corner}: code {code:.1f} leaves no neighbour")
         if not verdict:
@@ -160,6 +191,11 @@ def main():
         derive(f"  {row['corner']:8s} stage-1 zero {row['first'] / 1e9:5.1f} GHz, stage-2 zero {row['second'] / 1e9:5.1f} GHz, "
                f"code {row['code']:5.1f}, VCM {row['vcm']:.3f} V, mirror VDS {row['vrb']:.3f} V, "
                f"vc {row[-2]:.3f} / {row[0]:.3f} / {row[2]:.3f} V, bridge r {row['r']:.2f}")
+        if "high" in row:
+            high = row["high"]
+            derive(f"  {row['corner']:8s} at {1e6 * string_current(row['corner'], IREF * (1 + IREF_TOLERANCE)):.2f} uA: "
+                   f"VCM {row['vcm_high']:.3f} V, trim's vc at code {TRIM_CODE[row['corner']]} and two either side "
+                   f"{high[-2]:.3f} / {high[0]:.3f} / {high[2]:.3f} V")
 
     # NEUTRALIZATION
     # An rppd conductance of r G2 from the lagging input cancels the bridge for the image

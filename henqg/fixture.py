@@ -3,6 +3,13 @@ SOURCE_OHMS = 50.0  # differential
 LOAD = "20f"  # mixer LO input
 CODES = range(16)
 
+# iref as the pin table gives it: sunk into the macro from a source of at least 1 Mohm,
+# here with exactly 1 Mohm to vdd in parallel. A row sets SIGNOFF_IREF to run at the
+# ends of the tolerance.
+IREF = 10e-6
+IREF_TOLERANCE = 0.10
+IREF_SOURCE_OHMS = 1e6
+
 # the plan's checks that a code counts
 REGULATION_VOLTS = 1e-3
 VC_HEADROOM = 0.05  # the one vc ceiling, shared with design/size.py
@@ -18,7 +25,13 @@ def code_values(code):
     return {"code": code, **{f"bit{bit}": level for bit, level in enumerate(code_bits(code))}}
 
 
-def surroundings(code, vdd, enable="dc", drive=None, frequency=LO_FREQUENCY):
+def reference_lines(iref=IREF, ramp=None):
+    """The iref source and its 1 Mohm, as every bench writes them. ramp is the rise time of a power-up run, as written in SPICE."""
+    current = f"{iref:.6g}" if ramp is None else f"pwl(0 0 {ramp} {iref:.6g})"
+    return [f"iiref vdd iref {current}", f"riref vdd iref {IREF_SOURCE_OHMS:g}"]
+
+
+def surroundings(code, vdd, enable="dc", drive=None, frequency=LO_FREQUENCY, iref=IREF):
     """SPICE lines around xdut.
 
     enable is "dc" (held high) or a PWL string for a rising edge. drive is None
@@ -28,8 +41,7 @@ def surroundings(code, vdd, enable="dc", drive=None, frequency=LO_FREQUENCY):
     lines = [
         "vvdd vdd 0 {vdd}",
         "vvcc vcc 0 {vcc}",
-        "iiref vdd iref 10u",
-        "riref vdd iref 1meg",
+        *reference_lines(iref),
     ]
     for bit, level in enumerate(code_bits(code)):
         lines += [f"vcode{bit} code{bit}_s 0 {vdd * level:.4g}", f"rcode{bit} code{bit}_s code{bit} 1k"]

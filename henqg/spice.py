@@ -4,6 +4,8 @@ import string
 import subprocess
 from pathlib import Path
 
+from henqg import fixture
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
@@ -42,6 +44,7 @@ class Setting:
         self.vcc = float(os.environ["SIGNOFF_VCC"])
         self.temperature = float(os.environ["SIGNOFF_TEMP"])
         self.sample = os.environ.get("SIGNOFF_SEED", "")
+        self.iref = reference_current(os.environ.get("SIGNOFF_IREF"))
 
     def deck(self, title, body, parents=PARENTS):
         lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -49,8 +52,25 @@ class Setting:
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
     def fill(self, template, **values):
-        """A deck from one of the templates in benches/, with this run's header and netlist."""
-        return fill(template, ROOT=ROOT, SIGNOFF_HEADER=self.header, SIGNOFF_NETLIST=self.netlist, **values)
+        """A deck from one of the templates in benches/, with this run's header, netlist and iref source.
+
+        A power-up deck passes its ramp, which the iref source follows as the supplies do.
+        """
+        reference = "\n".join(fixture.reference_lines(self.iref, values.get("ramp")))
+        return fill(template, ROOT=ROOT, SIGNOFF_HEADER=self.header, SIGNOFF_NETLIST=self.netlist, reference=reference, **values)
+
+
+def reference_current(word):
+    """iref in amperes from the row's parameter, such as 11u, or the pin table's value when no row sets it."""
+    if word is None:
+        return fixture.IREF
+    try:
+        current = number(word)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_IREF is {word!r}, not a current") from None
+    if not 0 < current < 1e-3:
+        raise SystemExit(f"SIGNOFF_IREF is {word!r}, outside any reference current")
+    return current
 
 
 def fill(template, **values):

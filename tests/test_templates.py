@@ -23,6 +23,7 @@ def setting(tmp_path):
     made = object.__new__(spice.Setting)
     made.header, made.netlist, made.folder = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path
     made.vdd, made.vcc = VDD, 1.5
+    made.iref = fixture.IREF
     return made
 
 
@@ -76,3 +77,21 @@ def test_templates_agree_with_the_fixture_of_the_budgets(setting):
 def test_a_missing_value_is_refused():
     with pytest.raises(KeyError):
         spice.fill("trim_ac.sp.template", code=3)
+
+
+def test_iref_comes_from_the_row(setting):
+    setting.iref = spice.reference_current("11u")
+    for name, deck in decks(setting).items():
+        source = [line for line in deck.split("\n") if line.startswith("iiref ")]
+        assert len(source) == 1, name
+        assert re.search(r"[ ]1\.1e-05\)?$", source[0]), name
+        assert "riref vdd iref 1e+06" in deck, name
+
+
+def test_iref_parameter():
+    assert spice.reference_current(None) == fixture.IREF
+    assert spice.reference_current("9u") == pytest.approx(9e-6)
+    assert spice.reference_current("1.1e-5") == pytest.approx(11e-6)
+    for word in ("eleven", "", "11", "-9u"):
+        with pytest.raises(SystemExit):
+            spice.reference_current(word)
