@@ -11,15 +11,17 @@ def main():
     setting = spice.Setting()
     try:
         _, selected, _ = trim.search(setting)
-        shifts, least_ratio = {}, 1.0
+        shifts, least_ratio, offsets, drifts = {}, 1.0, [], []
         for code in sorted({FIXED_CODE, selected}):
             phases = {}
             for drive in (LOW, HIGH):
                 name = f"tran_{code}_{round(drive * 1e3)}"
-                result, _, found = transient.run(setting, code, drive, name)
-                phases[drive] = float(result.phase_deg[0])
+                tone = transient.run(setting, code, drive, name)
+                phases[drive] = float(tone.balance.phase_deg[0])
+                offsets.append(abs(tone.bias.common_mode))
+                drifts.append(abs(tone.bias.vc_drift))
                 if drive == HIGH:
-                    least = transient.driver_current_ratio(found)
+                    least = transient.driver_current_ratio(tone.found)
                     least_ratio = min(least_ratio, least)
             shifts[code] = abs(phases[HIGH] - phases[LOW])
             print(f"* code {code}: I-Q phase {phases[LOW]:.3f} deg at 100 mVpp, {phases[HIGH]:.3f} deg at 600 mVpp, "
@@ -29,6 +31,8 @@ def main():
 
     print(f"selected_code = {selected}")
     print(f"driver_min_ratio = {least_ratio:.4f}")
+    print(f"cm_offset_mv = {1e3 * max(offsets):.4f}")
+    print(f"vc_drift_mv = {1e3 * max(drifts):.4f}")
     print(f"phase_shift_code8_deg = {shifts[FIXED_CODE]:.4f}")
     print(f"phase_shift_selected_deg = {shifts[selected]:.4f}")
     print(f"phase_shift_deg = {max(shifts.values()):.4f}")

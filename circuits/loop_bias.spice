@@ -6,13 +6,14 @@
 * is near the legs' saturation voltage at ss_hot. iref is the gate line of code_mirror.
 xref_cascode iref vcas ref_drain vss sg13_lv_nmos w=16u l=2u ng=1 $ 11 uA, source at VRB
 xref ref_drain iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA in 12 code_mirror units, VGS high enough for the cascode
-xcopy pfeed iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA into the PMOS mirror
+xcopy pfeed copy_gate vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA into the PMOS mirror
+xcopy_pass iref en copy_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gate line only, off with en low
 xcopy_cascode pmirror vcas pfeed vss sg13_lv_nmos w=16u l=2u ng=1 $ copy held at VRB as well
 
 * START-UP
 * The cascodes take their gate from strings that the copy feeds, which leaves a state
 * with no current. The iref pin then rises toward vdd, and this device lifts vcas.
-* Running, its gate sits 0.3 V under its source, so it is off.
+* Running, its gate sits 80 mV under its source, and with en low vcas is at vdd.
 xstart vdd iref vcas vss sg13_lv_nmos w=0.5u l=1u ng=1 $ weak, off once vcas is up
 xopamp_bias ibias iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=11 $ about 10 uA, accuracy not needed
 xpmirror pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA, long against DIBL
@@ -27,14 +28,16 @@ xrcb3 cb5 cb4 vss rppd w=1u l=5.6u $ string unit
 xrcb4 cb4 cb3 vss rppd w=1u l=5.6u $ string unit
 xrcb5 cb3 cb2 vss rppd w=1u l=5.6u $ string unit
 xrcb6 cb2 cb1 vss rppd w=1u l=5.6u $ string unit
-xrcb7 cb1 vss vss rppd w=1u l=5.6u $ string unit
+xrcb7 cb1 cb_foot vss rppd w=1u l=5.6u $ string unit
+xcb_foot cb_foot vgate vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ under 5 mV at 11 uA, see power-down
 
 * VCM AND VRB STRING
-* The strings are built from one 1.51 kohm unit carrying iref, which is 11 uA at tt
-* from a 10 uA source with 1 Mohm to vdd. Each 50 mV step is three units, so the
-* replica holds 100 mV at tt. VCM sits at 0.165 V and follows rppd to 0.185 V at the
-* slow corners, where vc has the least room. VRB at 0.10 to 0.125 V leaves the
-* code_mirror legs near saturation, which the reference held at VRB makes harmless.
+* The strings are built from one 1.51 kohm unit carrying iref, 10.9 uA at tt from a
+* 10 uA source with 1 Mohm to vdd. Each 50 mV step is three units, so the replica
+* holds 100 mV at tt. VCM sits at 0.167 V and follows rppd to 0.183 V at ss_hot, and
+* the absolute iref by 16 mV per uA, which design/size.py checks at the top of the
+* iref range. VRB at 0.10 to 0.13 V leaves the code_mirror legs near saturation,
+* which the reference held at VRB makes harmless.
 xvcm_source vcm_top pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA
 xvcm_dummy vcm_top vcm_top vcm vss sg13_lv_nmos w=8u l=2u ng=1 $ copy of xvrt_diode, equal PMOS VSD in both strings
 xrcm1 vcm cm9 vss rppd w=1u l=5.6u $ one third of 50 mV
@@ -75,9 +78,29 @@ xfvf_shunt vrt fvf_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 $ 120 uA with VSG
 xfvf_sink vrt iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=24 $ 22 uA, shunt stays on with the replica off
 xfvf_cap fvf_drain vrt cap_cmim w=26u l=26u $ 1 pF, PM above 90 deg over codes
 
-* VC CLAMP
+* POWER-DOWN
+* With en low vcas goes to vdd, so both cascodes conduct fully and the iref diode
+* keeps sinking the pin's current with the pin near 0.3 V, while the copy's gate is
+* opened. The PMOS mirror and the holder's gate go to vdd, vgate to vss, and the
+* cascode string is opened at its foot and pulled up, so every copy, string and
+* holder branch is off and vcm and vrb fall to vss. The sinks left on the gate line
+* (the holder's, the op-amp's bias and the code mirror) hold their drains at vss with
+* no current. Every node between two off devices is tied to a rail, because a diode
+* node left to its own leakage takes milliseconds to settle.
+* The string's foot is gated by vgate, so after en rises it closes only once the
+* PMOS mirror runs. Until then vcas stays at vdd and the copy pulls the mirror's 4 pF
+* of gates down at its full current. A foot on en let the string drain vcas in 20 ns,
+* which stopped the copy and left the bias waiting on xstart for 0.45 us.
 xinvp en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, static input
 xinvn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, static input
 xclamp vc en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ vc under 0.1 V 2 ns after en falls
+xvcas_up vcas en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ no current, both cascodes fully on
+xcb_up cb_foot en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ no current, the string and its diode at vdd
+xcopy_off copy_gate en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds the copy off
+xpfeed_up pfeed en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ no current, its cascode off
+xvgate_off vgate en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ no current, else its diode leaves it decaying for ms
+xvcm_top_off vcm_top en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ no current, as vgate
+xpmirror_off pmirror en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ no current, long against leakage
+xfvf_off fvf_drain en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ no current, shunt gate to vdd
 
 .ends loop_bias

@@ -158,3 +158,14 @@ def select_code(results):
     best = max(sorted(valid), key=lambda code: valid[code])
     at_edge = (best - 1) not in valid or (best + 1) not in valid
     return best, at_edge
+
+
+def code_margin(results, code):
+    """Codes next to code that count, on its weaker side: 0 at an end, 2 when two either side count."""
+    sides = []
+    for step in (-1, 1):
+        count, neighbour = 0, code + step
+        while results.get(neighbour) is not None:
+            count, neighbour = count + 1, neighbour + step
+        sides.append(count)
+    return min(sides)

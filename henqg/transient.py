@@ -1,28 +1,82 @@
-from henqg import fixture, quadrature, spice
+from dataclasses import dataclass
 
-PERIODS = 36  # the driver and coupling settle in the first two thirds
+from henqg import fixture, quadrature, settling, spice
+
+PERIODS = 36  # the driver and the gates settle in the first two thirds
 FITTED = 12
 SIDES = ("p", "n")
+CORRECTIONS = 2  # charged runs after the free one, the second only when the first misses
 
 
-def tran_deck(setting, code, drive, name):
+@dataclass
+class Transient:
+    balance: quadrature.Balance
+    power: float
+    found: dict
+    bias: settling.Bias
+    free_offset: float  # common mode of the run from the operating point
+    runs: int
+
+
+def window():
     period = 1 / fixture.LO_FREQUENCY
     stop = PERIODS * period
-    start = stop - FITTED * period
+    return period, stop - FITTED * period, stop
+
+
+def initial_lines(charge):
+    if charge is None:
+        return "* none, the run starts from the small-signal operating point"
+    return ".ic " + " ".join(f"v(xdut.{node})={volts:.7f}" for node, volts in charge.items())
+
+
+def tran_deck(setting, code, drive, name, charge=None):
+    period, start, stop = window()
     return setting.fill("transient.sp.template", **fixture.code_values(code), name=name, millivolts=f"{drive * 1e3:.0f}",
-                        peak=f"{drive / 4:.6g}", frequency=f"{fixture.LO_FREQUENCY:.6g}",
+                        peak=f"{drive / 4:.6g}", frequency=f"{fixture.LO_FREQUENCY:.6g}", initial=initial_lines(charge),
                         step=f"{period / 80:.4g}", start=f"{start:.6g}", stop=f"{stop:.6g}")
 
 
-def run(setting, code, drive, name):
-    """Balance of the last whole periods, the supply power, and the log's values."""
-    log = spice.run(tran_deck(setting, code, drive, name), setting.folder, name)
+def simulate(setting, code, drive, name, charge, reference):
+    """One transient; reference is the run from the operating point, whose VCM and vc the window is held to."""
+    log = spice.run(tran_deck(setting, code, drive, name, charge), setting.folder, name)
     found = spice.values(log)
+    period, start, stop = window()
+    time, nodes = settling.read_nodes(setting.folder / f"{name}_bias.txt")
+    if reference is None:
+        vcm, vc = float(nodes["vcm"][0]), float(nodes["vc"][0])
+    else:
+        vcm, vc = reference.start["vcm"], reference.start["vc"]
+    return found, settling.bias(time, nodes, start, stop, period, vcm, vc)
+
+
+def run(setting, code, drive, name, report=print):
+    """Balance of the last whole periods in the large-signal bias, with the supply power and the log's values.
+
+    The filter's common mode reaches VCM only through its feeds, about 90 ns against a
+    0.6 ns run, so the run from the operating point measures how far the window sits
+    from VCM, and the coupling is then charged by as much the other way.
+    """
+    _, free = simulate(setting, code, drive, f"{name}_free", None, None)
+    shifts, offsets = [0.0], [free.common_mode]
+    for attempt in range(1, CORRECTIONS + 1):
+        shift = settling.next_shift(shifts, offsets)
+        found, result = simulate(setting, code, drive, name, settling.charge(free, shift), free)
+        shifts.append(shift)
+        offsets.append(result.common_mode)
+        if abs(result.common_mode) <= settling.COMMON_MODE_LIMIT:
+            break
+    report(f"* {name}: common mode {1e3 * free.common_mode:+.3f} mV from VCM from the operating point, "
+           f"{1e3 * result.common_mode:+.3f} mV with the coupling charged by {1e3 * shift:+.3f} mV ({attempt} charged runs); "
+           f"outputs {1e3 * result.output_mode:+.3f} mV, drift over the window {1e3 * result.window_drift:+.3f} mV, "
+           f"vc drift {1e3 * result.vc_drift:+.3f} mV")
+    settling.check(result, name)
+
     idd, icc = spice.need(found, "idd_avg", "icc_avg")
     time, waves = quadrature.read_tran(setting.folder / f"{name}.txt")
-    result = quadrature.tran_balance(time, *waves, fixture.LO_FREQUENCY, FITTED, drive=drive / 2)
+    balance = quadrature.tran_balance(time, *waves, fixture.LO_FREQUENCY, FITTED, drive=drive / 2)
     power = -(idd * setting.vdd + icc * setting.vcc)
-    return result, power, found
+    return Transient(balance, power, found, result, free.common_mode, attempt + 1)
 
 
 def driver_current_ratio(found):

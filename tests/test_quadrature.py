@@ -184,3 +184,15 @@ def test_selection_in_either_order(values):
 def test_no_code_counts():
     with pytest.raises(MeasureError):
         quadrature.select_code({code: None for code in range(16)})
+
+
+def test_code_margin_counts_the_weaker_side():
+    results = {code: 40.0 for code in range(15)} | {15: None}
+    assert quadrature.code_margin(results, 12) == 2
+    assert quadrature.code_margin(results, 13) == 1
+    assert quadrature.code_margin(results, 2) == 2
+    assert quadrature.code_margin(results, 0) == 0
+    # a failed code stops the count even with counting codes past it
+    assert quadrature.code_margin(results | {10: None}, 12) == 1
+    assert quadrature.code_margin(results | {14: None}, 12) == 1
+    assert quadrature.code_margin({code: 40.0 for code in range(16)}, 7) == 7

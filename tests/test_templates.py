@@ -36,6 +36,7 @@ def decks(setting):
         "power_up": enable.power_up_deck(setting, CODE),
         "loop_stb": bench("loop_stb").stb_deck(setting, CODE),
         "replica_loop": blocks.loop_deck(setting, CODE),
+        "idle": bench("idle").idle_deck(setting),
     }
 
 
@@ -64,6 +65,8 @@ def test_every_template_is_filled(setting):
 
 def test_code_pins_follow_the_code(setting):
     for name, deck in decks(setting).items():
+        if name == "idle":
+            continue
         assert ".param bit0=1 bit1=1 bit2=0 bit3=1" in deck, name
 
 
@@ -95,3 +98,11 @@ def test_iref_parameter():
     for word in ("eleven", "", "11", "-9u"):
         with pytest.raises(SystemExit):
             spice.reference_current(word)
+
+
+def test_charged_transient_sets_the_filter_nodes(setting):
+    free = transient.tran_deck(setting, CODE, 0.6, "tran_free")
+    assert "\n.ic " not in free
+    charged = transient.tran_deck(setting, CODE, 0.6, "tran", {"in_p": 0.1812, "f3": 0.18125, "vcm": 0.185})
+    assert ".ic v(xdut.in_p)=0.1812000 v(xdut.f3)=0.1812500 v(xdut.vcm)=0.1850000" in charged
+    assert "wrdata tran_bias.txt v(xdut.in_p) v(xdut.in_n) v(xdut.f0)" in charged
