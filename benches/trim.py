@@ -19,7 +19,7 @@ def main():
     print(f"irr_db = {chosen.worst_irr_db:.2f}")
     print(f"code = {code}")
     print(f"code_at_edge = {int(at_edge)}")
-    print(f"code_margin = {quadrature.code_margin({run.code: run.code if run.counts else None for run in runs.values()}, code)}")
+    print(f"codes_missing = {quadrature.neighbours_missing({run.code: run.code if run.counts else None for run in runs.values()}, code)}")
     print(f"codes_valid = {len(counted)}")
     print(f"code_low = {min(counted)}")
     print(f"code_high = {max(counted)}")

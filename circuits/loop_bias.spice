@@ -29,7 +29,7 @@ xrcb4 cb4 cb3 vss rppd w=1u l=5.6u $ string unit
 xrcb5 cb3 cb2 vss rppd w=1u l=5.6u $ string unit
 xrcb6 cb2 cb1 vss rppd w=1u l=5.6u $ string unit
 xrcb7 cb1 cb_foot vss rppd w=1u l=5.6u $ string unit
-xcb_foot cb_foot vgate vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ under 5 mV at 11 uA, see power-down
+xcb_foot cb_foot vgate vss vss sg13_lv_nmos w=64u l=0.13u ng=16 $ 1 mV at ss_hot, where vgate is lowest, see power-down
 
 * VCM AND VRB STRING
 * The strings are built from one 1.51 kohm unit carrying iref, 10.9 uA at tt from a

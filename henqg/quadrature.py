@@ -160,12 +160,12 @@ def select_code(results):
     return best, at_edge
 
 
-def code_margin(results, code):
-    """Codes next to code that count, on its weaker side: 0 at an end, 2 when two either side count."""
-    sides = []
-    for step in (-1, 1):
-        count, neighbour = 0, code + step
-        while results.get(neighbour) is not None:
-            count, neighbour = count + 1, neighbour + step
-        sides.append(count)
-    return min(sides)
+def neighbours_missing(results, code, reach=2):
+    """Codes within reach of code, among those tried, that did not count.
+
+    results maps each code tried to a figure, or to None where it did not count.
+    A neighbour past either end of the code range was never tried and is not missing.
+    """
+    if results.get(code) is None:
+        raise MeasureError(f"code {code} did not count")
+    return sum(1 for step in range(-reach, reach + 1) if code + step in results and results[code + step] is None)

@@ -14,7 +14,8 @@ class Transient:
     power: float
     found: dict
     bias: settling.Bias
-    free_offset: float  # common mode of the run from the operating point
+    free: quadrature.Balance  # the run from the operating point, for comparison
+    free_offset: float  # its common mode
     runs: int
 
 
@@ -73,10 +74,14 @@ def run(setting, code, drive, name, report=print):
     settling.check(result, name)
 
     idd, icc = spice.need(found, "idd_avg", "icc_avg")
-    time, waves = quadrature.read_tran(setting.folder / f"{name}.txt")
-    balance = quadrature.tran_balance(time, *waves, fixture.LO_FREQUENCY, FITTED, drive=drive / 2)
+    balance, free_balance = (balance_of(setting.folder / f"{run}.txt", drive) for run in (name, f"{name}_free"))
     power = -(idd * setting.vdd + icc * setting.vcc)
-    return Transient(balance, power, found, result, free.common_mode, attempt + 1)
+    return Transient(balance, power, found, result, free_balance, free.common_mode, attempt + 1)
+
+
+def balance_of(path, drive):
+    time, waves = quadrature.read_tran(path)
+    return quadrature.tran_balance(time, *waves, fixture.LO_FREQUENCY, FITTED, drive=drive / 2)
 
 
 def driver_current_ratio(found):

@@ -186,13 +186,14 @@ def test_no_code_counts():
         quadrature.select_code({code: None for code in range(16)})
 
 
-def test_code_margin_counts_the_weaker_side():
+def test_missing_neighbours():
     results = {code: 40.0 for code in range(15)} | {15: None}
-    assert quadrature.code_margin(results, 12) == 2
-    assert quadrature.code_margin(results, 13) == 1
-    assert quadrature.code_margin(results, 2) == 2
-    assert quadrature.code_margin(results, 0) == 0
-    # a failed code stops the count even with counting codes past it
-    assert quadrature.code_margin(results | {10: None}, 12) == 1
-    assert quadrature.code_margin(results | {14: None}, 12) == 1
-    assert quadrature.code_margin({code: 40.0 for code in range(16)}, 7) == 7
+    assert quadrature.neighbours_missing(results, 12) == 0
+    assert quadrature.neighbours_missing(results, 13) == 1
+    assert quadrature.neighbours_missing(results, 14) == 1
+    assert quadrature.neighbours_missing(results | {10: None, 11: None}, 12) == 2
+    # past the ends of the code range nothing is missing
+    assert quadrature.neighbours_missing({code: 40.0 for code in range(16)}, 15) == 0
+    assert quadrature.neighbours_missing({code: 40.0 for code in range(16)}, 0) == 0
+    with pytest.raises(MeasureError):
+        quadrature.neighbours_missing(results, 15)
