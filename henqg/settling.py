@@ -4,17 +4,16 @@ import numpy as np
 
 from henqg.quadrature import MeasureError, read_table
 
-# top-level nodes of the filter's inputs and outputs, then the string's VCM and the gate line
+# top-level nodes of the filter's inputs and outputs, then the string's VCM, the gate
+# line and the op-amp's first-stage output, each as the deck names it under xdut
 ISLAND = ("in_p", "in_n", "f0", "f1", "f2", "f3")
-NODES = ISLAND + ("vcm", "vc")
+NODES = ISLAND + ("vcm", "vc", "stage1")
+PATHS = {name: name for name in ISLAND + ("vcm", "vc")} | {"stage1": "xloop.xamp.stage1"}
 
 # A 4.2 mV common-mode error moves the 60 GHz phase by 0.27 deg at ff_cold, and vc
-# acts on the units' gate drive as the common mode does with the other sign. vc has no
-# charge to set, because the drive moves the gates' charge into the op-amp's Miller
-# network, which hands it back only with the loop in microseconds. Its bound of 1 mV
-# is 0.065 deg.
+# acts on the units' gate drive as the common mode does with the other sign.
 COMMON_MODE_LIMIT = 0.2e-3
-VC_DRIFT_LIMIT = 1.0e-3
+VC_DRIFT_LIMIT = 0.2e-3
 
 
 @dataclass
@@ -62,29 +61,40 @@ def bias(time, nodes, start, stop, period, vcm, vc):
     )
 
 
-def charge(free, shift):
-    """Initial conditions that move the filter's inputs and outputs by shift from a run from the
-    operating point, with VCM held where that run had it, so that its feeds do not pull the string
-    while the operating point is found."""
+def charge(free, shift, vc_shift):
+    """Initial conditions from a run from the operating point: the filter's inputs and outputs
+    moved by shift, vc by vc_shift, and VCM and the op-amp's first stage where that run had them.
+
+    The drive moves charge from the units' gates onto vc, which the op-amp's Miller network
+    takes back only over nanoseconds, so vc starts low by as much. Its first stage is held
+    so that the op-amp starts with its output current balanced, and VCM so that the feeds
+    do not pull the string while the operating point is found.
+    """
     found = {name: free.start[name] + shift for name in ISLAND}
     found["vcm"] = free.start["vcm"]
+    found["vc"] = free.start["vc"] + vc_shift
+    found["stage1"] = free.start["stage1"]
     return found
 
 
 def next_shift(shifts, offsets):
-    """Shift of the filter's charge that brings its common mode onto VCM.
+    """Shift of a starting value that brings its window's mean onto its target.
 
-    The first correction assumes that the window moves one for one with the charge,
-    which it nearly does because every coupling capacitor sits on a low-impedance node.
-    Later ones take the secant of the last two runs.
+    The first correction assumes that the window moves one for one with the start,
+    which it nearly does for the filter, whose coupling capacitors all sit on
+    low-impedance nodes, and for vc, whose drift is a charge added to it. Later ones
+    take the secant of the last two runs, and keep the last shift where it no longer
+    moves the window.
     """
     if len(shifts) != len(offsets) or not shifts:
         raise MeasureError("no run to correct from")
     if len(shifts) == 1:
         return shifts[0] - offsets[0]
-    slope = (offsets[-1] - offsets[-2]) / (shifts[-1] - shifts[-2]) if shifts[-1] != shifts[-2] else 0.0
+    if shifts[-1] == shifts[-2]:
+        return shifts[-1]
+    slope = (offsets[-1] - offsets[-2]) / (shifts[-1] - shifts[-2])
     if not 0.5 < slope < 2.0:
-        raise MeasureError(f"the common mode moved {slope:.2f} times the charge shift, not about once")
+        raise MeasureError(f"the window moved {slope:.2f} times the shift of its start, not about once")
     return shifts[-1] - offsets[-1] / slope
 
 

@@ -28,7 +28,7 @@ def window():
 def initial_lines(charge):
     if charge is None:
         return "* none, the run starts from the small-signal operating point"
-    return ".ic " + " ".join(f"v(xdut.{node})={volts:.7f}" for node, volts in charge.items())
+    return ".ic " + " ".join(f"v(xdut.{settling.PATHS[node]})={volts:.7f}" for node, volts in charge.items())
 
 
 def tran_deck(setting, code, drive, name, charge=None):
@@ -60,17 +60,21 @@ def run(setting, code, drive, name, report=print):
     """
     _, free = simulate(setting, code, drive, f"{name}_free", None, None)
     shifts, offsets = [0.0], [free.common_mode]
+    vc_shifts, drifts = [0.0], [free.vc_drift]
     for attempt in range(1, CORRECTIONS + 1):
-        shift = settling.next_shift(shifts, offsets)
-        found, result = simulate(setting, code, drive, name, settling.charge(free, shift), free)
+        shift, vc_shift = settling.next_shift(shifts, offsets), settling.next_shift(vc_shifts, drifts)
+        found, result = simulate(setting, code, drive, name, settling.charge(free, shift, vc_shift), free)
         shifts.append(shift)
         offsets.append(result.common_mode)
-        if abs(result.common_mode) <= settling.COMMON_MODE_LIMIT:
+        vc_shifts.append(vc_shift)
+        drifts.append(result.vc_drift)
+        if abs(result.common_mode) <= settling.COMMON_MODE_LIMIT and abs(result.vc_drift) <= settling.VC_DRIFT_LIMIT:
             break
-    report(f"* {name}: common mode {1e3 * free.common_mode:+.3f} mV from VCM from the operating point, "
-           f"{1e3 * result.common_mode:+.3f} mV with the coupling charged by {1e3 * shift:+.3f} mV ({attempt} charged runs); "
-           f"outputs {1e3 * result.output_mode:+.3f} mV, drift over the window {1e3 * result.window_drift:+.3f} mV, "
-           f"vc drift {1e3 * result.vc_drift:+.3f} mV")
+    report(f"* {name}: from the operating point the common mode sits {1e3 * free.common_mode:+.3f} mV from VCM and vc "
+           f"drifts {1e3 * free.vc_drift:+.3f} mV; with the filter charged by {1e3 * shift:+.3f} mV and vc started "
+           f"{1e3 * vc_shift:+.3f} mV off ({attempt} charged runs) they are {1e3 * result.common_mode:+.3f} mV and "
+           f"{1e3 * result.vc_drift:+.3f} mV; outputs {1e3 * result.output_mode:+.3f} mV, drift over the window "
+           f"{1e3 * result.window_drift:+.3f} mV")
     settling.check(result, name)
 
     idd, icc = spice.need(found, "idd_avg", "icc_avg")

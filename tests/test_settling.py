@@ -25,6 +25,7 @@ def record(offset=0.0, output_offset=0.0, vc_step=0.0, ramp=0.0, points=2000, un
         "in_n": level - 0.1 * np.sin(angle),
         "vcm": np.full_like(grid, VCM),
         "vc": VC + vc_step * (grid > 0),
+        "stage1": np.full_like(grid, 0.41),
     }
     for k in range(4):
         nodes[f"f{k}"] = level + output_offset + 0.03 * np.sin(angle - k * math.pi / 2)
@@ -72,12 +73,12 @@ def test_window_outside_the_record_is_refused():
 
 
 def test_bound_fails_in_either_sign():
-    settling.check(measure(*record(offset=0.15e-3, vc_step=0.8e-3)), "tran")
+    settling.check(measure(*record(offset=0.15e-3, vc_step=0.15e-3)), "tran")
     for offset in (0.25e-3, -0.25e-3):
         with pytest.raises(MeasureError, match="common mode"):
             settling.check(measure(*record(offset=offset)), "tran")
     with pytest.raises(MeasureError, match="vc drifts"):
-        settling.check(measure(*record(vc_step=-1.2e-3)), "tran")
+        settling.check(measure(*record(vc_step=-0.25e-3)), "tran")
 
 
 def test_not_a_number_fails():
@@ -87,13 +88,16 @@ def test_not_a_number_fails():
         settling.check(measure(grid, nodes), "tran")
 
 
-def test_charge_moves_the_filter_and_holds_vcm():
+def test_charge_moves_the_filter_and_vc_and_holds_the_rest():
     free = measure(*record())
-    charge = settling.charge(free, -4.2e-3)
-    assert sorted(charge) == sorted(settling.ISLAND + ("vcm",))
+    charge = settling.charge(free, -4.2e-3, -0.7e-3)
+    assert sorted(charge) == sorted(settling.NODES)
     assert charge["in_p"] == pytest.approx(free.start["in_p"] - 4.2e-3)
     assert charge["f3"] == pytest.approx(free.start["f3"] - 4.2e-3)
+    assert charge["vc"] == pytest.approx(VC - 0.7e-3)
     assert charge["vcm"] == pytest.approx(VCM)
+    assert charge["stage1"] == pytest.approx(0.41)
+    assert set(settling.PATHS) == set(settling.NODES)
 
 
 def test_next_shift():
@@ -104,6 +108,8 @@ def test_next_shift():
         settling.next_shift([0.0, -4.2e-3], [4.2e-3, 8.4e-3])
     with pytest.raises(MeasureError):
         settling.next_shift([], [])
+    # a start that did not move keeps its shift
+    assert settling.next_shift([-0.7e-3, -0.7e-3], [0.1e-3, 0.1e-3]) == pytest.approx(-0.7e-3)
 
 
 def test_bias_file(tmp_path):

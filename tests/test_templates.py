@@ -103,6 +103,6 @@ def test_iref_parameter():
 def test_charged_transient_sets_the_filter_nodes(setting):
     free = transient.tran_deck(setting, CODE, 0.6, "tran_free")
     assert "\n.ic " not in free
-    charged = transient.tran_deck(setting, CODE, 0.6, "tran", {"in_p": 0.1812, "f3": 0.18125, "vcm": 0.185})
-    assert ".ic v(xdut.in_p)=0.1812000 v(xdut.f3)=0.1812500 v(xdut.vcm)=0.1850000" in charged
+    charged = transient.tran_deck(setting, CODE, 0.6, "tran", {"in_p": 0.1812, "f3": 0.18125, "vcm": 0.185, "stage1": 0.4})
+    assert ".ic v(xdut.in_p)=0.1812000 v(xdut.f3)=0.1812500 v(xdut.vcm)=0.1850000 v(xdut.xloop.xamp.stage1)=0.4000000" in charged
     assert "wrdata tran_bias.txt v(xdut.in_p) v(xdut.in_n) v(xdut.f0)" in charged
