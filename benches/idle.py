@@ -67,6 +67,8 @@ def main():
         found = spice.values(spice.run(idle_deck(setting), setting.folder, "idle"))
         early, late, vcc_late, vdd_volts, vcc_volts = spice.need(found, "idd_early", "idd_late", "icc_late", "vdd_volts", "vcc_volts")
         faults = node_faults(found, setting.vdd)
+        if abs(late - early) > 0.01 * abs(late):
+            faults.append(f"the vdd current still moves, {early * 1e6:.3f} then {late * 1e6:.3f} uA")
     except spice.SimulationError as error:
         sys.exit(f"idle failed: {error}")
 
