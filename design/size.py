@@ -39,8 +39,8 @@ STRING_UNIT_L = 5.6
 VCM_UNITS = 10
 VRB_UNITS = 7
 # The iref pin sits at the VGS of the iref diode, from the trim's operating point at
-# each corner. A lower pin means more current through the source resistance.
-IREF_PIN = {"tt": 0.33, "ss_cold": 0.37, "ss_hot": 0.31, "ff_cold": 0.33}
+# each corner (code 8, 10 uA). A lower pin means more current through the source resistance.
+IREF_PIN = {"tt": 0.310, "ss_cold": 0.375, "ss_hot": 0.314, "ff_cold": 0.299}
 # The top of the iref range is checked where vc has the least room, as the trim judges
 # it: the code that the trim selects there with no mismatch and two either side under
 # the trim's own ceiling. The table reads vc 19 mV under the trim's operating point at

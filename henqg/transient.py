@@ -15,8 +15,6 @@ class Transient:
     found: dict
     bias: settling.Bias
     free: quadrature.Balance  # the run from the operating point, for comparison
-    free_offset: float  # its common mode
-    runs: int
 
 
 def window():
@@ -55,8 +53,9 @@ def run(setting, code, drive, name, report=print):
     """Balance of the last whole periods in the large-signal bias, with the supply power and the log's values.
 
     The filter's common mode reaches VCM only through its feeds, about 90 ns against a
-    0.6 ns run, so the run from the operating point measures how far the window sits
-    from VCM, and the coupling is then charged by as much the other way.
+    0.6 ns run, and vc gets back the charge that the drive puts on it only over
+    nanoseconds. The run from the operating point measures how far both sit from their
+    operating point over the window, and the next run starts them as far the other way.
     """
     _, free = simulate(setting, code, drive, f"{name}_free", None, None)
     shifts, offsets = [0.0], [free.common_mode]
@@ -78,9 +77,9 @@ def run(setting, code, drive, name, report=print):
     settling.check(result, name)
 
     idd, icc = spice.need(found, "idd_avg", "icc_avg")
-    balance, free_balance = (balance_of(setting.folder / f"{run}.txt", drive) for run in (name, f"{name}_free"))
+    balance, free_balance = (balance_of(setting.folder / f"{record}.txt", drive) for record in (name, f"{name}_free"))
     power = -(idd * setting.vdd + icc * setting.vcc)
-    return Transient(balance, power, found, result, free_balance, free.common_mode, attempt + 1)
+    return Transient(balance, power, found, result, free_balance)
 
 
 def balance_of(path, drive):
