@@ -158,3 +158,14 @@ def select_code(results):
     best = max(sorted(valid), key=lambda code: valid[code])
     at_edge = (best - 1) not in valid or (best + 1) not in valid
     return best, at_edge
+
+
+def neighbours_missing(results, code, reach=2):
+    """Codes within reach of code, among those tried, that did not count.
+
+    results maps each code tried to a figure, or to None where it did not count.
+    A neighbour past either end of the code range was never tried and is not missing.
+    """
+    if results.get(code) is None:
+        raise MeasureError(f"code {code} did not count")
+    return sum(1 for step in range(-reach, reach + 1) if code + step in results and results[code + step] is None)

@@ -184,3 +184,16 @@ def test_selection_in_either_order(values):
 def test_no_code_counts():
     with pytest.raises(MeasureError):
         quadrature.select_code({code: None for code in range(16)})
+
+
+def test_missing_neighbours():
+    results = {code: 40.0 for code in range(15)} | {15: None}
+    assert quadrature.neighbours_missing(results, 12) == 0
+    assert quadrature.neighbours_missing(results, 13) == 1
+    assert quadrature.neighbours_missing(results, 14) == 1
+    assert quadrature.neighbours_missing(results | {10: None, 11: None}, 12) == 2
+    # past the ends of the code range nothing is missing
+    assert quadrature.neighbours_missing({code: 40.0 for code in range(16)}, 15) == 0
+    assert quadrature.neighbours_missing({code: 40.0 for code in range(16)}, 0) == 0
+    with pytest.raises(MeasureError):
+        quadrature.neighbours_missing(results, 15)

@@ -23,6 +23,7 @@ def setting(tmp_path):
     made = object.__new__(spice.Setting)
     made.header, made.netlist, made.folder = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path
     made.vdd, made.vcc = VDD, 1.5
+    made.iref = fixture.IREF
     return made
 
 
@@ -35,6 +36,7 @@ def decks(setting):
         "power_up": enable.power_up_deck(setting, CODE),
         "loop_stb": bench("loop_stb").stb_deck(setting, CODE),
         "replica_loop": blocks.loop_deck(setting, CODE),
+        "idle": bench("idle").idle_deck(setting),
     }
 
 
@@ -63,6 +65,8 @@ def test_every_template_is_filled(setting):
 
 def test_code_pins_follow_the_code(setting):
     for name, deck in decks(setting).items():
+        if name == "idle":
+            continue
         assert ".param bit0=1 bit1=1 bit2=0 bit3=1" in deck, name
 
 
@@ -76,3 +80,29 @@ def test_templates_agree_with_the_fixture_of_the_budgets(setting):
 def test_a_missing_value_is_refused():
     with pytest.raises(KeyError):
         spice.fill("trim_ac.sp.template", code=3)
+
+
+def test_iref_comes_from_the_row(setting):
+    setting.iref = spice.reference_current("11u")
+    for name, deck in decks(setting).items():
+        source = [line for line in deck.split("\n") if line.startswith("iiref ")]
+        assert len(source) == 1, name
+        assert re.search(r"[ ]1\.1e-05\)?$", source[0]), name
+        assert "riref vdd iref 1e+06" in deck, name
+
+
+def test_iref_parameter():
+    assert spice.reference_current(None) == fixture.IREF
+    assert spice.reference_current("9u") == pytest.approx(9e-6)
+    assert spice.reference_current("1.1e-5") == pytest.approx(11e-6)
+    for word in ("eleven", "", "11", "-9u"):
+        with pytest.raises(SystemExit):
+            spice.reference_current(word)
+
+
+def test_charged_transient_sets_the_filter_nodes(setting):
+    free = transient.tran_deck(setting, CODE, 0.6, "tran_free")
+    assert "\n.ic " not in free
+    charged = transient.tran_deck(setting, CODE, 0.6, "tran", {"in_p": 0.1812, "f3": 0.18125, "vcm": 0.185, "stage1": 0.4})
+    assert ".ic v(xdut.in_p)=0.1812000 v(xdut.f3)=0.1812500 v(xdut.vcm)=0.1850000 v(xdut.xloop.xamp.stage1)=0.4000000" in charged
+    assert "wrdata tran_bias.txt v(xdut.in_p) v(xdut.in_n) v(xdut.f0)" in charged
