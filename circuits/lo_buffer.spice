@@ -1,17 +1,28 @@
 .subckt lo_buffer in out vbb vbn vcc vss
-xcc in bb cap_cmim w=20u l=20u                       ; 0.6 pF, 0.1 dB divider with the base
+
+* COUPLING
+* The Metal5 plate (second terminal) sits on the filter output, where it cost 0.05 dB
+* less at ss_hot than on the base. The capacitor that loads nothing is an estimate of
+* that plate until the block is drawn.
+xcc bb in cap_cmim w=11.5u l=11.5u                   ; 0.2 pF, best gain at ss_hot with its plate counted
+cplate in vss 2.21f                                  ; Metal5 plate, 7.14 aF/um2 and 27.5 aF/um
 xrb vbb bb vss rhigh w=0.5u l=3u                     ; 10 kohm, base drop below 60 mV at ss_hot
 
 * A follower into 20 fF shows a negative input resistance from about 15 to 150 GHz.
-* The stopper halves it and leaves the step response without ringing.
-xrs bb b vss rsil w=1u l=7u                          ; 57 ohm base stopper
+* The stopper is rppd so that it does not double from ff_cold to ss_hot as rsil does.
+xrs bb b vss rppd w=2u l=0.5u                        ; 100 ohm, best gain at ss_hot, no ringing at ff_cold
 
+* FOLLOWER
 * The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx, so
 * the follower is two separate single-emitter devices that average their draws.
-* Two emitters rather than three load the filter output less and leave the gain
-* less sensitive to those draws. At ff_cold they ring by 8% with 150 pH in the base
-* and oscillate with 200 pH.
-xqa vcc b out vss npn13G2 Nx=1                       ; 0.9 mA, under the 2.1 mA of peak fT at ss_hot
-xqb vcc b out vss npn13G2 Nx=1                       ; 0.9 mA, under the 2.1 mA of peak fT at ss_hot
-xms out vbn vss vss sg13_lv_nmos w=16u l=0.13u ng=8  ; 1.8 mA, 8x the vbn diode
+xqa vcc b out vss npn13G2 Nx=1                       ; 0.7 mA at ss_hot
+xqb vcc b out vss npn13G2 Nx=1                       ; 0.7 mA at ss_hot
+
+* SINK
+* The output node's capacitance is what the follower pays for. A single-emitter npn13G2
+* puts about 4 fF on it, against 10.5 fF for an NMOS sink of the same current.
+* Its base sits a degeneration drop above its VBE, so the drop is kept small for
+* the collector-base junction at ss_hot.
+xqs out vbn es vss npn13G2 Nx=1                      ; 1.37 mA at ss_hot, mirrored from the vbn diode
+xre es vss vss rppd w=4u l=0.5u                      ; 50 ohm, current mismatch under 3%
 .ends lo_buffer
