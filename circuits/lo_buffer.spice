@@ -1,11 +1,10 @@
 .subckt lo_buffer in out vbb vbn vcc vss
 
 * COUPLING
-* The Metal5 plate (second terminal) sits on the filter output, where it cost 0.05 dB
-* less at ss_hot than on the base. The capacitor that loads nothing is an estimate of
-* that plate until the block is drawn.
-xcc bb in cap_cmim w=11.5u l=11.5u                   ; 0.2 pF, best gain at ss_hot with its plate counted
-cplate in vss 2.21f                                  ; Metal5 plate, 7.14 aF/um2 and 27.5 aF/um
+* The Metal5 plate (second terminal) is the input, so the core's Metal5 stub ends on
+* it. Extracted, each plate carries about 2.4 fF to the substrate, and both reach the
+* filter output almost whole through the coupling.
+xcc bb in cap_cmim w=11.5u l=11.5u                   ; 0.2 pF, best gain at ss_hot with both plates extracted
 xrb vbb bb vss rhigh w=0.5u l=3u                     ; 10 kohm, base drop below 60 mV at ss_hot
 
 * A follower into 20 fF shows a negative input resistance from about 15 to 150 GHz.
@@ -15,14 +14,14 @@ xrs bb b vss rppd w=2u l=0.5u                        ; 100 ohm, best gain at ss_
 * FOLLOWER
 * The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx, so
 * the follower is two separate single-emitter devices that average their draws.
-xqa vcc b out vss npn13G2 Nx=1                       ; 0.7 mA at ss_hot
-xqb vcc b out vss npn13G2 Nx=1                       ; 0.7 mA at ss_hot
+xqa vcc b out vss npn13G2 Nx=1                       ; 0.75 mA at ss_hot
+xqb vcc b out vss npn13G2 Nx=1                       ; 0.75 mA at ss_hot
 
 * SINK
 * The output node's capacitance is what the follower pays for. A single-emitter npn13G2
-* puts about 4 fF on it, against 10.5 fF for an NMOS sink of the same current.
-* Its base sits a degeneration drop above its VBE, so the drop is kept small for
-* the collector-base junction at ss_hot.
-xqs out vbn es vss npn13G2 Nx=1                      ; 1.37 mA at ss_hot, mirrored from the vbn diode
+* puts about 4.3 fF on it, against 10.8 fF for an NMOS sink of the same current.
+* Its base sits a degeneration drop above its VBE, and gain falls once its collector-base
+* junction nears 0.47 V forward at ss_hot, so the drop is kept small.
+xqs out vbn es vss npn13G2 Nx=1                      ; 1.5 mA at ss_hot, mirrored from the vbn diode
 xre es vss vss rppd w=4u l=0.5u                      ; 50 ohm, current mismatch under 3%
 .ends lo_buffer
