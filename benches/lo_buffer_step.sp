@@ -10,7 +10,7 @@ henqg output follower step, block alone
 * other block takes part: vbb a little below vcc, and a reference current from vbb
 * into an npn13G2 diode with the sink's kind of degeneration.
 vvcc vcc 0 {vcc}
-xrtop vcc vbb 0 rppd w=2u l=1u
+xrtop vcc vbb 0 rppd w=10u l=0.5u
 xrmid vbb vbn 0 rppd w=1u l=9.5u
 xqbn vbn vbn ebn 0 npn13G2 Nx=1
 xrebn ebn 0 0 rppd w=1u l=6u

@@ -2,8 +2,8 @@
 
 * COUPLING
 * The Metal5 plate (second terminal) is the input, so the core's Metal5 stub ends on
-* it. Extracted, each plate carries about 2.4 fF to the substrate, and both reach the
-* filter output almost whole through the coupling.
+* it. Extraction puts 2.5 fF on the Metal5 plate and 1.6 fF on the TopMetal1 of the
+* top plate, and through the coupling both load the filter output almost whole.
 xcc bb in cap_cmim w=11.5u l=11.5u                   ; 0.2 pF, best gain at ss_hot with both plates extracted
 xrb vbb bb vss rhigh w=0.5u l=3u                     ; 10 kohm, base drop below 60 mV at ss_hot
 
@@ -14,14 +14,14 @@ xrs bb b vss rppd w=2u l=0.5u                        ; 100 ohm, best gain at ss_
 * FOLLOWER
 * The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx, so
 * the follower is two separate single-emitter devices that average their draws.
-xqa vcc b out vss npn13G2 Nx=1                       ; 0.75 mA at ss_hot
-xqb vcc b out vss npn13G2 Nx=1                       ; 0.75 mA at ss_hot
+xqa vcc b out vss npn13G2 Nx=1                       ; 0.8 mA at ss_hot
+xqb vcc b out vss npn13G2 Nx=1                       ; 0.8 mA at ss_hot
 
 * SINK
 * The output node's capacitance is what the follower pays for. A single-emitter npn13G2
 * puts about 4.3 fF on it, against 10.8 fF for an NMOS sink of the same current.
 * Its base sits a degeneration drop above its VBE, and gain falls once its collector-base
 * junction nears 0.47 V forward at ss_hot, so the drop is kept small.
-xqs out vbn es vss npn13G2 Nx=1                      ; 1.5 mA at ss_hot, mirrored from the vbn diode
+xqs out vbn es vss npn13G2 Nx=1                      ; 1.6 mA at ss_hot, mirrored from the vbn diode
 xre es vss vss rppd w=4u l=0.5u                      ; 50 ohm, current mismatch under 3%
 .ends lo_buffer
