@@ -12,10 +12,10 @@ xrb vbb bb vss rhigh w=0.5u l=3u                     ; 10 kohm, base drop below 
 xrs bb b vss rppd w=2u l=0.5u                        ; 100 ohm, best gain at ss_hot, no ringing at ff_cold
 
 * FOLLOWER
-* The kit draws one area mismatch of 10% for a whole npn13G2 whatever its Nx, so
-* the follower is two separate single-emitter devices that average their draws.
-xqa vcc b out vss npn13G2 Nx=1                       ; 0.8 mA at ss_hot
-xqb vcc b out vss npn13G2 Nx=1                       ; 0.8 mA at ss_hot
+* One device of two emitters has no base or emitter wiring between cells, which
+* the base pays for in gain. The kit draws one area mismatch of 10% for a whole
+* npn13G2 whatever its Nx, so the follower's spread is that of a single device.
+xqf vcc b out vss npn13G2 Nx=2                       ; 1.6 mA at ss_hot
 
 * SINK
 * The output node's capacitance is what the follower pays for. A single-emitter npn13G2

@@ -13,6 +13,7 @@ def buffer_devices():
         "stopper_res": ("rppd", {"w": "2u", "l": "0.5u", "b": "0"}),
         "degeneration_res": ("rppd", {"w": "4u", "l": "0.5u", "b": "0"}),
         "tap": ("ptap1", {"w": "1u", "l": "1u"}),
+        "follower": ("npn13G2", {"Nx": 2}),
     }
     return kit_devices(variants)
 
@@ -35,15 +36,16 @@ def centre(box):
 # FLOORPLAN
 # The coupling capacitor sits at the left edge, its Metal5 bottom plate being the input, so the core's
 # Metal5 stub ends on the plate and the input node has no wire of its own. Its top plate leaves on
-# TopMetal1 for a via stack onto the stopper's head. The two followers share their substrate ring,
-# and the sink, reflected so that its collector faces down, stands against the ring of the second.
+# TopMetal1 for a via stack onto the stopper's head. The follower is one npn13G2 of two emitters,
+# and the sink, reflected so that its collector faces down, shares its substrate ring.
 # Wiring capacitance is mostly fringe, so it follows the length of a wire more than its width or
 # level. A femtofarad on the base costs twice what it costs on the input and four times what it
 # costs on the output, so the base strap is the shortest wire of the three.
 
 PLATE_EDGE = 0.6       # Metal5 plate beyond the MIM
 ROW_Y = 8.0            # centre of the npn row
-PITCH = 5.8            # npn cells whose substrate rings coincide
+PITCH = 5.8            # single-emitter npn cells whose substrate rings coincide
+EMITTER_PITCH = 1.85   # between the emitters of one npn13G2
 RAIL_OFFSET = 4.1      # vcc and vss rails above and below the row
 RAIL_WIDTH = 0.6
 GAP = 0.45             # between the implants of neighbouring devices
@@ -52,13 +54,17 @@ VIA1 = 0.19
 
 def draw(devices):
     drawing = Drawing("lo_buffer")
+    follower = devices["follower"]
     npn = fixed_cell("npn13G2")
 
     # npn terminals in the cell's own frame: base strip low, collector strip high, emitter on Metal2
-    strips = sorted(boxes(npn, (METAL[1], 0)), key=lambda box: box[1])
+    strips = sorted(boxes(follower, (METAL[1], 0)), key=lambda box: box[1])
     base_strip, collector_strip = strips[0], strips[-1]
+    follower_m2 = boxes(follower, (METAL[2], 0))[0]
+    follower_ring = boxes(follower, (14, 0))[0]  # pSD around the substrate ring
+    sink_base = sorted(boxes(npn, (METAL[1], 0)), key=lambda box: box[1])[0]
     emitter_m2 = boxes(npn, (METAL[2], 0))[0]
-    ring = boxes(npn, (14, 0))[0]  # pSD around the substrate ring
+    ring = boxes(npn, (14, 0))[0]
     base_y = ROW_Y + centre(base_strip)[1]
 
     # COUPLING CAPACITOR
@@ -99,40 +105,36 @@ def draw(devices):
     drawing.metal(1, stack_x - 0.15, upper - 0.13, stack_x + 0.15, bb_bottom + 0.1)
     drawing.label("vbb", 1, stack_x, lower)
 
-    # FOLLOWERS AND SINK
-    first_x = snap(stopper_right + GAP - ring[0])
-    follower_xs = [first_x, first_x + PITCH]
-    sink_x = first_x + 2 * PITCH
-    for x in follower_xs:
-        drawing.place(npn, x, ROW_Y)
+    # FOLLOWER AND SINK
+    first_x = snap(stopper_right + GAP - follower_ring[0])
+    follower_xs = [first_x, first_x + EMITTER_PITCH]
+    sink_x = first_x + EMITTER_PITCH + PITCH
+    drawing.place(follower, first_x, ROW_Y)
     drawing.cell.add(gdstk.Reference(npn, (snap(sink_x), ROW_Y), x_reflection=True))
 
     # BASE AND OUTPUT
-    # The base strap joins the stopper's head to both base strips on Metal1. The output bar runs on
+    # The base strap joins the stopper's head to the base strip on Metal1. The output bar runs on
     # Metal2 straight above it from the first emitter, so that much of the base wiring couples to the
     # emitters, which follow it, and ends on the sink's collector, which the reflection has brought
     # to the height of the base strips.
     strap_half = (base_strip[3] - base_strip[1]) / 2
-    drawing.metal(1, b_head_x - 0.15, base_y - strap_half, follower_xs[1] + base_strip[2], base_y + strap_half)
-    for x in follower_xs:
-        drawing.metal(2, x + emitter_m2[0], base_y - 0.1, x + emitter_m2[2], ROW_Y + emitter_m2[1] + 0.05)
-    drawing.metal(2, follower_xs[0] + emitter_m2[0], base_y - 0.1, sink_x + 0.45, base_y + 0.1)
+    drawing.metal(1, b_head_x - 0.15, base_y - strap_half, first_x + base_strip[0] + 0.3, base_y + strap_half)
+    drawing.metal(2, first_x + follower_m2[0], base_y - 0.1, first_x + follower_m2[2], ROW_Y + follower_m2[1] + 0.05)
+    drawing.metal(2, first_x + follower_m2[0], base_y - 0.1, sink_x + 0.45, base_y + 0.1)
     for offset in (-0.21, 0.21):
         drawing.square((CUT[1], 0), sink_x + offset, base_y, VIA1)
     drawing.label("out", 2, sink_x, base_y)
 
-    # collector strap of the followers up to the vcc rail
+    # collector strip of the follower up to the vcc rail
     collector_y = ROW_Y + centre(collector_strip)[1]
     vcc_y = ROW_Y + RAIL_OFFSET
-    drawing.metal(1, follower_xs[0] + collector_strip[0], collector_y - strap_half,
-                  follower_xs[1] + collector_strip[2], collector_y + strap_half)
     for x in follower_xs:
         drawing.metal(1, x - 0.3, collector_y, x + 0.3, vcc_y)
     drawing.metal(1, follower_xs[0] - 2.0, vcc_y - RAIL_WIDTH / 2, follower_xs[1] + 2.0, vcc_y + RAIL_WIDTH / 2)
     drawing.label("vcc", 1, follower_xs[0], vcc_y)
 
     # sink base up to its vbn pad beside the vcc rail
-    drawing.metal(1, sink_x - 0.3, ROW_Y - centre(base_strip)[1], sink_x + 0.3, vcc_y + RAIL_WIDTH / 2)
+    drawing.metal(1, sink_x - 0.3, ROW_Y - centre(sink_base)[1], sink_x + 0.3, vcc_y + RAIL_WIDTH / 2)
     drawing.label("vbn", 1, sink_x, vcc_y)
 
     # DEGENERATION
@@ -149,7 +151,7 @@ def draw(devices):
     drawing.square((CUT[1], 0), es_x, ROW_Y, VIA1)
 
     # VSS RAIL
-    # Substrate ties under the followers, clear of the rings' pSD.
+    # Substrate ties under the follower, clear of its ring's pSD.
     vss_y = ROW_Y - RAIL_OFFSET - 0.3
     rail_left = follower_xs[0] - 2.0
     drawing.metal(1, rail_left, vss_y - RAIL_WIDTH / 2, vss_head_x + 0.15, vss_y + RAIL_WIDTH / 2)
