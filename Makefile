@@ -39,10 +39,14 @@ crossed: sizes layout
 	    cat build/work/crossed.log; \
 	    test $$status -le 1 && test -s build/work/crossed/spec/table.md && ! grep -q 'not measured' build/work/crossed/spec/table.md
 
+DRAWN = ppf_core lo_driver lo_buffer
+RENDER = KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py
+
 layout:
-	$(PYTHON) layout/ppf_core.py build/gds/ppf_core.gds
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
-	    -rd gds=build/gds/ppf_core.gds -rd png=doc/ppf_core_layout.png
+	@for block in $(DRAWN); do \
+	    $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	    $(RENDER) -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -rd size=600 || exit 1; \
+	done
 
 # The drawn core's extraction, then the typical bench of the macro on it.
 pex: sizes layout
