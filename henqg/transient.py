@@ -29,9 +29,34 @@ def initial_lines(charge):
     return ".ic " + " ".join(f"v(xdut.{settling.PATHS[node]})={volts:.7f}" for node, volts in charge.items())
 
 
+def driver_probes(netlist):
+    """One input follower of each side of lo_driver, by the name that the netlist gives it.
+
+    An extracted driver merges the ten followers of a side and numbers them anew, so the
+    device is found by its nodes (collector vcc, base bp or bn, emitter emit_p or emit_n).
+    """
+    inside, probes = False, {}
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "lo_driver"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) >= 6 and words[0].startswith("x") and words[5] == "npn13g2":
+            for side in SIDES:
+                if words[1:4] == ["vcc", f"b{side}", f"emit_{side}"]:
+                    probes.setdefault(side, words[0])
+    missing = [side for side in SIDES if side not in probes]
+    if missing:
+        raise quadrature.MeasureError(f"no input follower of side {', '.join(missing)} in lo_driver")
+    return probes
+
+
 def tran_deck(setting, code, drive, name, charge=None):
     period, start, stop = window()
+    probes = driver_probes(setting.netlist.read_text())
     return setting.fill("transient.sp.template", **fixture.code_values(code), name=name, millivolts=f"{drive * 1e3:.0f}",
+                        probe_p=probes["p"], probe_n=probes["n"],
                         peak=f"{drive / 4:.6g}", frequency=f"{fixture.LO_FREQUENCY:.6g}", initial=initial_lines(charge),
                         step=f"{period / 80:.4g}", start=f"{start:.6g}", stop=f"{stop:.6g}")
 
@@ -92,5 +117,7 @@ def driver_current_ratio(found):
     ratios = []
     for side in SIDES:
         least, mean = spice.need(found, f"ie_{side}_least", f"ie_{side}_mean")
+        if mean >= 0:
+            raise quadrature.MeasureError(f"the follower of side {side} carries no emitter current")
         ratios.append(least / mean)
     return min(ratios)

@@ -22,6 +22,7 @@ def bench(name):
 def setting(tmp_path):
     made = object.__new__(spice.Setting)
     made.header, made.netlist, made.folder = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path
+    made.netlist.write_text((BENCHES.parent / "circuits" / "lo_driver.spice").read_text())
     made.vdd, made.vcc = VDD, 1.5
     made.iref = fixture.IREF
     return made
@@ -106,3 +107,33 @@ def test_charged_transient_sets_the_filter_nodes(setting):
     charged = transient.tran_deck(setting, CODE, 0.6, "tran", {"in_p": 0.1812, "f3": 0.18125, "vcm": 0.185, "stage1": 0.4})
     assert ".ic v(xdut.in_p)=0.1812000 v(xdut.f3)=0.1812500 v(xdut.vcm)=0.1850000 v(xdut.xloop.xamp.stage1)=0.4000000" in charged
     assert "wrdata tran_bias.txt v(xdut.in_p) v(xdut.in_n) v(xdut.f0)" in charged
+
+
+EXTRACTED_DRIVER = """.subckt lo_driver lo_p lo_n out_p out_n vbb vbn en vcc vdd vss
+X170 pg pa qe vss npn13g2 nx=1
+X178 vcc bp emit_p vss npn13g2 nx=1
+X179 vcc bp emit_p vss npn13g2 nx=1
+X189 vcc bn emit_n vss npn13g2 nx=1
+.ends
+"""
+
+
+def test_driver_probes_follow_the_extracted_names():
+    assert transient.driver_probes(EXTRACTED_DRIVER) == {"p": "x178", "n": "x189"}
+
+
+def test_driver_probes_in_the_schematic():
+    probes = transient.driver_probes((BENCHES.parent / "circuits" / "lo_driver.spice").read_text())
+    assert probes == {"p": "xqp0", "n": "xqn0"}
+
+
+def test_driver_probes_refuse_a_missing_side():
+    with pytest.raises(transient.quadrature.MeasureError):
+        transient.driver_probes(EXTRACTED_DRIVER.replace("emit_n", "emit_x"))
+    with pytest.raises(transient.quadrature.MeasureError):
+        transient.driver_probes("X1 vcc bp emit_p vss npn13g2 nx=1\n")
+
+
+def test_transient_probes_the_named_followers(setting):
+    deck = transient.tran_deck(setting, CODE, 0.2, "tran_typical")
+    assert "@q.xdut.xdrv.xqp0.qnpn13g2[ie]" in deck and "@q.xdut.xdrv.xqn0.qnpn13g2[ie]" in deck
