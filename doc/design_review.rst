@@ -389,3 +389,78 @@ The Verilog-A model, its fit and the bench decks were checked against the cases 
      - none
      - The receiver gates vcc to idle the LO path. en defines the filter's state while the loop is off, which is what the specification asks of it.
      - idle bench (datasheet, Supply current)
+
+Review of the finished macro and the third cut
+----------------------------------------------
+
+The finished macro was read again block by block with its operating points at every corner, and the change that answers it (the RF path made stable and drawn, a power-down mode) was worked through with short decks on the kit's corner libraries. These are the cases found, with what the third cut did about each. Cases R6 to R8 (the core's rows waiting for the loop's layout, facts typed in several places, and the main command writing committed files) belong to the drawing of the loop and the assembly of the macro, which come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The kit's cap_cmim carries no plate parasitic, so the undrawn driver and followers put none of their Metal5 plates on the filter. Counted at the kit's Magic coefficients, the plates and the 0.6 pF follower coupling took gain at ss_hot from -11.84 to about -12.7 dB.
+     - blocks
+     - The driver and the followers are drawn and simulated from their extraction in every row of the macro. The driver's plate sits on its emitter, the follower coupling is 0.2 pF with its plate on the filter output, and the gain this costs was found again in the driver and the followers (doc/failures.rst, gain with the RF path drawn).
+     - gain row with the driver, the core and the followers extracted
+   * - R2
+     - The driver's followers, loaded by the filter, gave the LO pins a negative differential resistance from 27 to 82 GHz at ff_cold, and the macro oscillated from a 5 ohm, 0.6 nH source. The driver's comment claimed stability whatever the package adds.
+     - blocks (product hazard)
+     - Each pin has a 290 ohm rppd shunt to vbb and a 17 ohm rppd stopper, which do not grow at ss_hot. The comment now states what the network covers.
+     - pin_resistance_diff and pin_resistance_cm (macro), the driver's own pins row, kicks from 5 ohm and 0.1 to 1 nH (doc/pin_stability.rst)
+   * - T1
+     - The pins also went negative in common mode (42 to 120 GHz at ff_cold with the plates counted), which a differential check cannot see, and a differential shunt does nothing there.
+     - blocks (product hazard)
+     - The shunt acts on each pin, and the rows judge each pin's common-mode impedance as well as the differential one.
+     - pin_resistance_cm at every corner, common-mode kicks (doc/pin_stability.rst)
+   * - T2
+     - Turning the driver's capacitors gains nothing, because 1.35 pF is 2 ohm at 60 GHz. The plates' fix alone leaves ss_hot near -12.7 dB.
+     - blocks
+     - Development runs found where the RF path loses gain to capacitance: the driver's sinks (0.48 dB at ss_hot), the follower's NMOS sink (1.25 dB) and the rsil stoppers that double at ss_hot. The driver has 40 um sinks and a mostly PTAT reference, the follower an npn13G2 sink and an rppd stopper. Each attempt is recorded with its figures.
+     - gain row, doc/failures.rst
+   * - R3
+     - VCM and vc follow the absolute iref (about 23 mV per uA at ss_hot). At 11 uA with 1 Mohm beside it, codes 14 and 15 stopped regulating at ss_hot.
+     - margin
+     - iref is specified as 10 uA +-10% from at least 1 Mohm. design/size.py checks the window at the top of that range with the source resistance's current (11.8 uA), which widens the units from 1.40 to 1.44 um.
+     - iref_phase_imbalance, iref_amp_imbalance, iref_gain and iref_regulation at ss_cold and ss_hot with 9 and 11 uA, make sizes output
+   * - T3
+     - Centring the strings on 10 uA alone would not hold the window over 9 to 11 uA, because the sizing puts vc as high as the window allows at the centre current.
+     - margin
+     - As R3, the check is made at the top of the range, with the pin's voltage at each corner taken from the trim's operating point.
+     - iref_regulation
+   * - R4
+     - The drive row was measured 0.6 ns after the small-signal operating point, while the filter's common mode settles through its 70 kohm feeds in about 90 ns. At ff_cold, code 4, 600 mVpp, the window sat 4.2 mV above VCM, worth 0.27 deg of the 0.528 deg signed off.
+     - blocks (judged in the wrong state)
+     - Each drive transient is run twice. The second run starts the filter's nodes and vc where the first shows they settle, and must bring the common mode and vc within 0.2 mV, or the bench fails. The enable probe follows the filter's own common mode.
+     - linearity and typical at every corner (doc/settled_bias.rst), loop_enable
+   * - T4
+     - Simulating the settling would take about 26 minutes a corner.
+     - margin (CI time)
+     - The charged run reaches the bias in one extra 0.6 ns run. The longest run is now linearity at ss_cold, 259 s against 107 s before.
+     - CI wall time
+   * - R5
+     - en switched only the loop, so the macro drew 38 mW at tt and 50 mW at ff_cold while disabled.
+     - product gap
+     - en low now switches the driver's sink reference and the followers' bias off through sg13_hv headers driven by a level shifter at vcc, and the loop's mirror copies and strings off in the vdd domain. iref's own source keeps flowing.
+     - idle_power at every corner, loop_settle and bias_startup with the RF path waking from en
+   * - T5
+     - NMOS pull-downs alone would leave 2.5 mA at ff_cold, because the reference resistors conduct into them, and a series NMOS at the bottom would let the sink gate float toward vcc.
+     - margin
+     - PMOS headers of sg13_hv at the top of each vcc reference, with a cross-coupled level shifter that draws no static current, and pull-downs on the gates they leave.
+     - idle_power, the driver's enable bench
+   * - F1
+     - While en is low the output followers' emitters (the macro's LO outputs) have no driven path: the follower and its sink are both off, so the node rests near vss through junction leakage alone.
+     - none
+     - None in this cut. A pull-down on the output costs gain at 0.085 dB/fF, and the mixer input that the pin drives is idle with the macro. It is taken up when the followers are placed at the macro's edge.
+     - idle bench (node list)
+   * - F2
+     - The extracted driver merges its ten followers a side and numbers them anew, so the drive bench's emitter-current probe on a named device read nothing and the bench crashed.
+     - blocks (false fail)
+     - The bench finds one follower of each side in the netlist by its nodes, with unit tests on a schematic and an extracted netlist.
+     - linearity (driver_min_ratio), tests/test_templates.py
