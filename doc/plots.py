@@ -243,7 +243,7 @@ def code_span(codes):
 def summary(nominal, samples, typical_spec, idle_spec):
     """A table of the figures per corner, in Markdown."""
     lines = [
-        "| Corner | Code | At edge | Valid codes | Valid in every sample | Selected over samples | Gain (dB) | Image rejection (dB) | Power (mW) | Idle vdd (uA) | Idle vcc (mA) |",
+        "| Corner | Code | At edge | Valid codes | Valid in every sample | Selected over samples | Gain (dB) | Image rejection (dB) | Power (mW) | Idle vdd (uW) | Idle vcc (mW) |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, run in nominal.items():
@@ -256,9 +256,9 @@ def summary(nominal, samples, typical_spec, idle_spec):
             spread = common = "no samples"
         gain, rejection = need(run["values"], run["folder"] / "command.log", "gain_db", "irr_db")
         power = bench_figures(typical_spec, "typical", corner, "command.log", "power_mw")["power_mw"]
-        idle = bench_figures(idle_spec, "idle", corner, "run.log", "idle_vdd_ua", "idle_vcc_ma")
+        idle = bench_figures(idle_spec, "idle", corner, "command.log", "vdd_uw", "vcc_mw")
         lines.append(f"| {corner} | {run['code']} | {'yes' if run['edge'] else 'no'} | {code_span(run['rejection'])} | {common} | {spread} "
-                     f"| {gain:.2f} | {rejection:.1f} | {power:.2f} | {idle['idle_vdd_ua']:.1f} | {idle['idle_vcc_ma']:.2f} |")
+                     f"| {gain:.2f} | {rejection:.1f} | {power:.2f} | {idle['vdd_uw']:.2f} | {idle['vcc_mw']:.5f} |")
     return lines
 
 
