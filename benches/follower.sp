@@ -7,7 +7,8 @@ henqg output follower into 20 fF
 
 * FOLLOWER BIAS
 vvcc vcc 0 {vcc}
-xdrv lo_p lo_n drive_p drive_n vbb vbn vcc 0 lo_driver
+vvdd vdd 0 {vdd}
+xdrv lo_p lo_n drive_p drive_n vbb vbn vdd vcc vdd 0 lo_driver
 rlo_p lo_p 0 1meg
 rlo_n lo_n 0 1meg
 rdrive_p drive_p 0 1meg

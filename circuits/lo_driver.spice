@@ -1,53 +1,88 @@
-.subckt lo_driver lo_p lo_n out_p out_n vbb vbn vcc vss
+.subckt lo_driver lo_p lo_n out_p out_n vbb vbn en vcc vdd vss
+
+* PIN NETWORK
+* The followers loaded by the filter show a negative resistance from about 25 to
+* 200 GHz, in differential and in common mode. The shunt to vbb acts on each pin
+* in both modes, and the stopper is rppd so that it does not double at ss_hot as
+* rsil would.
+xrhp vbb lo_p vss rppd w=2u l=1.2u                   ; 190 ohm shunt, also the base feed
+xrhn vbb lo_n vss rppd w=2u l=1.2u                   ; 190 ohm shunt, also the base feed
+xrsp lo_p bp vss rppd w=12u l=0.5u                   ; 17 ohm stopper
+xrsn lo_n bn vss rppd w=12u l=0.5u                   ; 17 ohm stopper
 
 * INPUT FOLLOWERS
-xrbp vbb lo_p vss rppd w=1u l=4u                     ; 1.1 kohm feed, 40x the 25 ohm source
-xrbn vbb lo_n vss rppd w=1u l=4u                     ; 1.1 kohm feed, 40x the 25 ohm source
-
-* The stoppers keep the real part of the pin impedance positive from 1 to 200 GHz,
-* so the pins stay stable whatever reactance the package adds.
-xrsp lo_p bp vss rsil w=1u l=1.5u                    ; 19 ohm, just cancels the negative input resistance
-xrsn lo_n bn vss rsil w=1u l=1.5u                    ; 19 ohm, just cancels the negative input resistance
-
 * Ten single-emitter devices a side, each with its own area draw, so that the
 * kit's 10% device mismatch averages out between the two sides.
-xqp0 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp1 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp2 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp3 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp4 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp5 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp6 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp7 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp8 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqp9 vcc bp ep vss npn13G2 Nx=1                      ; 0.85 mA
-xqn0 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn1 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn2 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn3 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn4 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn5 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn6 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn7 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn8 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xqn9 vcc bn en vss npn13G2 Nx=1                      ; 0.85 mA
-xmsp ep vbd vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; 8.5 mA, wide for compliance at ss_cold
-xmsn en vbd vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; 8.5 mA, wide for compliance at ss_cold
-xccp ep out_p cap_cmim w=30u l=30u                   ; 1.35 pF, 2 ohm at 60 GHz
-xccn en out_n cap_cmim w=30u l=30u                   ; 1.35 pF, 2 ohm at 60 GHz
+xqp0 vcc bp emit_p vss npn13G2 Nx=1                  ; 0.87 mA
+xqp1 vcc bp emit_p vss npn13G2 Nx=1
+xqp2 vcc bp emit_p vss npn13G2 Nx=1
+xqp3 vcc bp emit_p vss npn13G2 Nx=1
+xqp4 vcc bp emit_p vss npn13G2 Nx=1
+xqp5 vcc bp emit_p vss npn13G2 Nx=1
+xqp6 vcc bp emit_p vss npn13G2 Nx=1
+xqp7 vcc bp emit_p vss npn13G2 Nx=1
+xqp8 vcc bp emit_p vss npn13G2 Nx=1
+xqp9 vcc bp emit_p vss npn13G2 Nx=1
+xqn0 vcc bn emit_n vss npn13G2 Nx=1
+xqn1 vcc bn emit_n vss npn13G2 Nx=1
+xqn2 vcc bn emit_n vss npn13G2 Nx=1
+xqn3 vcc bn emit_n vss npn13G2 Nx=1
+xqn4 vcc bn emit_n vss npn13G2 Nx=1
+xqn5 vcc bn emit_n vss npn13G2 Nx=1
+xqn6 vcc bn emit_n vss npn13G2 Nx=1
+xqn7 vcc bn emit_n vss npn13G2 Nx=1
+xqn8 vcc bn emit_n vss npn13G2 Nx=1
+xqn9 vcc bn emit_n vss npn13G2 Nx=1
+
+* Every fF on the emitter costs gain at ss_hot. A 40 um sink keeps the same
+* compliance as an 80 um one at L = 0.13 um and halves its drain capacitance.
+xmsp emit_p vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20   ; 8.7 mA at tt
+xmsn emit_n vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20   ; 8.7 mA at tt
+xmkp emit_p enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; holds the emitter at vss while en is low
+xmkn emit_n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; holds the emitter at vss while en is low
+
+* The Metal5 plate, the second terminal, sits on the emitter.
+xccp out_p emit_p cap_cmim w=30u l=30u               ; 1.35 pF, 2 ohm at 60 GHz
+xccn out_n emit_n cap_cmim w=30u l=30u               ; 1.35 pF, 2 ohm at 60 GHz
+cplp emit_p vss 9.7f                                 ; estimated plate, 7.14 aF/um2 and 27.5 aF/um
+cpln emit_n vss 9.7f                                 ; estimated plate, 7.14 aF/um2 and 27.5 aF/um
+
+* ENABLE
+xmin enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmip enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* The level shifter swings the header gates from vss to vcc, over the rating of
+* sg13_lv, so it is made of sg13_hv devices. It draws no static current.
+xmla sleep en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmlb wake enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmlc sleep wake vcc vcc sg13_hv_pmos w=0.3u l=1u ng=1      ; weak, so that vdd at ss_cold overrides it
+xmld wake sleep vcc vcc sg13_hv_pmos w=0.3u l=1u ng=1      ; weak, so that vdd at ss_cold overrides it
 
 * SINK REFERENCE
-* The reference is (vcc - VGS) across rppd, whose low temperature coefficient keeps
-* the follower current from falling at ss_hot, where the gain is lowest.
-xrref vcc vbd vss rppd w=1u l=2.6u                   ; 730 ohm, 0.85 mA at tt
-xmref vbd vbd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; one tenth of a sink, same finger width
+* A reference of (vcc - VGS) across rppd falls from tt to ss_hot by a fifth, with
+* vcc, the rppd corner and VGS. Most of this one is a PTAT current, which rises
+* from tt to ss_hot by as much as the rest falls, and the part through rref keeps
+* ff_cold above the peak current that 600 mVpp needs there.
+xmhr ref_top sleep vcc vcc sg13_hv_pmos w=160u l=0.4u ng=32  ; 40 mV at tt
+xqa pa pa vss vss npn13G2 Nx=1
+xqb pg pa qe vss npn13G2 Nx=8                        ; VT ln 8 across rp
+xrp qe vss vss rppd w=2u l=6u                        ; 70 uA at tt
+xpa pa pg ref_top ref_top sg13_lv_pmos w=40u l=1u ng=8
+xpb pg pg ref_top ref_top sg13_lv_pmos w=40u l=1u ng=8
+xpo vbd pg ref_top ref_top sg13_lv_pmos w=200u l=1u ng=40   ; 0.40 mA at tt
+xrst pg vss vss rhigh w=0.5u l=40u                   ; start-up, 8 uA
+xrref ref_top vbd vss rppd w=1u l=20u                ; 90 uA at tt
+xmref vbd vbd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; one twentieth of a sink, same finger width
+xmpd vbd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcbd vbd vss cap_cmim w=20u l=20u                    ; 0.6 pF against LO feedthrough from the sink gates
 
 * BUFFER BIAS
 * The lo_buffer load is a fixed 20 fF, so its current is set by rppd and does not follow R1.
-xrtop vcc vbb vss rppd w=2u l=1u                     ; 160 ohm, vbb 45 mV below vcc
+xmhb bias_top sleep vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16  ; 20 mV at tt
+xrtop bias_top vbb vss rppd w=4u l=0.7u              ; 63 ohm, vbb 50 mV below vcc with the header
 xrmid vbb vbn vss rppd w=1u l=9.5u                   ; 2.5 kohm, 0.25 mA reference
 xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; one eighth of a buffer sink
-xcbb vbb vss cap_cmim w=20u l=20u                    ; 0.6 pF decoupling
+xmpn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcbb vbb vss cap_cmim w=20u l=20u                    ; 0.6 pF decoupling, also the AC return of the pin shunts
 xcbn vbn vss cap_cmim w=20u l=20u                    ; 0.6 pF decoupling
 .ends lo_driver
