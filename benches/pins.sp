@@ -42,6 +42,12 @@ let diff_real = real(v(lo_p) - v(lo_n))
 let diff_real_min_ohm = vecmin(diff_real)
 print diff_real_min_ohm
 
+* return loss in the band against 100 ohm differential, for the datasheet
+ac lin 15 57e9 64e9
+let gamma = (v(lo_p) - v(lo_n) - 100) / (v(lo_p) - v(lo_n) + 100)
+let return_loss_db = vecmin(-db(gamma))
+print return_loss_db
+
 alter ipin_n acphase=0
 ac dec 100 1e9 200e9
 let cm_p = vecmin(real(v(lo_p)))

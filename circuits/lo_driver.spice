@@ -65,7 +65,14 @@ xmld wake sleep vcc vcc sg13_hv_pmos w=0.3u l=1u ng=1      ; weak, so that vdd a
 * ff_cold above the peak current that 600 mVpp needs there.
 xmhr ref_top sleep vcc vcc sg13_hv_pmos w=160u l=0.4u ng=32  ; 40 mV at tt
 xqa pa pa vss vss npn13G2 Nx=1
-xqb pg pa qe vss npn13G2 Nx=8                        ; VT ln 8 across rp
+xqb0 pg pa qe vss npn13G2 Nx=1                       ; eight devices against xqa, VT ln 8 across rp
+xqb1 pg pa qe vss npn13G2 Nx=1
+xqb2 pg pa qe vss npn13G2 Nx=1
+xqb3 pg pa qe vss npn13G2 Nx=1
+xqb4 pg pa qe vss npn13G2 Nx=1
+xqb5 pg pa qe vss npn13G2 Nx=1
+xqb6 pg pa qe vss npn13G2 Nx=1
+xqb7 pg pa qe vss npn13G2 Nx=1
 xrp qe vss vss rppd w=2u l=6u                        ; 70 uA at tt
 xpa pa pg ref_top ref_top sg13_lv_pmos w=40u l=1u ng=8
 xpb pg pg ref_top ref_top sg13_lv_pmos w=40u l=1u ng=8
