@@ -44,8 +44,6 @@ xmkn emit_n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; holds the emitter a
 * The Metal5 plate, the second terminal, sits on the emitter.
 xccp out_p emit_p cap_cmim w=30u l=30u               ; 1.35 pF, 2 ohm at 60 GHz
 xccn out_n emit_n cap_cmim w=30u l=30u               ; 1.35 pF, 2 ohm at 60 GHz
-cplp emit_p vss 9.7f                                 ; estimated plate, 7.14 aF/um2 and 27.5 aF/um
-cpln emit_n vss 9.7f                                 ; estimated plate, 7.14 aF/um2 and 27.5 aF/um
 
 * ENABLE
 xmin enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -63,7 +61,8 @@ xmld wake sleep vcc vcc sg13_hv_pmos w=0.3u l=1u ng=1      ; weak, so that vdd a
 * vcc, the rppd corner and VGS. Most of this one is a PTAT current, which rises
 * from tt to ss_hot by as much as the rest falls, and the part through rref keeps
 * ff_cold above the peak current that 600 mVpp needs there.
-xmhr ref_top sleep vcc vcc sg13_hv_pmos w=160u l=0.4u ng=32  ; 40 mV at tt
+xmhr0 ref_top sleep vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16  ; 40 mV at tt with xmhr1
+xmhr1 ref_top sleep vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16
 xqa pa pa vss vss npn13G2 Nx=1
 xqb0 pg pa qe vss npn13G2 Nx=1                       ; eight devices against xqa, VT ln 8 across rp
 xqb1 pg pa qe vss npn13G2 Nx=1
@@ -76,7 +75,10 @@ xqb7 pg pa qe vss npn13G2 Nx=1
 xrp qe vss vss rppd w=2u l=6u                        ; 70 uA at tt
 xpa pa pg ref_top ref_top sg13_lv_pmos w=40u l=1u ng=8
 xpb pg pg ref_top ref_top sg13_lv_pmos w=40u l=1u ng=8
-xpo vbd pg ref_top ref_top sg13_lv_pmos w=200u l=1u ng=40   ; 0.40 mA at tt
+xpo0 vbd pg ref_top ref_top sg13_lv_pmos w=50u l=1u ng=10   ; 0.40 mA at tt from the four
+xpo1 vbd pg ref_top ref_top sg13_lv_pmos w=50u l=1u ng=10
+xpo2 vbd pg ref_top ref_top sg13_lv_pmos w=50u l=1u ng=10
+xpo3 vbd pg ref_top ref_top sg13_lv_pmos w=50u l=1u ng=10
 xrst pg vss vss rhigh w=0.5u l=40u                   ; start-up, 8 uA
 xrref ref_top vbd vss rppd w=1u l=20u                ; 90 uA at tt
 xmref vbd vbd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; one twentieth of a sink, same finger width
