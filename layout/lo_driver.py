@@ -115,7 +115,7 @@ def ptap_row(drawing, device, x, y, count, pitch=2.0):
 # network closes the rows on the left.
 
 CAP_X, CAP_Y = -31.2, 13.0  # lower left corner of the coupling MIM
-ROW_Y = (20.0, 27.11)
+ROW_Y = (19.5, 26.16)
 CELL_X = [-36.85 - 6.7 * index for index in range(5)]
 SINK_X, SINK_Y = -46.5, 13.1
 KEEPER_X = -48.2
@@ -136,18 +136,19 @@ def draw_side(devices):
     d.metal(7, -6.5, OUT_Y - 1.0, 0.0, OUT_Y + 1.0)
     pins["out"] = (-0.5, OUT_Y)
 
-    # followers in two rows: emitters on Metal2 through the row centres, bases on Metal1 below each row,
-    # collectors on Metal1 above, with Metal4 rails over them
-    for row_y in ROW_Y:
+    # followers in two rows, the lower one reflected so that both rows share one base line between them:
+    # emitters on Metal2 through the row centres, collectors on Metal1 outside, with Metal4 rails over them
+    base_y = (ROW_Y[0] + ROW_Y[1]) / 2
+    for row_y, turn in zip(ROW_Y, (-1, 1)):
         for x in CELL_X:
-            d.place(devices["npn"], x, row_y)
-            d.metal(1, x - 0.4, row_y - 2.95, x + 0.4, row_y - 1.1)
-            d.metal(1, x - 0.4, row_y + 1.1, x + 0.4, row_y + 2.7)
-            d.via(x, row_y + 2.7, 1, 4)
+            d.cell.add(gdstk.Reference(devices["npn"], (x, row_y), x_reflection=turn < 0))
+            d.metal(1, x - 0.4, min(base_y, row_y - turn * 1.1), x + 0.4, max(base_y, row_y - turn * 1.1))
+            d.metal(1, x - 0.4, min(row_y + turn * 1.1, row_y + turn * 2.7), x + 0.4, max(row_y + turn * 1.1, row_y + turn * 2.7))
+            d.via(x, row_y + turn * 2.7, 1, 4)
         d.metal(2, CELL_X[-1] - 0.3, row_y - 0.3, EMITTER_X + 0.3, row_y + 0.3)
-        d.metal(1, STOPPER[0] + 0.2, row_y - 2.95, CELL_X[0] + 0.5, row_y - 2.65)
-        d.metal(1, CELL_X[-1] - 0.9, row_y + 2.4, CELL_X[0] + 0.9, row_y + 3.0)
-        d.metal(4, -75.5, row_y + 2.3, CELL_X[0] + 0.9, row_y + 3.1)
+        d.metal(1, CELL_X[-1] - 0.9, row_y + turn * 2.7 - 0.3, CELL_X[0] + 0.9, row_y + turn * 2.7 + 0.3)
+        d.metal(4, -75.5, row_y + turn * 2.7 - 0.4, CELL_X[0] + 0.9, row_y + turn * 2.7 + 0.4)
+    d.metal(1, STOPPER[0] + 0.2, base_y - 0.15, CELL_X[0] + 0.5, base_y + 0.15)
 
     # sink and keeper on one drain bar, joined to the emitter rows on the right
     sink = Mos(d, devices["sink"], SINK_X, SINK_Y, gate="right")
@@ -185,7 +186,7 @@ def draw_side(devices):
     d.metal(1, VBB_X - 0.2, shunt_vbb[1] - 0.15, shunt_vbb[0], shunt_vbb[1] + 0.15)
     d.wire(3, [(VBB_X, shunt_vbb[1]), (VBB_X, 10.5)], 0.4)
     pins["vbb"] = (VBB_X, 10.5)
-    pins["vcc"] = (-75.0, ROW_Y[0] + 2.7)
+    pins["vcc"] = [ROW_Y[0] - 2.7, ROW_Y[1] + 2.7]
     return d, pins
 
 
@@ -232,7 +233,7 @@ def draw_band(d, devices, pins):
 
     # vcc trunk to the collector rails of both sides
     d.wire(3, [(VCC_X, -30.2), (VCC_X, 37.0)], 0.8)
-    for y in (pins["vcc"][1], pins["vcc"][1] + ROW_Y[1] - ROW_Y[0]):
+    for y in pins["vcc"]:
         for sign in (1, -1):
             d.via(VCC_X, sign * y, 3, 4)
 
