@@ -5,8 +5,8 @@
 * 200 GHz, in differential and in common mode. The shunt to vbb acts on each pin
 * in both modes, and the stopper is rppd so that it does not double at ss_hot as
 * rsil would.
-xrhp vbb lo_p vss rppd w=2u l=1.2u                   ; 190 ohm shunt, also the base feed
-xrhn vbb lo_n vss rppd w=2u l=1.2u                   ; 190 ohm shunt, also the base feed
+xrhp vbb lo_p vss rppd w=2u l=2u                     ; 290 ohm shunt, also the base feed
+xrhn vbb lo_n vss rppd w=2u l=2u                     ; 290 ohm shunt, also the base feed
 xrsp lo_p bp vss rppd w=12u l=0.5u                   ; 17 ohm stopper
 xrsn lo_n bn vss rppd w=12u l=0.5u                   ; 17 ohm stopper
 

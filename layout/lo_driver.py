@@ -23,7 +23,7 @@ def driver_devices():
         "header": ("pmosHV", {"w": "80u", "l": "0.4u", "ng": "16"}),
         "shift_n": ("nmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
         "shift_p": ("pmosHV", {"w": "0.3u", "l": "1u", "ng": "1"}),
-        "shunt": ("rppd", {"w": "2u", "l": "1.2u", "b": "0"}),
+        "shunt": ("rppd", {"w": "2u", "l": "2u", "b": "0"}),
         "stopper": ("rppd", {"w": "12u", "l": "0.5u", "b": "0"}),
         "rp": ("rppd", {"w": "2u", "l": "6u", "b": "0"}),
         "rref": ("rppd", {"w": "1u", "l": "20u", "b": "0"}),
