@@ -13,7 +13,7 @@ xrsn lo_n bn vss rppd w=12u l=0.5u                   ; 17 ohm stopper
 * INPUT FOLLOWERS
 * Ten single-emitter devices a side, each with its own area draw, so that the
 * kit's 10% device mismatch averages out between the two sides.
-xqp0 vcc bp emit_p vss npn13G2 Nx=1                  ; 0.87 mA
+xqp0 vcc bp emit_p vss npn13G2 Nx=1                  ; 0.88 mA
 xqp1 vcc bp emit_p vss npn13G2 Nx=1
 xqp2 vcc bp emit_p vss npn13G2 Nx=1
 xqp3 vcc bp emit_p vss npn13G2 Nx=1
@@ -36,8 +36,8 @@ xqn9 vcc bn emit_n vss npn13G2 Nx=1
 
 * Every fF on the emitter costs gain at ss_hot. A 40 um sink keeps the same
 * compliance as an 80 um one at L = 0.13 um and halves its drain capacitance.
-xmsp emit_p vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20   ; 8.7 mA at tt
-xmsn emit_n vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20   ; 8.7 mA at tt
+xmsp emit_p vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20   ; 8.8 mA at tt
+xmsn emit_n vbd vss vss sg13_lv_nmos w=40u l=0.13u ng=20   ; 8.8 mA at tt
 xmkp emit_p enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; holds the emitter at vss while en is low
 xmkn emit_n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; holds the emitter at vss while en is low
 
@@ -87,7 +87,7 @@ xcbd vbd vss cap_cmim w=20u l=20u                    ; 0.6 pF against LO feedthr
 
 * BUFFER BIAS
 * The lo_buffer load is a fixed 20 fF, so its current is set by rppd and does not follow R1.
-xmhb bias_top sleep vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16  ; 20 mV at tt
+xmhb bias_top sleep vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16  ; 35 mV at tt
 xrtop bias_top vbb vss rppd w=4u l=0.7u              ; 63 ohm, vbb 50 mV below vcc with the header
 xrmid vbb vbn vss rppd w=1u l=9.5u                   ; 2.5 kohm, 0.25 mA reference
 xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; one eighth of a buffer sink
