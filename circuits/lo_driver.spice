@@ -86,11 +86,11 @@ xmpd vbd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcbd vbd vss cap_cmim w=20u l=20u                    ; 0.6 pF against LO feedthrough from the sink gates
 
 * BUFFER BIAS
-* The lo_buffer load is a fixed 20 fF, so its current is set by rppd and does not follow R1.
-xmhb bias_top sleep vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16  ; 35 mV at tt
-xrtop bias_top vbb vss rppd w=4u l=0.7u              ; 63 ohm, vbb 50 mV below vcc with the header
-xrmid vbb vbn vss rppd w=1u l=9.5u                   ; 2.5 kohm, 0.25 mA reference
-xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; one eighth of a buffer sink
+* The follower sinks gain headroom as vbb nears vcc, so the header feeds vbb directly.
+xmhb vbb sleep vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16  ; 35 mV at tt
+xrmid vbb vbn vss rppd w=1u l=9.5u                   ; 2.5 kohm, about 0.17 mA
+xqbn vbn vbn ebn vss npn13G2 Nx=1                    ; diode of the npn13G2 sinks
+xrebn ebn vss vss rppd w=1u l=6u                     ; 1.6 kohm, sinks at 1.6 mA at ss_hot
 xmpn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcbb vbb vss cap_cmim w=20u l=20u                    ; 0.6 pF decoupling, also the AC return of the pin shunts
 xcbn vbn vss cap_cmim w=20u l=20u                    ; 0.6 pF decoupling

@@ -27,7 +27,7 @@ def driver_devices():
         "stopper": ("rppd", {"w": "12u", "l": "0.5u", "b": "0"}),
         "rp": ("rppd", {"w": "2u", "l": "6u", "b": "0"}),
         "rref": ("rppd", {"w": "1u", "l": "20u", "b": "0"}),
-        "rtop": ("rppd", {"w": "4u", "l": "0.7u", "b": "0"}),
+        "rebn": ("rppd", {"w": "1u", "l": "6u", "b": "0"}),
         "rmid": ("rppd", {"w": "1u", "l": "9.5u", "b": "0"}),
         "rst": ("rhigh", {"w": "0.5u", "l": "40u", "b": "0"}),
         "coupling": ("cmim", {"w": "30u", "l": "30u"}),
@@ -243,6 +243,9 @@ def draw_band(d, devices, pins):
 # NMOS diodes and pull-downs, and the PTAT pair at the bottom.
 
 PG_X, REF_X, PA_X, ENB_X_BIAS, SLEEP_X, WAKE_X, EN_X = -109.3, -107.5, -106.0, -98.0, -109.3, -102.0, -100.0
+VBB_COLUMN = -92.72
+DIODE = (-90.0, 20.2)  # centre of the vbn diode
+REBN = (-78.6, 18.5)  # rebn turned along x, ending left of the vss trunk
 
 
 def join_gates(d, left, right):
@@ -348,33 +351,37 @@ def draw_bias(d, devices):
     d.wire(2, [(header_0.drain[0], header_0.drain[2]), (header_1.drain[1], header_0.drain[2])], 0.4)
     d.via(REF_X, header_0.drain[2], 2, 3)
 
-    # vbb string: bias_top to rtop, vbb to rmid, vbn to its diode and pull-down
-    top_vbb, top_head = resistor(d, devices["rtop"], -93.0, 19.5, rotated=True)
-    d.wire(2, [(header_b.drain[1], header_b.drain[2]), (top_head[0], header_b.drain[2])], 0.4)
-    d.cut(1, top_head[0], header_b.drain[2])
-    vbn_head, vbb_head = resistor(d, devices["rmid"], -80.0, 21.0, rotated=True)
-    d.metal(1, top_vbb[0] - 0.15, 21.2, vbb_head[0] + 0.15, 21.8)
-    d.via(top_vbb[0], 21.5, 1, 3)
-    d.wire(3, [(top_vbb[0], 21.5), (top_vbb[0], BAND_Y["vbb"])], 0.4)
-    d.via(top_vbb[0], BAND_Y["vbb"], 3, 4)
-    vbn_diode = Mos(d, devices["diode_n"], -88.0, 23.5)
-    vbn_pull = Mos(d, devices["small_n"], -84.0, 24.0)
-    vbn_diode.diode(d)
-    d.wire(2, [(vbn_diode.drain[0], vbn_diode.drain[2]), (vbn_head[0], vbn_diode.drain[2]), (vbn_head[0], vbn_head[1])], 0.4)
-    d.cut(1, vbn_head[0], vbn_head[1])
-    d.via(vbn_head[0], vbn_head[1], 2, 3)
+    # vbb string: header to vbb, rmid along the top, the vbn diode below it with rebn and the pull-down
+    vbn_head, vbb_head = resistor(d, devices["rmid"], -80.0, 24.8, rotated=True)
+    d.wire(2, [(header_b.drain[1], header_b.drain[2]), (VBB_COLUMN, header_b.drain[2]), (VBB_COLUMN, vbb_head[1]), vbb_head], 0.4)
+    d.cut(1, *vbb_head)
+    d.via(VBB_COLUMN, header_b.drain[2], 2, 3)
+    d.wire(3, [(VBB_COLUMN, header_b.drain[2]), (VBB_COLUMN, BAND_Y["vbb"])], 0.4)
+    d.via(VBB_COLUMN, BAND_Y["vbb"], 3, 4)
+
+    d.place(devices["npn"], *DIODE)
+    x, y = DIODE
+    d.metal(1, x + 0.6, y - 1.26, x + 0.9, y + 1.25)
+    vbn_pull = Mos(d, devices["small_n"], -84.0, 22.0)
+    d.metal(1, x - 0.4, y + 1.1, x + 0.4, vbn_pull.drain[2] + 0.2)
+    d.cut(1, x, vbn_pull.drain[2])
+    d.wire(2, [(x, vbn_pull.drain[2]), (vbn_head[0], vbn_pull.drain[2])], 0.4)
+    d.via(*vbn_head, 1, 3)
+    d.via(vbn_head[0], vbn_pull.drain[2], 2, 3)
     d.wire(3, [vbn_head, (vbn_head[0], BAND_Y["vbn"])], 0.4)
     d.via(vbn_head[0], BAND_Y["vbn"], 3, 4)
     pins["vbn"] = (vbn_head[0], 12.0)
-    pins["vbb"] = (top_vbb[0], 12.0)
-    d.metal(1, vbn_diode.sources[0] - 0.08, 22.0, vbn_pull.sources[-1] + 0.08, 22.3)
-    for device in (vbn_diode, vbn_pull):
-        d.metal(1, device.sources[0] - 0.08, 22.0, device.sources[0] + 0.08, device.y)
-    d.place(devices["ptap"], -86.5, 18.9)
-    d.metal(1, -86.3, 19.5, -85.7, 22.3)
-    d.via(-85.0, 22.15, 1, 4)
-    d.wire(4, [(-85.0, 22.15), (VSS_X, 22.15)], 0.4)
-    d.via(VSS_X, 22.15, 3, 4)
+    pins["vbb"] = (VBB_COLUMN, 12.0)
+
+    # rebn from the diode's emitter to the vss trunk
+    vss_head, emitter_head = resistor(d, devices["rebn"], *REBN, rotated=True)
+    d.wire(2, [(x, y), (emitter_head[0], y), emitter_head], 0.4)
+    d.cut(1, *emitter_head)
+    d.cut(1, *vss_head)
+    d.wire(2, [vss_head, (VSS_X, vss_head[1])], 0.4)
+    d.via(VSS_X, vss_head[1], 2, 3)
+    d.metal(1, vbn_pull.sources[0] - 0.08, vbn_pull.source[2] - 0.15, vss_head[0] + 0.15, vbn_pull.source[2] + 0.15)
+    d.metal(1, vss_head[0] - 0.15, vss_head[1], vss_head[0] + 0.15, vbn_pull.source[2] + 0.15)
     d.via(*vbn_pull.gate, 1, 3)
     d.wire(3, [vbn_pull.gate, (vbn_pull.gate[0], 26.4), (ENB_X_BIAS, 26.4)], 0.4)
 
