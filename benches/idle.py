@@ -6,9 +6,10 @@ EDGE = 100e-9
 STOP = 3e-6
 WINDOW = 200e-9
 
-# Loop nodes with en low: the reference, every copy, string and holder node, the
-# op-amp's and the code mirror's inner nodes, and the filter, whose common mode
-# falls with vcm. Each must settle where the power-down operating point has it.
+# Nodes with en low: the loop's reference, every copy, string and holder node, the
+# op-amp's and the code mirror's inner nodes, the filter, whose common mode falls
+# with vcm, and the driver's and followers' bias, emitters and outputs. Each must
+# settle where the power-down operating point has it.
 NODES = {
     "iref": "iref",
     "ref_drain": "xdut.xloop.xbias.ref_drain",
@@ -36,6 +37,12 @@ NODES = {
     "gate3": "xdut.xloop.xmirror.gate3",
     "in_p": "xdut.in_p",
     "f0": "xdut.f0",
+    "vbd": "xdut.xdrv.vbd",
+    "emit_p": "xdut.xdrv.emit_p",
+    "vbb": "xdut.vbb",
+    "vbn": "xdut.vbn",
+    "base_ip": "xdut.xbuf_ip.bb",
+    "i_p": "i_p",
 }
 SETTLED = 2e-3  # a held node ends within this of its operating point
 MARGIN = 0.05  # no node beyond either rail by more
