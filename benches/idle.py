@@ -42,15 +42,18 @@ NODES = {
     "vbb": "xdut.vbb",
     "vbn": "xdut.vbn",
     "base_ip": "xdut.xbuf_ip.bb",
-    "i_p": "i_p",
 }
+# The followers' emitters, which are the LO outputs, have no driven path while en is
+# low and keep the charge they had. They are printed, not held to the operating point.
+OUTPUTS = {"i_p": "i_p"}
 SETTLED = 2e-3  # a held node ends within this of its operating point
 MARGIN = 0.05  # no node beyond either rail by more
 
 
 def idle_deck(setting):
-    at_op = "\n".join(f"let op_{name} = v({node})\nprint op_{name}" for name, node in NODES.items())
-    at_end = "\n".join(f"meas tran end_{name} avg v({node}) from={STOP - WINDOW:g} to={STOP:g}" for name, node in NODES.items())
+    probed = NODES | OUTPUTS
+    at_op = "\n".join(f"let op_{name} = v({node})\nprint op_{name}" for name, node in probed.items())
+    at_end = "\n".join(f"meas tran end_{name} avg v({node}) from={STOP - WINDOW:g} to={STOP:g}" for name, node in probed.items())
     return setting.fill("idle.sp.template", edge=f"{EDGE:g}", edge_end=f"{EDGE + 20e-12:g}", stop=f"{STOP:g}",
                         early_from=f"{STOP - 3 * WINDOW:g}", early_to=f"{STOP - 2 * WINDOW:g}", late_from=f"{STOP - WINDOW:g}",
                         at_op=at_op, at_end=at_end)
@@ -87,6 +90,7 @@ def main():
     print(f"vdd_drift_ua = {abs(late - early) * 1e6:.4f}")
     print(f"iref_pin_mv = {found['end_iref'] * 1e3:.1f}")
     print(f"power_uw = {(vdd_power + vcc_power) * 1e6:.2f}")
+    print(f"output_rest_mv = {spice.need(found, 'end_i_p')[0] * 1e3:.1f}")
     if faults:
         sys.exit("idle failed: " + "; ".join(faults))
 

@@ -457,8 +457,8 @@ The finished macro was read again block by block with its operating points at ev
    * - F1
      - While en is low the output followers' emitters (the macro's LO outputs) have no driven path: the follower and its sink are both off, so the node rests near vss through junction leakage alone.
      - none
-     - None in this cut. A pull-down on the output costs gain at 0.085 dB/fF, and the mixer input that the pin drives is idle with the macro. It is taken up when the followers are placed at the macro's edge.
-     - idle bench (node list)
+     - None in this cut. An output keeps the charge it had when en fell (0.61 V at ff_cold after 3 us). A pull-down on each output needs an enable line into every follower and costs gain at 0.085 dB/fF, and the mixer input that the pin drives is idle with the macro. It is taken up when the followers are placed at the macro's edge.
+     - idle bench (output_rest_mv, printed and not judged)
    * - F2
      - The extracted driver merges its ten followers a side and numbers them anew, so the drive bench's emitter-current probe on a named device read nothing and the bench crashed.
      - blocks (false fail)

@@ -182,3 +182,34 @@ The model bench (``signoff sim signoff/henqg.toml model``, four corners, 2026-12
 - Second fit: the wiring from the input straight to the outputs (0.01 to 0.06 fF) was added, which closed the phase at tt, and the wiring to each gate net was split by the gate's bootstrap factor into ground and bridge. The amplitude error rose to 0.12 dB at ff_cold and 0.11 dB at ss_hot.
 - Cause: the extraction gives each unit as two single-finger devices with their own diffusion areas, which carry 19% more gate bridge than the two-finger device of the schematic (0.43 against 0.36 fF at tt, from a deck of both forms at the loop's bias), and a gate net's wiring does not follow the simple split. On the schematic core, the first fit agreed within 0.004 dB and 0.04 deg at every corner, so the model's equations were not the cause.
 - Fix: the unit bench takes one unit as the core's netlist gives it, its devices, its gate resistor and every capacitor on its gate net. The worst amplitude error is now 0.021 dB (ff_cold) and the phase agrees within 0.05 deg.
+
+Gain with the RF path drawn
+---------------------------
+
+The gain row was met with the core drawn and the driver and followers as schematic (-11.84 dB at ss_hot). The kit's cap_cmim carries no plate parasitic, so those two blocks put none of their Metal5 plates on the filter until they were drawn. Every figure below is ``signoff sim signoff/henqg.toml trim --samples 0`` (no mismatch, extracted core) in development copies on 2026-12-20, unless it says otherwise.
+
+Attempt 1, plates counted. The driver's 30 um coupling plates (9.7 fF a side by the kit's Magic coefficients) and a 0.2 pF follower coupling with its plate (2.15 fF) were added as estimated loads to the design of 6953e4c. Gain read -10.30 dB at tt, -10.70 dB at ss_cold, -12.58 dB at ss_hot and -9.26 dB at ff_cold, so the row was missed at ss_hot.
+
+- What moved it, from single-code runs at ss_hot, code 12, each change made alone: the driver's sinks replaced by ideal current sources at the same 6.74 mA gave +0.48 dB (each 80 um sink put 17 fF of drain junction and 33 fF of gate-drain overlap on the emitter), the follower's NMOS sink replaced the same way gave +1.25 dB, and 10 fF more on an ideal-sink follower's output cost 0.87 dB. The driver's sink current falls from 8.5 mA at tt to 6.7 mA at ss_hot, and holding it gave +0.25 dB. An rsil stopper of 57 ohm at tt replaced by 60 ohm that does not grow at ss_hot gave +0.27 dB.
+- What did not help: pin shunts with no stoppers (+0.05 dB), smaller driver coupling (-0.26 dB at 20 um square), five or fifteen driver devices a side against ten, resistive part-sinks or a resistor between emitter and sink (-0.2 to -0.6 dB), a longer follower sink, and one single-emitter follower at 1.4 mA instead of two (-0.46 dB). A follower collector bootstrapped by an RC from its emitter collapsed the output, because the base sits near vcc and leaves no headroom.
+
+Attempt 2, the levers on the schematic, plates still estimated. The driver got 290 ohm rppd pin shunts and 17 ohm rppd stoppers, 40 um sinks and a mostly PTAT sink reference (8.45 mA at ss_hot). The follower got an npn13G2 sink with 50 ohm degeneration, a 100 ohm rppd stopper and 0.2 pF coupling with its plate on the filter output. The units widened from 1.40 to 1.44 um for the iref range. Gain read -9.36 dB at tt, -9.72 dB at ss_cold, -11.23 dB at ss_hot and -8.51 dB at ff_cold. Drawing the follower as two single-emitter devices then took ss_hot to -12.59 dB (with the driver of 6953e4c, the followers' bias on an npn13G2 diode).
+
+- Cause: the drawn follower's base (1.13 fF) costs 0.35 dB/fF, its coupling's top plate node (2.34 fF, of which about 1.6 fF is the fringe of TopMetal1 that Magic counts to the substrate over the Metal5 plate) 0.18 dB/fF, and its output (2.05 fF) 0.085 dB/fF.
+- Variants of the drawn follower: coupling of 7.5 to 16 um squares (11.5 um best), stoppers of 60 to 133 ohm (100 ohm best, and 45 ohm or less rings by 1.9 to 37% at ff_cold), and the sink's degeneration (100 ohm puts its collector-base junction 0.48 V forward at ss_hot, so 50 ohm).
+
+Attempt 3, the follower as one npn13G2 of Nx=2, the driver drawn, and the top level placed. One two-emitter device in place of two single-emitter ones gives the same gain on the schematic within 0.01 dB and took the drawn base from 1.03 to 0.75 fF and the output from 1.30 to 0.90 fF (-12.42 dB at ss_hot with the old driver). The drawn driver costs 0.23 dB against its schematic (29 fF on each emitter with its plate, 9.1 fF on the bases, 6.5 fF on the outputs). The floorplan puts the followers against the core's output stubs and the driver across a 15 um channel, so the estimated top-level loads fall from 2 to 0.11 fF on each filter output and from 4 to 1.0 fF on each input. With the driver, the core and the followers extracted, ss_hot reads -11.92 dB (commit beceef2), and the row is met again with 0.08 dB to spare. The figures at every corner are those of the clean-clone run in the README.
+
+- The follower's mismatch rises with one device (one 10% area draw instead of two averaged), and the 20-sample rows carry it.
+
+Other failures of the third cut
+-------------------------------
+
+- Pin network. Shunts of 293 ohm with no stopper left the pins negative from 56 to 200 GHz (-14 ohm differential, -11 ohm common mode at ff_cold), so an rppd stopper stays. A 19 ohm rsil stopper with the shunt was stable but 0.13 dB worse at ss_hot. Shunts of 190 ohm cost 1.3 dB from the source, so they were raised to 290 ohm, which leaves 5.8 ohm in common mode at ff_cold.
+- Driver current at ss_hot. A longer-channel diode, an rhigh reference and a two-stage low-density reference did not hold the current, because vcc and rppd spread over the corners as well. The PTAT mirror's output first went into triode at ss_hot (0.81 of its tt current), and was widened. 40 um sinks on the old reference resistor lost 1.35 mA a side through their higher VGS until the resistor was retuned. The first hv headers (4 um) dropped 0.5 V, and were widened.
+- Driver layout. The first drawing put 11.5 fF on each base (-11.62 dB with the 0.6 pF followers). Reflecting the lower follower row so that both rows share one base line gave 9.1 fF (-11.57 dB).
+- iref range. At 1.40 um and 11 uA codes 14 and 15 stopped regulating at ss_hot (rs 1.31 mV from its hold), so the units went to 1.44 um, the least width that holds the selected code and two either side at 9 and 11 uA at both slow corners.
+- Settled transients. Charging the filter alone left vc drifting by +0.66 to +1.25 mV and failed at ss_cold, because the drive moves charge from the 33 unit gates onto vc. Starting vc low with the op-amp free left vc 3.6 mV high. Holding the op-amp's first stage as well brought both within 0.05 mV.
+- Loop wake. With the loop's copies switched off, three ways of parking the cascode gate (to vss, at the pin voltage, to vdd with the string foot switched by en) each left the bias with no current for about 0.45 us after en rose (loop_settle up to 1.74 us at ss_hot). The string foot is now gated by the PMOS mirror's own gate, so it closes only once the mirror runs. A foot of 8 um dropped 8.3 mV at ss_hot and moved the trim from code 12 to 13, so it is 64 um. Diode nodes left to leakage ended 4.5 to 87 mV off after 2.9 us, so they have pull devices.
+- Operating point with the RF path drawn. The extraction gives each resistor body a net of its own, tied to ground by 1e15 ohm. With the drawn driver and followers, code 10 at ss_hot found no operating point, and ngspice ran on in a transient operating point for minutes. 1e12 ohm from every node (rshunt) converges it in seconds and moves vc by under 0.1 mV. The macro's configurations now set it.
+- Drive bench with the extracted driver. The bench read the emitter current of the driver's first follower by its schematic name, which the extraction drops when it merges the ten parallel devices, so the ratio divided by zero. It now finds a follower of each side in the netlist by its nodes.
