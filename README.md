@@ -52,7 +52,11 @@ signoff/ppf_core.toml (kind analog), DRC clean, LVS matched and extracted (2675 
 
 Every binding row is met. Of the stretch rows, which gate nothing, tuning_high is missed: at ss_hot the selected code is 12 and code 15 centres the tuned stage at 65.6 GHz, so a range reaching 68 GHz there would take a fifth code bit or a coarser step. signoff prints it as a missed stretch row, and it cannot stand on the pending list, which holds only rows that fail. The rows of the core's own configuration are met with the extracted core, but signoff judges a row of kind analog as extracted only when every block of its bench is drawn, and only the core is, so they stand on the pending list as tool rows. The selected code and whether it sits at an end are printed for every corner and sample. At ss_hot the selected code runs from 10 to 15 over the samples (12 with no mismatch), at ff_cold from 1 to 7 (4), at tt from 6 to 15 (8) and at ss_cold from 8 to 15 (10). doc/failures.rst records how the gain row was met.
 
-## Filter core layout
+## Layout
+
+Three blocks are drawn, each by a short gdstk script in layout/ from the kit's cells (PCells drawn one at a time by KLayout through layout/devices.py, and the npn13G2 fixed cell of sg13g2_pr.gds), with helpers shared in layout/kit.py. `make layout` writes build/gds/BLOCK.gds and doc/BLOCK_layout.png for each. Every block has its own configuration of kind analog (signoff/ppf_core.toml, signoff/lo_driver.toml, signoff/lo_buffer.toml) that checks DRC and LVS and simulates one row on the extracted block, and the macro's configuration simulates all three from their extraction.
+
+### Filter core
 
 The filter core is drawn by layout/ppf_core.py with gdstk, and `make layout` writes build/gds/ppf_core.gds and doc/ppf_core_layout.png. Every kit device comes from its own PCell, drawn alone by KLayout (layout/devices.py), and the script reads circuits/sizes.inc on every run. The four branches form a pinwheel around a square hole, and each branch is branch 0 turned by a multiple of 90 degrees, wiring included. A branch is a strip along one side of the hole, with a corner square at the strip's end.
 
@@ -73,15 +77,27 @@ The core is 51.7 um square. `signoff extract signoff/ppf_core.toml ppf_core` giv
 
 The planted layout fault (tests/faults/ppf_core_out2_detour.patch) sends out2 to its port through a loop of about 110 um of 3 um wide Metal1. DRC and LVS accept it, and the 20 fF that it adds to out2 alone must fail core_amp_imbalance.
 
+### Input driver
+
+layout/lo_driver.py draws the driver in 112.5 x 87.6 um. The two sides are mirror images about the horizontal axis. Each side's ten single-emitter followers stand in two rows that share one base line, with the 40 um sink beside them and the 30 um coupling capacitor at the right edge, its Metal5 plate on the emitter. The bias column on the left holds the PTAT sink reference, the level shifter and the sg13_hv headers, and the followers' bias with its npn13G2 diode. The outputs leave the top plates on TopMetal2 at the height of the core's input bars. `signoff extract signoff/lo_driver.toml lo_driver` gives 29 fF on each emitter (the Metal5 plate included), 9.1 fF on each base line and 6.5 fF on each output.
+
+### Output follower
+
+layout/lo_buffer.py draws one follower in 31.8 x 12.7 um, and the macro uses the same cell four times. The 0.2 pF coupling capacitor sits at the left edge with its Metal5 plate as the input, so a core output stub lands on it directly. Its top plate reaches the rppd stopper through TopMetal1 and a via stack, and the two-emitter follower and the npn13G2 sink share the row to the right, with the output bar on Metal2 above the base strap.
+
+### Floorplan
+
+The driver sits left of the core with a 15 um channel between them, in which the follower of out1 stands. Each driver output crosses the channel on TopMetal2 to its input bar, and each follower's coupling plate abuts its core output stub. circuits/henqg.spice carries the wire loads that this floorplan gives, 1.0 fF on each filter input and 0.11 fF on each output, beside the loop's estimated wiring, until the top level is drawn.
+
 ## Pins
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| lo_p, lo_n | input | vcc | differential LO, biased inside, driven AC-coupled from 50 ohm differential |
+| lo_p, lo_n | input | vcc | differential LO, biased inside through 290 ohm to vbb, driven AC-coupled from 50 ohm differential. The real part of each pin's impedance stays positive from 1 to 200 GHz in both modes (doc/pin_stability.rst) |
 | i_p, i_n, q_p, q_n | output | vcc | quadrature LO, Q lags I by 90 degrees, each loaded by 20 fF |
 | code0 to code3 | input | vdd | trim code, static CMOS levels, code0 is the LSB |
-| en | input | vdd | loop enable, active high, vc is pulled to vss while low |
-| iref | input | vdd | 10 uA reference current sunk into the macro |
+| en | input | vdd | enable, active high. While low, vc, vcm and vrb sit at vss, the driver's and followers' bias is off behind sg13_hv headers, and only iref flows (under 50 uW from both supplies at every corner) |
+| iref | input | vdd | 10 uA +-10% sunk into the pin and returned to vss inside the macro, from a source of at least 1 Mohm output resistance referred to vdd (the testbenches put 1 Mohm to vdd beside the source, which adds 0.8 to 0.9 uA). The pin sits at 0.30 to 0.38 V and keeps drawing with en low |
 | vcc | supply | | 1.5 V, 5%, followers and their bias |
 | vdd | supply | | 1.2 V, 5%, replica loop |
 | vss | ground | | substrate and both returns |
@@ -90,20 +106,20 @@ The planted layout fault (tests/faults/ppf_core_out2_detour.patch) sends out2 to
 
 | Block | File | Contents |
 |---|---|---|
-| Input driver | circuits/lo_driver.spice | two npn13G2 followers, rsil-referenced emitter sinks, cap_cmim coupling, the bias of the output followers |
+| Input driver | circuits/lo_driver.spice | rppd pin shunts and stoppers, ten single-emitter npn13G2 followers a side, 40 um NMOS sinks from a mostly PTAT reference, cap_cmim coupling, the bias of the output followers, and the power-down (a level shifter at vcc and sg13_hv headers) |
 | Filter core | circuits/ppf_core.spice | stage 1 (rsil, cap_cmim), stage 2 (eight separate triode units a branch with rhigh gate resistors, cap_cmim, an rppd neutralizer from the lagging input), the replica unit, the rhigh common-mode feeds of the stage-2 inputs |
 | Op-amp | circuits/opamp_miller.spice | PMOS-input two-stage Miller op-amp with enable |
 | Code mirror | circuits/code_mirror.spice | base leg of 16 LSB and binary legs switched at their gates |
 | Loop bias | circuits/loop_bias.spice | the iref reference held at VRB with its start-up device, rppd strings for VCM, VRB and VRT, the flipped-follower VRT holder, the vc pull-down |
 | Replica loop | circuits/replica_loop.spice | connects the op-amp, mirror and bias around the replica |
-| Output follower | circuits/lo_buffer.spice | cap_cmim coupling, rhigh rebias, a follower of two single-emitter npn13G2 |
-| Top level | circuits/henqg.spice | connects the blocks and carries the estimated wire loads |
+| Output follower | circuits/lo_buffer.spice | 0.2 pF cap_cmim coupling, rhigh rebias, rppd base stopper, a two-emitter npn13G2 follower and an npn13G2 sink |
+| Top level | circuits/henqg.spice | connects the blocks and carries the floorplan's wire loads |
 
 circuits/sizes.inc is generated by design/size.py from the device tables and is committed with it.
 
 ## Use
 
-The project needs the `signoff` command, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`, and the Python packages of requirements.txt (gdstk draws the core). signoff judges every figure against the locked limits in signoff/henqg.limits.toml and signoff/ppf_core.limits.toml, and for the drawn core it runs the kit's DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which `make test` prints.
+The project needs the `signoff` command, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`, and the Python packages of requirements.txt (gdstk draws the blocks). signoff judges every figure against the locked limits in signoff/*.limits.toml, and for each drawn block it runs the kit's DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which `make test` prints.
 
 ```
 make typical    # trim, then the 60 GHz transient at the typical corner
@@ -119,7 +135,7 @@ Other targets:
 | make corners | every bench at every corner with the mismatch samples, then the trim with 200 samples at ff_cold |
 | make crossed | the short benches of each block at five crossed corners, outside CI (doc/crossed_corners.rst) |
 | make budgets | the gain, mismatch and ss_hot floor budgets from development runs, outside CI (doc/budgets.rst) |
-| make layout | draws the filter core into build/gds/ppf_core.gds and renders doc/ppf_core_layout.png |
+| make layout | draws the core, the driver and the follower into build/gds and renders their pictures in doc/ |
 | make pex | extracts the drawn core and runs the typical bench on it |
 | make model | compiles model/ppf.va with OpenVAF, then fits and compares it at every corner with the model bench |
 | make sweep-tuning | the model's centre frequency at every code and corner (doc/tuning.rst, doc/tuning.png) |
@@ -141,7 +157,7 @@ Each is a patch under tests/faults/ that signoff applies to a copy of the projec
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
-| follower_no_stopper.patch | the output follower's base stopper left out | follower_overshoot (153% at ff_cold) |
+| follower_no_stopper.patch | the output follower's base stopper left out, in schematic and layout | follower_overshoot (2325% at ff_cold with 50 pH, an oscillation) |
 | replica_long.patch | the replica drawn at 0.30 um in schematic and layout while the filter units stay at 0.13 um | model_agreement (0.17 dB at ss_hot, 0.15 dB at ff_cold) |
 | ppf_core_out2_detour.patch | out2 taken to its port through a long loop of wide Metal1 | core_amp_imbalance |
 
