@@ -22,7 +22,7 @@ typical: sizes layout
 
 # Both runs go on when a row misses, and the target exits with the worse status.
 corners: sizes layout
-	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower -j $(JOBS); first=$$?; \
+	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower pins idle -j $(JOBS); first=$$?; \
 	$(SIGNOFF) sim signoff/henqg.toml trim --corner ff_cold --samples 200 -j $(JOBS) --out build/signoff/ff_cold_200; second=$$?; \
 	exit $$(( first > second ? first : second ))
 

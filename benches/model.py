@@ -80,8 +80,9 @@ def fit(setting, selected):
           f"input {1e15 * unit.c_in:.3f} fF, output {1e15 * unit.c_out:.3f} fF")
     print(f"* gate follows {100 * swing['bootstrap']:.1f} % of a common-mode swing; G over its value at rest: "
           f"{swing['cm1']:+.3f} /V and {swing['cm2']:+.2f} /V2 of common mode, {swing['ds2']:+.2f} /V2 across")
-    print(f"* driver gain {drive['driver_gain']:.3f}, output {drive['driver_r']:.2f} ohm + {1e12 * drive['driver_l']:.2f} pH, "
-          f"follower {1e3 * drive['load_g']:.3f} mS + {1e15 * drive['load_c']:.2f} fF")
+    series = "" if drive["driver_c"] is None else f" in series with {1e15 * drive['driver_c']:.0f} fF"
+    print(f"* driver gain {drive['driver_gain']:.3f}, output {drive['driver_r']:.2f} ohm + {1e12 * drive['driver_l']:.2f} pH"
+          f"{series}, follower {1e3 * drive['load_g']:.3f} mS + {1e15 * drive['load_c']:.2f} fF")
     print("* wiring " + ", ".join(f"{key} {1e15 * value:.2f} fF" for key, value in sorted(wire.items())))
     return parameters, drive, loops[nearest], unit_netlist
 

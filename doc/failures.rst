@@ -213,3 +213,4 @@ Other failures of the third cut
 - Loop wake. With the loop's copies switched off, three ways of parking the cascode gate (to vss, at the pin voltage, to vdd with the string foot switched by en) each left the bias with no current for about 0.45 us after en rose (loop_settle up to 1.74 us at ss_hot). The string foot is now gated by the PMOS mirror's own gate, so it closes only once the mirror runs. A foot of 8 um dropped 8.3 mV at ss_hot and moved the trim from code 12 to 13, so it is 64 um. Diode nodes left to leakage ended 4.5 to 87 mV off after 2.9 us, so they have pull devices.
 - Operating point with the RF path drawn. The extraction gives each resistor body a net of its own, tied to ground by 1e15 ohm. With the drawn driver and followers, code 10 at ss_hot found no operating point, and ngspice ran on in a transient operating point for minutes. 1e12 ohm from every node (rshunt) converges it in seconds and moves vc by under 0.1 mV. The macro's configurations now set it.
 - Drive bench with the extracted driver. The bench read the emitter current of the driver's first follower by its schematic name, which the extraction drops when it merges the ten parallel devices, so the ratio divided by zero. It now finds a follower of each side in the netlist by its nodes.
+- Model fit of the new driver. The model bench described the driver's output as R and L, and the first clean-clone run of the third cut (commit 0b17e8f) stopped it at ss_hot, where the drawn driver with its pin network is capacitive in the band. The fit now takes a series L and C by least squares over the band, each term only where it is positive, and model_agreement reads 0.0079 dB at ss_hot and 0.0042 dB at tt (``signoff sim signoff/henqg.toml model``, development runs).

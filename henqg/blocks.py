@@ -156,22 +156,41 @@ def ports_deck(setting):
     return setting.fill("ports.sp.template", frequency=f"{fixture.LO_FREQUENCY:g}")
 
 
+NO_SERIES_C = 1e-9  # farads, under 3 milliohm at 60 GHz
+
+
 def read_ports(folder, log):
-    """The driver as a Thevenin source behind R and L, its gain from the source's open-circuit voltage, and the
-    follower's input as G and C."""
+    """The driver as a Thevenin source behind R and a series L and C, its gain from the source's open-circuit
+    voltage, and the follower's input as G and C."""
     (gain,) = spice.need(spice.values(log), "driver_gain")
     frequency, (driver, follower) = quadrature.read_complex(folder / "ports.txt", 2)
     omega = 2 * np.pi * frequency
     admittance = 1 / follower
-    if np.any(driver.imag <= 0):
-        raise FitError("the driver's output is not inductive in the band, so R + L does not describe it")
+    inductance, elastance = series_reactance(omega, driver.imag)
     return {
         "driver_gain": float(gain),
         "driver_r": float(np.mean(driver.real)),
-        "driver_l": float(np.mean(driver.imag / omega)),
+        "driver_l": inductance,
+        "driver_c": 1 / elastance if elastance > 1 / NO_SERIES_C else None,
         "load_g": float(np.mean(admittance.real)),
         "load_c": float(np.mean(admittance.imag / omega)),
     }
+
+
+def series_reactance(omega, reactance):
+    """L and 1/C of a series L and C with this reactance over the band, least squares, neither negative.
+
+    The driver's output turns from inductive to capacitive as its pin network and sinks change,
+    so either term may vanish. Over a narrow band the two terms are nearly collinear, and where
+    the pair fits with a negative term the one that has the reactance's sign is fitted alone.
+    """
+    centre = float(np.mean(omega))
+    terms, *_ = np.linalg.lstsq(np.column_stack([omega / centre, -centre / omega]), reactance, rcond=None)
+    if np.all(terms >= 0):
+        return float(terms[0] / centre), float(terms[1] * centre)
+    if np.mean(reactance) >= 0:
+        return float(np.dot(omega, reactance) / np.dot(omega, omega)), 0.0
+    return 0.0, float(-np.dot(1 / omega, reactance) / np.dot(1 / omega, 1 / omega))
 
 
 # WIRING

@@ -43,12 +43,23 @@ def copy_lines(index, parameters, drive, peak=None):
     return [
         model_card(f"ppf{name}", parameters),
         *sources,
-        f"rdp{name} sp{name} dp{name} {drive['driver_r']:.6g}",
-        f"ldp{name} dp{name} inp{name} {drive['driver_l']:.6g}",
-        f"rdn{name} sn{name} dn{name} {drive['driver_r']:.6g}",
-        f"ldn{name} dn{name} inn{name} {drive['driver_l']:.6g}",
+        *driver_lines(name, "p", drive),
+        *driver_lines(name, "n", drive),
         f"n{name} inp{name} inn{name} f0{name} f1{name} f2{name} f3{name} b0{name} b1{name} b2{name} b3{name} ppf{name}",
     ]
+
+
+def driver_lines(name, side, drive):
+    """The driver's output impedance from source s to input in of one side: R, L and, where the fit has one,
+    a series C with 1 Gohm across it to keep the DC path."""
+    lines = [f"rd{side}{name} s{side}{name} d{side}{name} {drive['driver_r']:.6g}",
+             f"ld{side}{name} d{side}{name} l{side}{name} {max(drive['driver_l'], 1e-18):.6g}"]
+    if drive.get("driver_c"):
+        lines += [f"cd{side}{name} l{side}{name} in{side}{name} {drive['driver_c']:.6g}",
+                  f"rc{side}{name} l{side}{name} in{side}{name} 1g"]
+    else:
+        lines += [f"vd{side}{name} l{side}{name} in{side}{name} 0"]
+    return lines
 
 
 def simulate(folder, name, osdi, temperature, lines, analysis, nodes, copies):

@@ -17,11 +17,19 @@ The first filter stage is rsil and cap_cmim. The second stage uses sg13_lv NMOS 
         │                  └──────────────────────────────────────┘
 ```
 
-The filter core is drawn and extracted. It is 51.7 um square, with four-fold rotational symmetry around the replica unit.
+The filter core, the input driver and the output follower are drawn and extracted, and every row of the macro simulates them from their extraction. The core is 51.7 um square, with four-fold rotational symmetry around the replica unit. The driver is 112.5 x 87.6 um and sits left of the core, and each of the four followers (31.8 x 12.7 um) abuts one of the core's output stubs. The loop's blocks (op-amp, code mirror, loop bias) are still schematic.
 
 ![Filter core layout](ppf_core_layout.png)
 
 *Filter core layout, rendered by `make layout` from build/gds/ppf_core.gds.*
+
+![Input driver layout](lo_driver_layout.png)
+
+*Input driver layout, rendered by `make layout` from build/gds/lo_driver.gds.*
+
+![Output follower layout](lo_buffer_layout.png)
+
+*Output follower layout, rendered by `make layout` from build/gds/lo_buffer.gds.*
 
 ## Pins
 
@@ -29,11 +37,11 @@ The order is that of the subcircuit in circuits/henqg.spice.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| lo_p, lo_n | input | vcc | differential LO, biased inside, to be driven AC-coupled from 50 ohm differential |
+| lo_p, lo_n | input | vcc | differential LO, biased inside through 290 ohm to vbb, to be driven AC-coupled from 50 ohm differential |
 | i_p, i_n, q_p, q_n | output | vcc | quadrature LO, Q lags I by 90 degrees, each loaded by the mixer LO input (20 fF) |
 | code0 to code3 | input | vdd | trim code, static CMOS levels, code0 is the LSB |
-| en | input | vdd | loop enable, active high, vc is pulled to vss while low |
-| iref | input | vdd | 10 uA reference current into the macro |
+| en | input | vdd | enable, active high. While low, vc, vcm and vrb sit at vss, the driver's and followers' bias is off, and only iref flows |
+| iref | input | vdd | 10 uA +-10% sunk into the pin and returned to vss inside the macro, from a source of at least 1 Mohm output resistance referred to vdd. The pin sits at 0.30 to 0.38 V and keeps drawing with en low |
 | vcc | supply | | 1.5 V, followers and their bias |
 | vdd | supply | | 1.2 V, replica loop |
 | vss | ground | | substrate and both returns |
@@ -53,9 +61,10 @@ The testbenches apply these conditions, and the results below hold only under th
 
 - LO from 57 to 64 GHz, from a 50 ohm differential source through 2 pF on each pin, 200 mVpp differential for the transient figures and 100 to 600 mVpp for the drive row.
 - 20 fF on each output.
-- iref from a 10 uA current source with 1 Mohm in parallel (0.7 uA more at tt). The loop's strings are centred for this source.
+- iref from a 10 uA current source with 1 Mohm to vdd in parallel (0.8 to 0.9 uA more), and from 9 and 11 uA at ss_cold and ss_hot in the iref rows. The control window holds over that range.
 - Code and en driven through 1 kohm with static CMOS levels. The code must be one of the valid codes of the corner (see Trim code).
-- en high for at least 2 us before the outputs are used (loop_settle row).
+- en high for at least 2 us before the outputs are used (loop_settle row), with the driver and followers waking from en as well.
+- A source whose impedance stays low with package inductance is allowed: the real part of each LO pin's impedance is positive from 1 to 200 GHz in both modes (doc/pin_stability.rst).
 
 ## Results
 
@@ -177,7 +186,7 @@ The plots are made by `make datasheet-plots`, which runs doc/plots.py on the fol
 
 ## Budgets
 
-We took the gain and mismatch of the whole macro apart at tt (code 8) and ss_hot (code 12) in run E. That run simulates the schematic core, which lacks the drawn wiring that the neutralizer is sized against, so its shares differ a little from the extracted figures above. The drawn wiring costs 1.4 dB of gain at tt and 1.3 dB at ss_hot against it.
+We took the gain and mismatch of the whole macro apart at tt (code 8) and ss_hot (code 12) in run E, on the second cut, before the driver and the followers were redesigned and drawn. The gain notes of the third cut (design failures, gain with the RF path drawn) say where the redesign moved it. That run simulates the schematic core, which lacks the drawn wiring that the neutralizer is sized against, so its shares differ a little from the extracted figures above. The drawn wiring costs 1.4 dB of gain at tt and 1.3 dB at ss_hot against it.
 
 Gain, idealizing one element after another (dB):
 
@@ -211,7 +220,7 @@ Mismatch at ss_hot and code 12, one device group at a time over 20 samples:
 
 ## Crossed corners
 
-The locked corners move MOS, npn13G2 and passives together. Run F moved them apart at five crossings, with the extracted core and no mismatch, and every row judged there was met. These are not sign-off corners.
+The locked corners move MOS, npn13G2 and passives together. Run F moved them apart at five crossings on the second cut (before the driver and followers were redesigned), with the extracted core and no mismatch, and every row judged there was met. These are not sign-off corners, and the crossings have not been run on the third cut.
 
 | Crossing | MOS, hbt | res, cap | Temperature, vdd | Code | At an end | Gain (dB) | Image rejection (dB) | Phase (deg) | Amplitude (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -233,14 +242,14 @@ henqg takes its topology from "A 55-70GHz Two-Stage Tunable Polyphase Filter wit
 |---|---|---|---|
 | Bridged gate capacitance | not treated | rppd neutralizer (529 ohm) from stage-2 input k+1 to output k | A 130 nm triode device carries far more gate capacitance for the same conductance, and that capacitance bridges each resistor at 60 GHz (bridge ratio 0.20 to 0.28 over corners, 0.17 more from the drawn wiring). It is reactive, so no code removes it. Without neutralization the amplitude row failed at ss_hot and ff_cold before any mismatch (0.69 and 0.90 dB). A capacitor from the opposite phase was tried first. The rppd conductance from the lagging phase cancels the bridge for the image and adds to the wanted output, which raised best-code image rejection at ss_hot from 38.5 to 44.0 dB and gained about 0.5 dB. |
 | Overdrive and common mode | triode devices at the 28 nm supply, 100 mV across the replica | VCM near 0.16 V at tt (0.146 to 0.178 V over corners), vc ceiling vdd - 50 mV, unit 1.40 um wide where the first cut had 2.50 um | A unit's parasitics and its bridge ratio scale with its width, which scales with 1/Vov. The low common mode gives the most overdrive that fits a 1.14 V loop supply. The specification asked for VCM near 0.25 V, and the first cut at 0.25 V missed the gain row by up to 3.7 dB. |
-| Buffers | linear CMOS buffers on the test chip before and after the filter (Section III) | npn13G2 emitter followers, ten single-emitter devices each driver side and two at 0.9 mA at each output with a 57 ohm base stopper | The specification sets emitter followers at both ends of the filter. The kit draws one 10% area mismatch for a whole npn13G2 whatever its Nx, so every follower is made of separate single-emitter devices, which took the followers' amplitude sigma from 0.19 to about 0.05 dB. A capacitively loaded follower has a negative input resistance near 60 GHz, and the stopper keeps the step free of overshoot with up to 100 pH in the base. |
+| Buffers | linear CMOS buffers on the test chip before and after the filter (Section III) | npn13G2 emitter followers: ten single-emitter devices each driver side behind an rppd pin network, and at each output one two-emitter device with an npn13G2 sink and a 100 ohm rppd base stopper | The specification sets emitter followers at both ends of the filter. The kit draws one 10% area mismatch for a whole npn13G2 whatever its Nx, so the driver is made of separate single-emitter devices. Every fF on a follower's output costs gain at 60 GHz, so its sink is an npn13G2, which puts 4 fF on the output against 10.5 fF for an NMOS sink, and the two-emitter device saves the wiring between two. A capacitively loaded follower has a negative input resistance near 60 GHz, which the stoppers and the pin shunts cover at every corner. |
 | Impedance levels | 150 ohm in parallel with 18 fF at the input | R1 68 ohm (rsil), C1 39.0 fF, R2 197 ohm (eight units of 1574 ohm), C2 13.5 fF, both zeros at 60 GHz | The gain row counts the followers' input (about 11 fF a node) as load. R2 near three times R1 keeps stage 2 from loading stage 1. R1 is as low as the driver can carry 600 mVpp into it at every corner within the power row. Raising R2 instead gains nothing, because C2 shrinks against fixed loads. |
 | Gate resistor | 2 kohm poly in series with each gate | 20 kohm rhigh | The resistor keeps the gate bootstrapped from 57 GHz up, and its value is chosen against the drive row (100 to 600 mVpp). |
 | Control | three cascoded replicas, external control current of 55 to 90 uA, V_RBIAS of 100 mV | one replica unit at 100 mV from an rppd string centred on VCM, VRT held by a flipped voltage follower, a 4-bit binary mirror with a base leg of N0 = 16 LSB sinking I_unit (16 + code) | The code is a pin driven by the receiver's registers. The 100 mV and the replica current both come from iref, so R2 depends neither on the absolute iref nor on vdd. rsil drifts by 3100 ppm/K, so the stage-1 zero moves from 38.5 GHz (ss_hot) to 97.7 GHz (ff_cold) and stage 2 is retrimmed against it. N0 = 16 spreads the codes over rppd and cap_cmim tolerance, op-amp offset and replica error, where 32 left too little range at ss_hot. |
 | Mirror reference and start-up | not described | the iref diode closes over a cascode that holds its drain at VRB, with a weak start-up device from vdd | VRB sits under the mirror's saturation voltage at ss_hot, so the reference drain must sit at the legs' own voltage to keep the ratio. The cascoded bias has a state with no current, which the start-up device leaves (bias_startup row). |
-| Enable | not described | en low pulls vc to vss and disables the op-amp | A defined state for the filter devices while the loop is off. Each output still reaches VCM through its neutralizer, so the operating point with en low converges. |
+| Enable | not described | en low pulls vc, vcm and vrb to vss, switches the loop's copies off, and turns the driver's and followers' bias off through sg13_hv headers driven by a level shifter at vcc | A level-sensing radar duty-cycles its front end, so the macro must draw next to nothing between measurements (under 50 uW with en low, iref's own source included). The level shifter swings the header gates over the rating of sg13_lv devices, so it and the headers are thick-oxide devices. |
 | Units and layout | not described (an L-compensated filter layout, Section IV) | eight separate units a branch, pinwheel core around the replica | The kit draws L once per instance, so separate units average their draws (copies made with m share one). The four branches are rotations of one drawn branch. |
-| Supplies and power | 1.8 V op-amp supply, 81 uW for the loop and its op-amp | 1.5 V followers and 1.2 V loop, 38.4 mW at tt | The figures are not comparable. The 28 nm figure leaves out the buffers, while almost all of henqg's power is in its driver and followers. |
+| Supplies and power | 1.8 V op-amp supply, 81 uW for the loop and its op-amp | 1.5 V followers and 1.2 V loop, about 41 mW at tt | The figures are not comparable. The 28 nm figure leaves out the buffers, while almost all of henqg's power is in its driver and followers. |
 
 ## Verilog-A model
 
