@@ -18,40 +18,53 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on each configuration, run by `bash .ci/run` in a clean clone with an empty HOME on 2026-12-20. signoff/henqg.toml is from the run at commit 32abe78 (22 min on 8 cores), which met every row but ended SIGNOFF FAIL because the stretch row tuning_high stood on the pending list, where signoff takes only rows that fail. signoff/ppf_core.toml is from the runs at de06561 and e2608d9, which gave the same figures; the core's circuit and layout script have not changed since. "extracted core" means the filter core from its drawn layout (capacitance only) with every other block as schematic; "schematic" means no drawn block takes part. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold); every other row is the worst of the four corners.
+The tables are spec/table.md of `signoff run` on each configuration, from `bash .ci/run` in a clean clone of commit 939dacd with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-20. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only) with the loop's blocks (op-amp, code mirror, loop bias) as schematic, which signoff labels "on the schematic" because those three are not drawn yet. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold), and every other row is the worst of the four corners.
 
 signoff/henqg.toml (kind models):
 
 | Row | What | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 2.5 deg | 1.372 | ff_cold sample 6 | extracted core | met |
-| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 0.5 dB | 0.2424 | ff_cold sample 1 | extracted core | met |
-| phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code | at most 1 deg | 0.5283 | ff_cold | extracted core | met |
-| gain | input pins to the weaker differential output at 60 GHz, selected code | at least -12 dB | -11.837 | ss_hot | extracted core | met |
-| loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.49 | ff_cold | extracted core | met |
-| vrt_phase_margin | VRT holder, worst over the same codes | at least 55 deg | 96.36 | ss_cold | extracted core | met |
-| loop_settle | from enable until a filter device stays within 1% of its final resistance | at most 2 us | 0.9321 | ss_hot | extracted core | met |
-| power | both supplies, 60 GHz 200 mVpp drive | at most 45 mW | 38.357 | tt | extracted core | met |
-| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz, the transistors' selected code | at most 0.15 dB | 0.0209 | ff_cold | model against extracted core | met |
-| quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, selected code | at most 0.5 dB | 0.0031 | tt | extracted core | met |
-| quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.0533 | ff_cold | extracted core | met |
-| tuning_low | lowest centre frequency over the codes (stretch) | at most 55 GHz | 50.85 | ff_cold | model | met |
-| tuning_high | highest centre frequency over the codes (stretch) | at least 68 GHz | 65.59 | ss_hot | model | missed, stretch |
-| image_rejection_mc | worst image rejection over 200 mismatch runs (stretch) | at least 30 dB | 36.22 | ff_cold | model | met |
-| follower_overshoot | output follower step overshoot, 0 to 100 pH of base wiring | at most 10 % | 0 | every corner | schematic | met |
-| bias_startup | from supplies and iref up until a filter device is within 1% of its resistance | at most 2 us | 1.2797 | ss_hot | extracted core | met |
+| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 2.5 deg | 1.721 | ff_cold sample 13 | extracted RF path | met |
+| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 0.5 dB | 0.3771 | ff_cold sample 13 | extracted RF path | met |
+| phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code, from the large-signal bias | at most 1 deg | 0.1616 | ss_cold | extracted RF path | met |
+| gain | input pins to the weaker differential output at 60 GHz, selected code | at least -12 dB | -11.924 | ss_hot | extracted RF path | met |
+| loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.2 | ff_cold | extracted RF path | met |
+| vrt_phase_margin | VRT holder, worst over the same codes | at least 55 deg | 93.77 | ss_cold | extracted RF path | met |
+| loop_settle | from en rising, with the RF path waking too, until a filter device stays within 1% of its final resistance | at most 2 us | 0.9524 | ss_hot | extracted RF path | met |
+| power | both supplies, 60 GHz 200 mVpp drive | at most 45 mW | 41.159 | tt | extracted RF path | met |
+| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz, the transistors' selected code | at most 0.15 dB | 0.0209 | ff_cold | model against extracted RF path | met |
+| quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, selected code | at most 0.5 dB | 0.0017 | tt | extracted RF path | met |
+| quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.0495 | ff_cold | extracted RF path | met |
+| tuning_low | lowest centre frequency over the codes (stretch) | at most 55 GHz | 50.84 | ff_cold | model | met |
+| tuning_high | highest centre frequency over the codes (stretch) | at least 68 GHz | 65.52 | ss_hot | model | missed, stretch |
+| image_rejection_mc | worst image rejection over 200 mismatch runs (stretch) | at least 30 dB | 36.29 | ff_cold | model | met |
+| follower_overshoot | output follower step overshoot, 0 to 100 pH of base wiring | at most 10 % | 0 | every corner | driver and follower extracted | met |
+| pin_resistance_diff | least real part of the differential LO pin impedance, 1 to 200 GHz | at least 1 ohm | 17.917 | ff_cold | extracted RF path | met |
+| pin_resistance_cm | least real part of each LO pin's common-mode impedance, 1 to 200 GHz | at least 1 ohm | 6.0488 | ff_cold | extracted RF path | met |
+| iref_phase_imbalance | phase_imbalance with iref at 9 and 11 uA, ss_cold and ss_hot | at most 2.5 deg | 0.8909 | ss_hot, 11 uA | extracted RF path | met |
+| iref_amp_imbalance | amp_imbalance with iref at 9 and 11 uA | at most 0.5 dB | 0.1237 | ss_hot, 9 uA | extracted RF path | met |
+| iref_gain | gain with iref at 9 and 11 uA | at least -12 dB | -11.905 | ss_hot, 9 uA | extracted RF path | met |
+| iref_regulation | codes within two of the selected one at which the loop does not regulate, 9 and 11 uA | at most 0 | 0 | both slow corners | extracted RF path | met |
+| idle_power | both supplies 3 us after en falls, iref's own source included | at most 50 uW | 13.84 | ff_cold | extracted RF path | met |
+| bias_startup | from supplies and iref up until a filter device is within 1% of its resistance | at most 2 us | 0.8334 | ss_hot | extracted RF path | met |
 
-signoff/ppf_core.toml (kind analog), DRC clean, LVS matched and extracted (2675 um2, 157 fF of wiring):
+Every binding row is met. Gain is the row with the least margin, 0.08 dB at ss_hot, and with mismatch it ranges from -12.11 to -11.81 dB over the 20 samples at ss_hot (the row is judged without mismatch, as the specification sets it). Of the stretch rows, which gate nothing, tuning_high is missed: at ss_hot the selected code is 12 and code 15 centres the tuned stage at 65.5 GHz, so a range reaching 68 GHz there would take a fifth code bit or a coarser step. doc/failures.rst records how the gain row was kept with the RF path drawn.
+
+signoff/lo_driver.toml (kind analog), DRC clean, LVS matched and extracted (9858 um2, 352 fF of wiring):
 
 | Row | What | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core_amp_imbalance | extracted core, rest as schematic, selected code | at most 0.5 dB | 0.1421 | ff_cold | extracted core | met, open as a tool row |
-| core_phase_imbalance | the same with 20 samples a corner | at most 2.5 deg | 1.372 | ff_cold sample 6 | extracted core | met, open as a tool row |
-| core_amp_imbalance_mc | the same with 20 samples a corner | at most 0.5 dB | 0.2424 | ff_cold sample 1 | extracted core | met, open as a tool row |
-| core_gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.837 | ss_hot | extracted core | met, open as a tool row |
+| pin_resistance | driver into kit devices equal to the filter input, least real part of the differential and of each pin's common-mode impedance from 1 to 200 GHz | at least 1 ohm | 6.7017 | ff_cold | extracted driver | met |
 
-Every binding row is met. Of the stretch rows, which gate nothing, tuning_high is missed: at ss_hot the selected code is 12 and code 15 centres the tuned stage at 65.6 GHz, so a range reaching 68 GHz there would take a fifth code bit or a coarser step. signoff prints it as a missed stretch row, and it cannot stand on the pending list, which holds only rows that fail. The rows of the core's own configuration are met with the extracted core, but signoff judges a row of kind analog as extracted only when every block of its bench is drawn, and only the core is, so they stand on the pending list as tool rows. The selected code and whether it sits at an end are printed for every corner and sample. At ss_hot the selected code runs from 10 to 15 over the samples (12 with no mismatch), at ff_cold from 1 to 7 (4), at tt from 6 to 15 (8) and at ss_cold from 8 to 15 (10). doc/failures.rst records how the gain row was met.
+signoff/lo_buffer.toml (kind analog), DRC clean, LVS matched and extracted (403 um2, 12.9 fF of wiring):
 
+| Row | What | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| step_overshoot | drawn follower into 20 fF, 10 mV step from 150 ohm and 40 fF, overshoot of the settled step, worst over 0 to 100 pH of base wiring | at most 10 % | 0 | every corner | extracted follower | met |
+
+signoff/ppf_core.toml (kind analog): PPF_CORE_LINE
+
+Both block configurations end SIGNOFF PASS, and signoff/henqg.toml ends SIGNOFF PASS with its two planted faults caught.
 ## Layout
 
 Three blocks are drawn, each by a short gdstk script in layout/ from the kit's cells (PCells drawn one at a time by KLayout through layout/devices.py, and the npn13G2 fixed cell of sg13g2_pr.gds), with helpers shared in layout/kit.py. `make layout` writes build/gds/BLOCK.gds and doc/BLOCK_layout.png for each. Every block has its own configuration of kind analog (signoff/ppf_core.toml, signoff/lo_driver.toml, signoff/lo_buffer.toml) that checks DRC and LVS and simulates one row on the extracted block, and the macro's configuration simulates all three from their extraction.

@@ -68,21 +68,14 @@ The testbenches apply these conditions, and the results below hold only under th
 
 ## Results
 
-A figure comes from one of the runs below, named in the tables by its letter. "Extracted core" means the filter core from its drawn layout (capacitance only, no wiring inductance) with every other block as schematic. "Schematic" means that no drawn block takes part, and "model" means the Verilog-A model of the filter.
+A figure comes from one of the runs below, named in the tables by its letter. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only, no wiring inductance) with the loop's blocks as schematic. "Model" means the Verilog-A model of the filter.
 
 | Run | What was run |
 |---|---|
-| A | `bash .ci/run` in a clean clone with an empty HOME at commit 32abe78, which ran `signoff run signoff/henqg.toml` (extracted core, 20 fixed-seed samples a corner where a row has samples). Every row was met, and the run ended SIGNOFF FAIL only because the stretch row tuning_high stood on the pending list, where signoff allows only rows that fail. The circuits and layout are those of e2608d9. |
-| A0 | `bash .ci/run` in a clean clone at commit de06561, for signoff/ppf_core.toml (DRC, LVS, extraction and the core's rows), repeated on e2608d9 with the same figures. The core's circuit and layout script have not changed since. |
-| M | the model bench in run A, at the four corners. `make model` at commit 3f780dd gave the same figures, and so did `make sweep-tuning sweep-drive` at 80df77f, whose fits doc/tuning.rst and doc/drive_sweep.rst come from. |
-| B | `signoff sim signoff/henqg.toml trim --out build/work/sheet_trim -j 3`, started at commit e2608d9 on 2026-12-20, with no mismatch and with the default 20 fixed-seed mismatch samples at each corner, extracted core. While it ran, the trim's deck moved into a template in benches/ (commit 7d6de8f), and the samples that started later used the template. It draws the same circuit and sources, and no circuit changed during the run. |
-| C | `signoff sim signoff/henqg.toml typical --out build/work/sheet_typical -j 2` at commit e2608d9 on 2026-12-20, no mismatch, extracted core. |
-| D | `signoff sim signoff/henqg.toml idle --out build/work/sheet_idle -j 2` at commit e2608d9 on 2026-12-20, with benches/idle.sp and its bench entry added, no mismatch, extracted core. |
-| E | `make budgets COMMIT=939f6a5` ("Gain, mismatch and floor budgets", section "At 939f6a5, the design as drawn"), schematic core. |
-| F | `make crossed` at commit 939f6a5 ("Crossed corners", section "Run"), no mismatch, extracted core. |
-| G | `signoff sim signoff/henqg.toml trim --corner ff_cold --samples 200 --schematic` at commit fc86c76 ("Mismatch at ff_cold over 200 samples", section "Run"), schematic core. |
-
-The circuits of 939f6a5 are those of e2608d9, apart from comments. fc86c76 predates the compact core drawing and the final follower, so run G describes an earlier design.
+| A | `bash .ci/run` in a clean clone with an empty HOME at commit 939dacd on 2026-12-20, which ran `signoff run` on every configuration (extracted RF path, 20 fixed-seed samples a corner where a row has samples). The per-corner figures below are read from that run's folders by `make datasheet-plots`. |
+| E | `make budgets COMMIT=939f6a5`, on the second cut, before the driver and the followers were redesigned and drawn ("Gain, mismatch and floor budgets", section "At 939f6a5, the design as drawn"). |
+| F | `make crossed` at commit 939f6a5 ("Crossed corners", section "Run"), second cut, no mismatch. |
+| G | `signoff sim signoff/henqg.toml trim --corner ff_cold --samples 200 --schematic` at commit fc86c76 ("Mismatch at ff_cold over 200 samples", section "Run"), an earlier design with a schematic core. |
 
 ### Specification rows
 
@@ -90,79 +83,75 @@ Rows with samples take the worst of 20 fixed-seed mismatch samples at each of th
 
 | Row | Condition | Limit | Result | Where | Netlist | Run |
 |---|---|---|---|---|---|---|
-| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz, 20 samples a corner | at most 2.5 deg | 1.372 deg | ff_cold sample 6 | extracted core | A |
-| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz, 20 samples a corner | at most 0.5 dB | 0.242 dB | ff_cold sample 1 | extracted core | A |
-| phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code | at most 1 deg | 0.528 deg | ff_cold | extracted core | A |
-| gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.84 dB | ss_hot | extracted core | A |
-| loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.5 deg | ff_cold | extracted core | A |
-| vrt_phase_margin | VRT holder, worst over the same codes | at least 55 deg | 96.4 deg | ss_cold | extracted core | A |
-| loop_settle | from en rising until a filter device stays within 1% of its final resistance | at most 2 us | 0.932 us | ss_hot | extracted core | A |
-| bias_startup | from supplies and iref up (1 us ramps, en tied high) until a filter device stays within 1% | at most 2 us | 1.280 us | ss_hot | extracted core | A |
-| power | both supplies, 60 GHz, 200 mVpp drive, at tt | at most 45 mW | 38.36 mW | tt | extracted core | A |
-| quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, amplitude imbalance at tt | at most 0.5 dB | 0.0031 dB | tt | extracted core | A |
-| quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.053 dB | ff_cold | extracted core | A |
-| follower_overshoot | output follower step into 20 fF, 0 to 100 pH of base wiring | at most 10 % | 0 % | every corner | schematic | A |
-| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 dB | 0.021 dB | ff_cold | model against extracted core | M |
-| tuning_low (stretch) | lowest centre frequency over the codes | at most 55 GHz | 50.85 GHz | ff_cold | model | M |
-| tuning_high (stretch) | highest centre frequency over the codes | at least 68 GHz | 65.59 GHz, missed | ss_hot | model | M |
-| image_rejection_mc (stretch) | worst image rejection over 200 mismatch runs, 57 to 64 GHz | at least 30 dB | 36.22 dB | ff_cold | model | M |
+| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz, 20 samples a corner | at most 2.5 deg | 1.721 deg | ff_cold sample 13 | extracted RF path | A |
+| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz, 20 samples a corner | at most 0.5 dB | 0.377 dB | ff_cold sample 13 | extracted RF path | A |
+| phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code, from the large-signal bias | at most 1 deg | 0.162 deg | ss_cold | extracted RF path | A |
+| gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.92 dB | ss_hot | extracted RF path | A |
+| loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.2 deg | ff_cold | extracted RF path | A |
+| vrt_phase_margin | VRT holder, worst over the same codes | at least 55 deg | 93.8 deg | ss_cold | extracted RF path | A |
+| loop_settle | from en rising, the RF path waking too, until a filter device stays within 1% of its final resistance | at most 2 us | 0.952 us | ss_hot | extracted RF path | A |
+| bias_startup | from supplies and iref up (1 us ramps, en tied high) until a filter device stays within 1% | at most 2 us | 0.833 us | ss_hot | extracted RF path | A |
+| power | both supplies, 60 GHz, 200 mVpp drive, at tt | at most 45 mW | 41.16 mW | tt | extracted RF path | A |
+| idle_power | both supplies 3 us after en falls, iref's own source included | at most 50 uW | 13.84 uW | ff_cold | extracted RF path | A |
+| quadrature_typical | 60 GHz transient, 200 mVpp through 50 ohm, amplitude imbalance at tt | at most 0.5 dB | 0.0017 dB | tt | extracted RF path | A |
+| quadrature_corners | the same transient at every corner | at most 0.5 dB | 0.0495 dB | ff_cold | extracted RF path | A |
+| follower_overshoot | output follower step into 20 fF, 0 to 100 pH of base wiring | at most 10 % | 0 % | every corner | driver and follower extracted | A |
+| pin_resistance_diff | least real part of the differential LO pin impedance from 1 to 200 GHz | at least 1 ohm | 17.9 ohm | ff_cold | extracted RF path | A |
+| pin_resistance_cm | least real part of each LO pin's common-mode impedance from 1 to 200 GHz | at least 1 ohm | 6.05 ohm | ff_cold | extracted RF path | A |
+| iref rows | phase, amplitude, gain and regulation at ss_cold and ss_hot with iref at 9 and 11 uA | as the rows above | 0.891 deg, 0.124 dB, -11.91 dB, no code missing | ss_hot | extracted RF path | A |
+| model_agreement | \|model - transistors\| amplitude imbalance at 60 GHz | at most 0.15 dB | 0.021 dB | ff_cold | model against extracted RF path | A |
+| tuning_low (stretch) | lowest centre frequency over the codes | at most 55 GHz | 50.84 GHz | ff_cold | model | A |
+| tuning_high (stretch) | highest centre frequency over the codes | at least 68 GHz | 65.52 GHz, missed | ss_hot | model | A |
+| image_rejection_mc (stretch) | worst image rejection over 200 mismatch runs, 57 to 64 GHz | at least 30 dB | 36.29 dB | ff_cold | model | A |
 
-Every binding row is met in run A, and of the stretch rows only tuning_high is missed. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its extracted rows repeat the figures above (0.142 dB amplitude imbalance without mismatch at ff_cold, and the same 1.372 deg, 0.242 dB and -11.84 dB). signoff holds those rows open as tool rows, because it judges a row of kind analog as extracted only when every block of its bench is drawn.
+Every binding row is met in run A, and of the stretch rows only tuning_high is missed. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its rows stay open because its bench holds the loop's blocks, which have no layout yet. The driver's and the follower's own configurations pass (README, Results).
 
 ### Per corner without mismatch
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| selected code | 8 | 10 | 12 | 4 | B, C |
-| gain at 60 GHz, .ac (dB) | -9.56 | -9.97 | -11.84 | -8.50 | B |
-| gain at 64 GHz, the lowest in the band (dB) | -9.94 | -10.42 | -12.55 | -8.72 | B |
-| worst image rejection, 57 to 64 GHz (dB) | 54.2 | 54.8 | 41.5 | 41.2 | B |
-| phase imbalance, .ac, 57 to 64 GHz (deg) | 0.223 | 0.208 | 0.706 | 0.982 | B |
-| amplitude imbalance, .ac, 57 to 64 GHz (dB) | 0.015 | 0.020 | 0.125 | 0.142 | B |
-| amplitude imbalance, 60 GHz transient (dB) | 0.0031 | 0.0076 | 0.0465 | 0.0533 | C |
-| phase imbalance, 60 GHz transient (deg) | 0.232 | 0.238 | 0.205 | 0.610 | C |
-| power, both supplies, 200 mVpp drive (mW) | 38.36 | 27.16 | 28.74 | 50.30 | C |
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| selected code | 8 | 10 | 12 | 4 |
+| gain at 60 GHz, .ac (dB) | -10.00 | -10.46 | -11.92 | -9.11 |
+| worst image rejection, 57 to 64 GHz (dB) | 54.1 | 54.8 | 41.2 | 41.3 |
+| phase imbalance, .ac, 57 to 64 GHz (deg) | 0.225 | 0.210 | 0.708 | 0.971 |
+| amplitude imbalance, .ac, 57 to 64 GHz (dB) | 0.016 | 0.020 | 0.132 | 0.136 |
+| amplitude imbalance, 60 GHz transient (dB) | 0.0017 | 0.0048 | 0.0492 | 0.0495 |
+| phase imbalance, 60 GHz transient (deg) | 0.219 | 0.214 | 0.216 | 0.564 |
+| least driver emitter current at 600 mVpp, share of its mean | 0.34 | 0.16 | 0.43 | 0.25 |
+| power, both supplies, 200 mVpp drive (mW) | 41.16 | 27.50 | 34.26 | 49.37 |
+| least real part of the pin impedance, differential / common mode (ohm) | 21.1 / 6.7 | 25.1 / 8.1 | 24.9 / 7.8 | 17.9 / 6.0 |
+| return loss from 57 to 64 GHz against 100 ohm differential (dB) | 1.77 | 2.18 | 2.32 | 1.50 |
 
-Runs B and C repeat the figures of run A exactly where they overlap (1.372 deg, 0.2424 dB and -11.837 dB in run B, and 38.357 mW, 0.0031 dB and 0.0533 dB in run C).
-
-- The gain row is judged at 60 GHz. At ss_hot the gain falls with frequency and crosses -12 dB near 61 GHz, reaching -12.55 dB at 64 GHz.
-- With mismatch the gain at ss_hot ranges from -11.99 to -11.70 dB over the 20 samples of run B. The gain row is judged without mismatch, and its margin at ss_hot is 0.16 dB.
-- The power row is set at tt only. At ff_cold the macro draws 50.3 mW, almost all of it from vcc in the driver and followers, whose sinks follow rppd.
+- The gain row is judged at 60 GHz. At ss_hot the gain falls with frequency and crosses -12 dB just above 60 GHz, reaching -12.6 dB at 64 GHz.
+- With mismatch the gain at ss_hot ranges from -12.11 to -11.81 dB over the 20 samples of run A. The gain row is judged without mismatch, and its margin at ss_hot is 0.08 dB.
+- The power row is set at tt only. At ff_cold the macro draws 49.4 mW, almost all of it from vcc in the driver and followers.
+- The LO pins are poorly matched to 100 ohm, because their input is mostly capacitive. They are stable from any passive source (doc/pin_stability.rst).
 
 ## Trim code
 
 The loop regulates at a code when vc stays 50 mV under vdd and the replica source sits within 1 mV of where the loop holds it in that sample. A code outside that range may rail the loop, so the receiver must set a code from the range that is valid at its corner. The trim selects the code with the best worst-case image rejection from 57 to 64 GHz among the valid codes. The code is a static pin, and the on-chip imbalance detector that will search for it at start-up is a later block.
 
-| Corner | Selected code | At an end | Valid codes | Valid in every sample | Selected code over 20 samples (run B) | Selected code over 20 samples (run A) |
-|---|---|---|---|---|---|---|
-| tt | 8 | no | 0 to 15 | 0 to 15 | 6 to 15 | 6 to 15 |
-| ss_cold | 10 | no | 0 to 15 | 0 to 13, without 2 and 5 | 8 to 15 | 8 to 15 |
-| ss_hot | 12 | no | 0 to 15 | 0 to 12 | 10 to 15 | 10 to 15 |
-| ff_cold | 4 | no | 0 to 15 | 0 to 15 | 1 to 7 | 1 to 7 |
+| Corner | Selected code | At an end | Valid codes | Valid in every sample | Selected code over 20 samples |
+|---|---|---|---|---|---|
+| tt | 8 | no | 0 to 15 | 0 to 15 | 4 to 14 |
+| ss_cold | 10 | no | 0 to 15 | 0 to 13 | 6 to 15 |
+| ss_hot | 12 | no | 0 to 15 | 0 to 13 | 9 to 15 |
+| ff_cold | 4 | no | 0 to 15 | 0 to 15 | 0 to 7 |
 
-The first four columns are run B without mismatch, and the code and end flag agree with run C. A code is valid in every sample when the loop regulates there in each of the 20 samples of run B.
-
-- The top of the range falls with mismatch at the slow corners, to code 13 at ss_cold and code 12 at ss_hot in the worst sample. Replica mismatch moves the vc that a code needs by about 10 mV, and the ceiling is fixed.
-- In one sample each at tt and ss_cold, and in three at ss_hot, the trim selected code 15 at the top end of the range. Each of these samples still meets both imbalance rows.
-- In ss_cold samples 16 and 17, ngspice found no operating point at code 2 and at code 5 (source stepping failed), so the trim did not count those codes. Both lie well below the codes selected at ss_cold, and we have not investigated them further.
-- Run G gave selected codes from 0 to 7 over 200 samples at ff_cold, with code 0 at the end of the range in one sample.
+All figures are from run A. With iref at 11 uA and 1 Mohm beside it, code 15 no longer regulates at the slow corners, and the selected code with two either side still does (iref rows).
 
 ## Supply current
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| power with en high, 200 mVpp drive (mW) | 38.36 | 27.16 | 28.74 | 50.30 | C |
-| vdd current with en low (uA) | 78.8 | 76.8 | 79.0 | 79.0 | D |
-| vcc current with en low (mA) | 25.41 | 18.90 | 20.00 | 31.78 | D |
-| power with en low (mW) | 38.21 | 27.02 | 28.59 | 50.16 | D |
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| power with en high, 200 mVpp drive (mW) | 41.16 | 27.50 | 34.26 | 49.37 |
+| power with en low, both supplies (uW) | 13.10 | 12.28 | 12.50 | 13.84 |
 
-The idle figures are read from the end of a 2 us transient with en low, code 8 and the LO source at rest, because ngspice replaces a failed operating point with a transient one without an error. The vdd current includes the reference source and its 1 Mohm. Its averages from 1.0 to 1.2 us and from 1.8 to 2.0 us agreed within the printed digits at every corner, and vc sat under 0.1 mV.
-
-en switches only the loop. The driver and output followers stay biased from vcc while en is low, so the macro saves little power in that state. No bench has measured the vdd current alone with en high.
+The idle figures are read from the end of a 3 us transient after en falls (run A), with code 8 and the LO source at rest, because ngspice replaces a failed operating point with a transient one without an error. They include iref's own source and its 1 Mohm, which make almost all of them. The vcc side prints as 0.0000 mW, under 0.1 uW, at every corner. The bench fails unless every bias and loop node ends within 2 mV of the power-down operating point. The four LO outputs are the exception: with the follower and its sink both off they keep their charge (0.61 V at ff_cold after 3 us), which the bench prints and does not judge.
 
 ## Curves
 
-The plots are made by `make datasheet-plots`, which runs doc/plots.py on the folder that a signoff run or sim left. Each plot names its run at its lower edge. The plots below come from run A.
+The plots are made by `make datasheet-plots`, which runs doc/plots.py on the folder that a signoff run or sim left. Each plot names its run at its lower edge. The plots below come from run A, apart from the 200-sample plot.
 
 ![Imbalance against frequency](imbalance.png)
 
@@ -253,7 +242,7 @@ henqg takes its topology from "A 55-70GHz Two-Stage Tunable Polyphase Filter wit
 
 ## Verilog-A model
 
-model/ppf.va models both filter stages for system simulation (module henqg_ppf, ports inp, inn, out0 to out3 and the stage-2 inputs b0 to b3 for probing). It compiles with OpenVAF and runs in ngspice from `pre_osdi`. The model bench fits it at each corner from block benches through the corner's own header and netlist, so every parameter below comes from a simulation at that corner. Figures are from run M.
+model/ppf.va models both filter stages for system simulation (module henqg_ppf, ports inp, inn, out0 to out3 and the stage-2 inputs b0 to b3 for probing). It compiles with OpenVAF and runs in ngspice from `pre_osdi`. The model bench fits it at each corner from block benches through the corner's own header and netlist, so every parameter below comes from a simulation at that corner. Figures are from run A.
 
 | Parameter group | Fitted from |
 |---|---|
@@ -261,32 +250,32 @@ model/ppf.va models both filter stages for system simulation (module henqg_ppf, 
 | loop error, G = (16 + code) m / (6 R_string) (1 + e0 + e1 (code - 8)) | the replica loop at every code (replica current over VRT - rs) |
 | unit ratio of its 60 GHz conductance at VCM to the replica's DC conductance, gate bridge, junctions | one unit as the core's netlist draws it, with its gate resistor and gate wiring, at each code's bias |
 | large-signal factor of the unit (common mode with the gate following, and swing across) | the same unit at DC over 200 mV of common mode and 150 mV across |
-| driver as R + L behind its open-circuit gain, followers' input as G and C | the driver and one follower from 57 to 64 GHz |
+| driver as R with a series L and C behind its open-circuit gain, followers' input as G and C | the driver and one follower from 57 to 64 GHz |
 | wiring between the named nets of the core, by class | the capacitors of the core's netlist |
 | branch mismatch sigmas | 100 separate instances of each device under the kit's mismatch models |
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | transistors' selected code | 8 | 10 | 12 | 4 |
-| amplitude imbalance at 60 GHz, model (dB) | +0.003 | +0.006 | +0.030 | +0.080 |
-| amplitude imbalance at 60 GHz, transistors (dB) | -0.001 | +0.001 | +0.038 | +0.059 |
+| amplitude imbalance at 60 GHz, model (dB) | +0.003 | +0.005 | +0.035 | +0.074 |
+| amplitude imbalance at 60 GHz, transistors (dB) | -0.001 | +0.001 | +0.043 | +0.053 |
 | model_agreement, their difference (dB) | 0.004 | 0.004 | 0.008 | 0.021 |
-| worst image rejection in band without mismatch, model / transistors (dB) | 55.3 / 54.2 | 55.7 / 54.8 | 41.7 / 41.5 | 40.5 / 41.2 |
-| centre of the tuned stage at code 0 (GHz) | 42.98 | 38.48 | 36.77 | 50.85 |
-| centre of the tuned stage at code 15 (GHz) | 76.32 | 69.28 | 65.59 | 89.22 |
-| worst image rejection over 200 mismatch runs (dB) | 41.2 | 40.7 | 37.2 | 36.2 |
-| loop error at code 8 against the ideal ratio | -5.6 % | +1.5 % | -2.7 % | -8.7 % |
-| sigma of one unit's conductance | 4.4 % | 4.7 % | 3.6 % | 5.2 % |
+| worst image rejection in band without mismatch, model / transistors (dB) | 55.2 / 54.1 | 55.7 / 54.7 | 41.5 / 41.2 | 40.8 / 41.3 |
+| centre of the tuned stage at code 0 (GHz) | 42.97 | 38.48 | 36.73 | 50.84 |
+| centre of the tuned stage at code 15 (GHz) | 76.13 | 69.18 | 65.52 | 89.01 |
+| worst image rejection over 200 mismatch runs (dB) | 41.4 | 41.0 | 37.0 | 36.3 |
+| loop error at code 8 against the ideal ratio | -5.8 % | +1.5 % | -2.8 % | -8.8 % |
+| sigma of one unit's conductance | 4.5 % | 4.7 % | 3.6 % | 5.2 % |
 
 - model_agreement is met at every corner, with 0.021 dB worst at ff_cold against 0.15 dB. On the schematic core the model agrees within 0.004 dB and 0.04 deg at every corner, which shows that the residual on the extracted core is in the wiring classes.
-- The centre is where the image rejection of the tuned stage peaks (image sequence at the outputs over that at the stage-2 inputs). The whole filter has a second peak at the fixed stage-1 zero. tuning_low is met at every corner (50.85 GHz worst, ff_cold). tuning_high, a stretch row, is missed at ss_hot, where code 15 reaches 65.6 GHz against 68 GHz. The code range sits high at ss_hot (selected code 12), and a wider range would take a fifth code bit or a coarser step.
-- image_rejection_mc, a stretch row, is met with 36.2 dB worst (ff_cold) against 30 dB. The model's mismatch holds the filter's devices only, so it reads high against the whole macro, whose followers and loop add about as much phase spread again (Budgets).
+- The centre is where the image rejection of the tuned stage peaks (image sequence at the outputs over that at the stage-2 inputs). The whole filter has a second peak at the fixed stage-1 zero. tuning_low is met at every corner (50.84 GHz worst, ff_cold). tuning_high, a stretch row, is missed at ss_hot, where code 15 reaches 65.5 GHz against 68 GHz. The code range sits high at ss_hot (selected code 12), and a wider range would take a fifth code bit or a coarser step.
+- image_rejection_mc, a stretch row, is met with 36.3 dB worst (ff_cold) against 30 dB. The model's mismatch holds the filter's devices only, so it reads high against the whole macro, whose followers and loop add about as much phase spread again (Budgets).
 
 ![Tuning curve](tuning.png)
 
-*Centre of the tuned stage against code at each corner, from `make sweep-tuning` (doc/tuning.rst names its run).*
+*Centre of the tuned stage against code at each corner, from `make sweep-tuning` on the second cut (doc/tuning.rst names its run).*
 
-The drive sweep from 50 to 800 mVpp (`make sweep-drive`, doc/drive_sweep.rst) runs the model in transient at the selected code of each corner. The model's phase error moves by less than 0.1 deg from 100 to 600 mVpp at every corner, against 0.53 deg on the transistors at ff_cold (phase_shift_vs_drive). The model holds the units' large-signal conductance but a linear driver and no followers, so most of the transistors' shift with drive comes from outside the filter's units.
+The drive sweep from 50 to 800 mVpp (`make sweep-drive`, doc/drive_sweep.rst) runs the model in transient at the selected code of each corner, and was last run on the second cut. The model's phase error moved by less than 0.1 deg from 100 to 600 mVpp at every corner, against 0.53 deg on the transistors of that cut at ff_cold, measured then from the small-signal operating point. Measured from the large-signal bias, the same transistors shifted by 0.31 deg at ff_cold (doc/settled_bias.rst), and those of the third cut shift by 0.16 deg at most (phase_shift_vs_drive, run A).
 
 ![Drive sweep](drive_sweep.png)
 
