@@ -62,7 +62,14 @@ signoff/lo_buffer.toml (kind analog), DRC clean, LVS matched and extracted (403 
 |---|---|---|---|---|---|---|
 | step_overshoot | drawn follower into 20 fF, 10 mV step from 150 ohm and 40 fF, overshoot of the settled step, worst over 0 to 100 pH of base wiring | at most 10 % | 0 | every corner | extracted follower | met |
 
-signoff/ppf_core.toml (kind analog): PPF_CORE_LINE
+signoff/ppf_core.toml (kind analog): DRC clean and LVS matched for the core, the driver and the follower, and extracted. Its bench also holds the loop's blocks, which have no layout yet, so signoff holds its rows open ("met on the schematic") and they stand on the pending list as parts not built. It ends SIGNOFF OPEN, with its planted layout fault caught.
+
+| Row | What | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core_amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code | at most 0.5 dB | 0.1362 | ff_cold | extracted RF path | met, pending (loop not drawn) |
+| core_phase_imbalance | the same phase, 20 samples a corner | at most 2.5 deg | 1.721 | ff_cold sample 13 | extracted RF path | met, pending (loop not drawn) |
+| core_amp_imbalance_mc | the same amplitude, 20 samples a corner | at most 0.5 dB | 0.3771 | ff_cold sample 13 | extracted RF path | met, pending (loop not drawn) |
+| core_gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.924 | ss_hot | extracted RF path | met, pending (loop not drawn) |
 
 Both block configurations end SIGNOFF PASS, and signoff/henqg.toml ends SIGNOFF PASS with its two planted faults caught.
 ## Layout
