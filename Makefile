@@ -42,10 +42,14 @@ crossed: sizes layout
 DRAWN = ppf_core lo_driver lo_buffer
 RENDER = KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py
 
+# The kit's PCell library writes and deletes a fixed file in the temporary folder as KLayout
+# starts, so each KLayout run gets a folder of its own (a fault's build may run beside this one).
 layout:
 	@for block in $(DRAWN); do \
 	    $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
-	    $(RENDER) -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -rd size=600 || exit 1; \
+	    private=$$(mktemp -d); \
+	    TMPDIR=$$private $(RENDER) -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -rd size=600; \
+	    status=$$?; rm -rf $$private; test $$status -eq 0 || exit 1; \
 	done
 
 # The drawn core's extraction, then the typical bench of the macro on it.

@@ -214,3 +214,4 @@ Other failures of the third cut
 - Operating point with the RF path drawn. The extraction gives each resistor body a net of its own, tied to ground by 1e15 ohm. With the drawn driver and followers, code 10 at ss_hot found no operating point, and ngspice ran on in a transient operating point for minutes. 1e12 ohm from every node (rshunt) converges it in seconds and moves vc by under 0.1 mV. The macro's configurations now set it.
 - Drive bench with the extracted driver. The bench read the emitter current of the driver's first follower by its schematic name, which the extraction drops when it merges the ten parallel devices, so the ratio divided by zero. It now finds a follower of each side in the netlist by its nodes.
 - Model fit of the new driver. The model bench described the driver's output as R and L, and the first clean-clone run of the third cut (commit 0b17e8f) stopped it at ss_hot, where the drawn driver with its pin network is capacitive in the band. The fit now takes a series L and C by least squares over the band, each term only where it is positive, and model_agreement reads 0.0079 dB at ss_hot and 0.0042 dB at tt (``signoff sim signoff/henqg.toml model``, development runs).
+- Layout build beside a fault's build. The project's CI run on commit e1409bc failed in the replica_long fault: its copy's ``make layout`` stopped in the kit's PCell library with no file /tmp/bondpad_code_pre.py. The library writes that fixed file in the temporary folder as KLayout starts and deletes it after, so two KLayout runs at once (the product's and a fault copy's) can delete each other's. Every KLayout run of the layout scripts and of ``make layout`` now has a temporary folder of its own.

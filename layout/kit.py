@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -60,8 +61,11 @@ def kit_devices(variants):
         Path(entry["gds"]).unlink(missing_ok=True)
     spec = folder / f"{next(iter(variants))}.json"
     spec.write_text(json.dumps(entries, indent=1))
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd", f"spec={spec}"],
-                   env=os.environ | {"KLAYOUT_PATH": str(KLAYOUT_PATH)}, check=True)
+    # The kit's PCell library writes and deletes a fixed file in the temporary folder while it loads,
+    # so two builds at once (a fault's copy beside the product) need a folder each.
+    with tempfile.TemporaryDirectory(prefix="henqg-klayout-") as private:
+        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd", f"spec={spec}"],
+                       env=os.environ | {"KLAYOUT_PATH": str(KLAYOUT_PATH), "TMPDIR": private}, check=True)
     return {entry["name"]: gdstk.read_gds(entry["gds"]).top_level()[0] for entry in entries}
 
 
