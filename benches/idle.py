@@ -12,7 +12,7 @@ WINDOW = 200e-9
 # settle where the power-down operating point has it.
 NODES = {
     "iref": "iref",
-    "ref_drain": "xdut.xloop.xbias.ref_drain",
+    "ref_drain": "xdut.xloop.ref_drain",
     "vcas": "xdut.xloop.xbias.vcas",
     "pfeed": "xdut.xloop.xbias.pfeed",
     "copy_gate": "xdut.xloop.xbias.copy_gate",

@@ -1,8 +1,12 @@
-.subckt code_mirror out bias code0 code1 code2 code3 vdd vss
+.subckt code_mirror out bias ref_drain code0 code1 code2 code3 vdd vss
 
-* The unit is 2u/4u at 0.92 uA, the same device as the iref diode in loop_bias
-* (12 units there, 3 units per LSB here). Legs use m=, so they share one
-* mismatch draw, which only scales the replica current and is trimmed by the code.
+* One unit, 2u/4u at 0.92 uA, makes the iref diode (12 units) and the legs (3 units
+* per LSB), drawn interleaved. A ratio error between them only scales the replica
+* current, which the code trims.
+
+* REFERENCE
+* Its drain, ref_drain, is held at VRB by the cascode in loop_bias.
+xref ref_drain bias vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA in 12 units, VGS high enough for the cascode
 
 * BASE LEG
 xbase out bias vss vss sg13_lv_nmos w=2u l=4u ng=1 m=48 $ 16 LSB, Vdsat under 0.15 V at ss_hot

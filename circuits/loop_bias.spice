@@ -1,11 +1,11 @@
-.subckt loop_bias iref en vc vcm vrb vrt ibias fvf_drain fvf_gate vdd vss
+.subckt loop_bias iref ref_drain en vc vcm vrb vrt ibias fvf_drain fvf_gate vdd vss
 
 * REFERENCE
-* The iref diode closes over a cascode whose source holds the diode's drain at
-* VRB, where every code_mirror leg sits, so the mirror ratio stays exact when VRB
-* is near the legs' saturation voltage at ss_hot. iref is the gate line of code_mirror.
+* The iref diode (in code_mirror, among the legs it sets) closes over a cascode
+* whose source holds the diode's drain, ref_drain, at VRB, where every code_mirror
+* leg sits, so the mirror ratio stays exact when VRB is near the legs' saturation
+* voltage at ss_hot. iref is the gate line of code_mirror.
 xref_cascode iref vcas ref_drain vss sg13_lv_nmos w=16u l=2u ng=1 $ 11 uA, source at VRB
-xref ref_drain iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA in 12 code_mirror units, VGS high enough for the cascode
 xcopy pfeed copy_gate vss vss sg13_lv_nmos w=2u l=4u ng=1 m=12 $ 11 uA into the PMOS mirror
 xcopy_pass iref en copy_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gate line only, off with en low
 xcopy_cascode pmirror vcas pfeed vss sg13_lv_nmos w=16u l=2u ng=1 $ copy held at VRB as well
