@@ -22,25 +22,25 @@ def mirror_devices():
 
 # ARRAY PATTERN
 # Active units, top row first: R is the iref diode (xref), B the base leg, 0 to 3 the bit legs.
-# The pattern is symmetric about the centre unit, so every group has its centroid there, and the
-# groups were spread so that their second moments also match the array's. A ring of dummies
-# surrounds it.
+# Units come in pairs about the centre unit, and the groups are spread so that their second moments
+# match the array's as well. The two orientations of row sit at different heights, which moves a
+# group's centroid off the centre by at most 0.07 um up or down. A ring of dummies surrounds it.
 PATTERN = [
-    "R2B3RB3",
-    "B13BBBB",
-    "BB3B22B",
-    "30BB331",
-    "B23BBBR",
-    "B3B13R2",
-    "3BBRRBB",
-    "3B202B3",
-    "BBRRBB3",
-    "2R31B3B",
-    "RBBB32B",
-    "133BB03",
-    "B22B3BB",
-    "BBBB31B",
-    "3BR3B2R",
+    "B31BBB3",
+    "B3RB23B",
+    "2RBBR02",
+    "B323BRB",
+    "B23BBRB",
+    "3BBB231",
+    "BB331B3",
+    "RBB0BBR",
+    "3B133BB",
+    "132BBB3",
+    "BRBB32B",
+    "BRB323B",
+    "20RBBR2",
+    "B32BR3B",
+    "3BBB13B",
 ]
 GATE = {"R": "bias", "B": "bias", "0": "gate0", "1": "gate1", "2": "gate2", "3": "gate3"}
 DRAIN = {"R": "ref_drain", "B": "out", "0": "out", "1": "out", "2": "out", "3": "out"}
