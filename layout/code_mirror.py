@@ -15,7 +15,7 @@ def mirror_devices():
         "pass_n": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
         "inverter_p": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
         "rail_tap": ("ptap1", {"w": "0.5u", "l": "44.5u"}),
-        "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
+        "well_tap": ("ntap1", {"w": "1u", "l": "1u"}),
     }
     return kit_devices(variants)
 
@@ -201,7 +201,7 @@ def draw_bit(d, devices, bit, top):
 
     # PMOS source and well tap to the vdd spine
     d.metal(1, INVERTER_P_X + 0.07, top - 2.37, INVERTER_P_X + 0.23, top - 0.5)
-    d.place(devices["ntap"], INVERTER_P_X - 0.3, top - 2.45)
+    d.place(devices["well_tap"], INVERTER_P_X - 0.3, top - 2.45)
     d.metal(1, VDD_SPINE_X - 0.2, top - 1.15, INVERTER_P_X + 0.23, top - 0.85)
     d.via(VDD_SPINE_X, top - 1.0, 1, 3)
 
