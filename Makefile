@@ -4,7 +4,7 @@ SIGNOFF = signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes typical corners crossed layout pex budgets model sweep-tuning sweep-drive datasheet-plots test unit signoff pending clean
+.PHONY: all tables sizes check-sizes typical corners crossed layout layout-plots pex budgets model sweep-tuning sweep-drive datasheet-plots test unit signoff pending clean
 
 all: sizes
 
@@ -14,14 +14,20 @@ build/tables/done: design/tables/build.py $(wildcard design/tables/*.sp) signoff
 	$(PYTHON) design/tables/build.py
 	touch $@
 
+# Only sizes and the plot targets write committed files. check-sizes sizes into build/ and
+# fails when the committed circuits/sizes.inc does not follow from the tables.
 sizes: tables
 	$(PYTHON) design/size.py
 
-typical: sizes layout
+check-sizes: tables
+	$(PYTHON) design/size.py build/sizes.inc
+	diff -u circuits/sizes.inc build/sizes.inc
+
+typical: layout
 	$(SIGNOFF) sim signoff/henqg.toml typical --corner tt -j $(JOBS)
 
 # Both runs go on when a row misses, and the target exits with the worse status.
-corners: sizes layout
+corners: layout
 	$(SIGNOFF) sim signoff/henqg.toml trim typical linearity loop_stb loop_enable follower pins idle -j $(JOBS); first=$$?; \
 	$(SIGNOFF) sim signoff/henqg.toml trim --corner ff_cold --samples 200 -j $(JOBS) --out build/signoff/ff_cold_200; second=$$?; \
 	exit $$(( first > second ? first : second ))
@@ -31,7 +37,7 @@ corners: sizes layout
 # The log starts with the commit and the sizes that were run.
 CROSSED = sx_cold,sx_hot,fx_cold,fx_hot,ff_hot_low
 
-crossed: sizes layout
+crossed: layout
 	@mkdir -p build/work
 	@{ date -u +%FT%TZ; git rev-parse HEAD; git status --short; grep '^\*' circuits/sizes.inc; } > build/work/crossed.log
 	$(SIGNOFF) sim design/crossed.toml trim loop_stb loop_enable follower --corner $(CROSSED) --samples 0 -j 3 \
@@ -39,21 +45,25 @@ crossed: sizes layout
 	    cat build/work/crossed.log; \
 	    test $$status -le 1 && test -s build/work/crossed/spec/table.md && ! grep -q 'not measured' build/work/crossed/spec/table.md
 
-DRAWN = ppf_core lo_driver lo_buffer
+DRAWN = ppf_core lo_driver lo_buffer code_mirror
 RENDER = KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py
 
-# The kit's PCell library writes and deletes a fixed file in the temporary folder as KLayout
-# starts, so each KLayout run gets a folder of its own (a fault's build may run beside this one).
 layout:
 	@for block in $(DRAWN); do \
 	    $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	done
+
+# The kit's PCell library writes and deletes a fixed file in the temporary folder as KLayout
+# starts, so each KLayout run gets a folder of its own (a fault's build may run beside this one).
+layout-plots: layout
+	@for block in $(DRAWN); do \
 	    private=$$(mktemp -d); \
 	    TMPDIR=$$private $(RENDER) -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -rd size=600; \
 	    status=$$?; rm -rf $$private; test $$status -eq 0 || exit 1; \
 	done
 
 # The drawn core's extraction, then the typical bench of the macro on it.
-pex: sizes layout
+pex: layout
 	$(SIGNOFF) extract signoff/ppf_core.toml ppf_core
 	$(SIGNOFF) sim signoff/henqg.toml typical --corner tt -j $(JOBS)
 
@@ -67,7 +77,7 @@ budgets: tables
 # only a row that could not be measured fails here.
 MODEL_RUN = build/model/fit
 
-model: sizes layout
+model: layout
 	@mkdir -p build/model
 	openvaf model/ppf.va -o build/model/ppf.osdi
 	$(SIGNOFF) sim signoff/henqg.toml model -j $(JOBS) --out $(MODEL_RUN); status=$$?; \
@@ -94,7 +104,7 @@ datasheet-plots:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sizes layout
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -103,7 +113,7 @@ signoff: sizes layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: unit signoff pending
+test: unit check-sizes signoff pending
 
 clean:
 	rm -rf build

@@ -226,8 +226,10 @@ def main():
         f".param rn_w={RN_W:g}u rn_l={rn_l:.2f}u",
         f".param feed_l={feed_l:.2f}u",
     ]
-    OUTPUT.write_text("\n".join(lines) + "\n")
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    print(f"wrote {target}")
 
 
 if __name__ == "__main__":
