@@ -8,8 +8,11 @@ from henqg.quadrature import MeasureError
 LOOPS = ("loop", "vrt")  # the replica loop at the op-amp output, and the VRT holder
 
 
-def stb_deck(setting, code):
-    return setting.fill("loop_stb.sp.template", **fixture.code_values(code))
+FIRST_CODE = 8
+
+
+def stb_deck(setting, code, start=None, dump=False):
+    return setting.fill("loop_stb.sp.template", **fixture.code_values(code), **spice.start_lines(start, dump))
 
 
 def margins(folder, code):
@@ -25,9 +28,12 @@ def margins(folder, code):
 def main():
     setting = spice.Setting()
     results, vrt, loops = {}, {}, {}
-    for code in fixture.CODES:
+    started = False
+    for code in (FIRST_CODE, *(code for code in fixture.CODES if code != FIRST_CODE)):
         try:
-            log = spice.run(stb_deck(setting, code), setting.folder, f"stb_{code}")
+            start = spice.start_point(setting.folder, code, setting.vdd) if started else None
+            log = spice.run(stb_deck(setting, code, start, dump=code == FIRST_CODE), setting.folder, f"stb_{code}")
+            started = started or code == FIRST_CODE
             found = spice.values(log)
             vc, vrs, vrb, vrt_code = spice.need(found, "vc_op", "vrs", "vrb", "vrt")
         except spice.SimulationError as error:
@@ -35,7 +41,7 @@ def main():
             continue
         loops[code] = {"vc": vc, "vrs": vrs, "vrb": vrb, "vrt": vrt_code}
     offset = fixture.loop_offset(loops.values(), setting.vdd)
-    for code, loop in loops.items():
+    for code, loop in sorted(loops.items()):
         if not fixture.regulates(loop, setting.vdd, offset):
             print(f"* code {code:2d}: does not regulate (vc {loop['vc']:.3f} V, rs-VRB {1e3 * (loop['vrs'] - loop['vrb']):.2f} mV)")
             continue

@@ -29,6 +29,39 @@ class SimulationError(RuntimeError):
     pass
 
 
+# START FROM A KNOWN OPERATING POINT
+# From scratch an operating point of the macro needs dynamic gmin stepping (about 500
+# iterations); from a .nodeset of a solved code it takes about ten. Only the code pins,
+# their inverters and the mirror legs' gates move with the code, and a leg's gate takes
+# the iref line's voltage when its bit is set.
+NODES_FILE = "nodes.txt"
+NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def start_lines(start=None, dump=False):
+    """Template values: include a .nodeset file, and print every node after the first op."""
+    return {"start": f'.include "{start}"' if start else "", "dump": f"print all > {NODES_FILE}" if dump else ""}
+
+
+def start_point(folder, code, vdd):
+    """A .nodeset file for code from the operating point that an earlier run printed into folder."""
+    text = (Path(folder) / NODES_FILE).read_text()
+    nodes = {name: float(value) for name, value in NODE.findall(text)}
+    if "iref" not in nodes:
+        raise SimulationError(f"{NODES_FILE} holds no operating point")
+    lines = []
+    for name, value in nodes.items():
+        if found := re.search(r"code(\d)(_s|_b)?$", name):
+            level = (code >> int(found.group(1))) & 1
+            value = (1 - level) * vdd if found.group(2) == "_b" else level * vdd
+        elif found := re.search(r"gate(\d)$", name):
+            value = nodes["iref"] * ((code >> int(found.group(1))) & 1)
+        lines.append(f".nodeset v({name})={value:.10g}")
+    path = Path(folder) / f"start_{code}.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 class Setting:
     """What signoff hands a command bench: header, netlist, folder and corner."""
 

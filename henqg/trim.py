@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -23,44 +22,18 @@ class CodeRun:
 
 
 FIRST_CODE = 8
-NODES_FILE = "nodes.txt"
-NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def ac_deck(setting, code, start=None, dump=False):
     return setting.fill("trim_ac.sp.template", **fixture.code_values(code), points=POINTS, band_low=f"{BAND[0]:g}", band_high=f"{BAND[1]:g}",
-                        start=f'.include "{start}"' if start else "", dump=f"print all > {NODES_FILE}" if dump else "")
-
-
-def start_point(folder, code, vdd):
-    """Every node of the first code's operating point as a .nodeset for another code, with the code's own nets at their levels.
-
-    From scratch the operating point needs dynamic gmin stepping (about 500 iterations), from
-    here about ten. Only the code pins, their inverters and the legs' gates move with the code,
-    and a leg's gate takes the iref line's voltage when its bit is set.
-    """
-    text = (folder / NODES_FILE).read_text()
-    nodes = {name: float(value) for name, value in NODE.findall(text)}
-    if "iref" not in nodes:
-        raise spice.SimulationError(f"{NODES_FILE} holds no operating point")
-    lines = []
-    for name, value in nodes.items():
-        if found := re.search(r"code(\d)(_s|_b)?$", name):
-            level = (code >> int(found.group(1))) & 1
-            value = (1 - level) * vdd if found.group(2) == "_b" else level * vdd
-        elif found := re.search(r"gate(\d)$", name):
-            value = nodes["iref"] * ((code >> int(found.group(1))) & 1)
-        lines.append(f".nodeset v({name})={value:.10g}")
-    path = folder / f"start_{code}.inc"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+                        **spice.start_lines(start, dump))
 
 
 def run_code(setting, code, start=False, dump=False):
     """Operating point and .ac of one code. Whether the code counts is judged later, against the other codes."""
     folder = setting.folder
     try:
-        nodeset = start_point(folder, code, setting.vdd) if start else None
+        nodeset = spice.start_point(folder, code, setting.vdd) if start else None
         log = spice.run(ac_deck(setting, code, nodeset, dump), folder, f"code_{code}")
         found = spice.values(log)
         spice.need(found, "vc", "vrs", "vrb", "vrt", "vcm", "fingerprint")
