@@ -45,7 +45,7 @@ crossed: layout
 	    cat build/work/crossed.log; \
 	    test $$status -le 1 && test -s build/work/crossed/spec/table.md && ! grep -q 'not measured' build/work/crossed/spec/table.md
 
-DRAWN = ppf_core lo_driver lo_buffer code_mirror loop_bias
+DRAWN = ppf_core lo_driver lo_buffer code_mirror loop_bias opamp_miller
 RENDER = KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py
 
 layout:
