@@ -464,3 +464,38 @@ The finished macro was read again block by block with its operating points at ev
      - blocks (false fail)
      - The bench finds one follower of each side in the netlist by its nodes, with unit tests on a schematic and an extracted netlist.
      - linearity (driver_min_ratio), tests/test_templates.py
+
+The loop drawn and the fourth cut
+---------------------------------
+
+The review of the finished macro left three cases for the fourth cut. Drawing the loop changed the plan in two places, the iref diode's block and the way every bench reaches its operating point, and each change was worked through against the case it could open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The core's four rows stood pending, first as 'tool:' rows and then as parts not built, because the core's bench holds the loop's blocks and signoff judges a row of kind analog only on the extraction of every cell of its bench.
+     - blocks (judged falsely)
+     - The op-amp, the code mirror and the loop bias are drawn, each with its own configuration and rows on the block alone, and the core's configuration lists all six layouts. Its rows left the pending list.
+     - signoff run on signoff/ppf_core.toml, signoff/opamp_miller.toml, signoff/code_mirror.toml and signoff/loop_bias.toml
+   * - R8
+     - ``make typical`` rebuilt the device tables and rewrote circuits/sizes.inc and the layout pictures before it simulated.
+     - costs upkeep
+     - ``make layout`` writes only build/gds, ``make layout-plots`` renders the pictures, and typical, corners, model, pex and signoff read the committed sizes. ``make check-sizes`` (part of ``make test``) sizes into build/ and fails when the committed file does not follow from the tables.
+     - make check-sizes in CI
+   * - L1
+     - The iref diode sat in the loop bias while the legs it sets sat in the code mirror, so the two could not be drawn from one interleaved unit, and their ratio would carry the gradient between two blocks.
+     - margin (trim range)
+     - The diode moved into the code mirror, with its drain a port (ref_drain) that the cascode in the loop bias holds at VRB. The netlist is the same circuit, and loop_stb at tt gave 73.5 deg and 98.6 deg before and after the move. A ratio error scales the replica current only, which the code trims.
+     - the mirror's ratio row (signoff/code_mirror.toml), iref_regulation
+   * - L2
+     - Every code of the trim and of loop_stb solved its operating point from scratch with dynamic gmin stepping (about 500 iterations), and the drawn blocks, which carry each unit as its own device, made loop_stb at tt take 5 minutes. A start point could in principle steer the solver to another operating point, such as the bias loop's state with no current.
+     - margin (CI time)
+     - The first code is solved from scratch, and the other codes start from its node voltages as a .nodeset, with the code pins, their inverters and the mirror legs' gates set to the code's levels. The nodeset is released after the first solution, so the result is a solved operating point. At ss_cold with two samples the figures agreed within the solver's tolerance (vc within 0.2 mV) and the trim took 2.0 min against 6.0 min. loop_stb also alters its injection sources in place, where alterparam made ngspice parse the netlist again for each of its four runs, and gave identical loop-gain data.
+     - trim, loop_stb, the fingerprint check of every sample (each code of one sample must draw the same vcc current)

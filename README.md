@@ -74,7 +74,7 @@ signoff/ppf_core.toml (kind analog): DRC clean and LVS matched for the core, the
 Both block configurations end SIGNOFF PASS, and signoff/henqg.toml ends SIGNOFF PASS with its two planted faults caught.
 ## Layout
 
-Three blocks are drawn, each by a short gdstk script in layout/ from the kit's cells (PCells drawn one at a time by KLayout through layout/devices.py, and the npn13G2 fixed cell of sg13g2_pr.gds), with helpers shared in layout/kit.py. `make layout` writes build/gds/BLOCK.gds and doc/BLOCK_layout.png for each. Every block has its own configuration of kind analog (signoff/ppf_core.toml, signoff/lo_driver.toml, signoff/lo_buffer.toml) that checks DRC and LVS and simulates one row on the extracted block, and the macro's configuration simulates all three from their extraction.
+Every block is drawn, each by a short gdstk script in layout/ from the kit's cells (PCells drawn one at a time by KLayout through layout/devices.py, and the npn13G2 fixed cell of sg13g2_pr.gds), with helpers shared in layout/kit.py. `make layout` writes build/gds/BLOCK.gds for each, and `make layout-plots` renders doc/BLOCK_layout.png. Every block has its own configuration of kind analog (signoff/NAME.toml) that checks DRC and LVS and simulates its own rows on the extracted block, and the macro's configuration simulates all six from their extraction. The top level is not drawn yet, so circuits/henqg.spice still carries estimated wire loads between the blocks.
 
 ### Filter core
 
@@ -105,6 +105,18 @@ layout/lo_driver.py draws the driver in 112.5 x 87.6 um. The two sides are mirro
 
 layout/lo_buffer.py draws one follower in 31.8 x 12.7 um, and the macro uses the same cell four times. The 0.2 pF coupling capacitor sits at the left edge with its Metal5 plate as the input, so a core output stub lands on it directly. Its top plate reaches the rppd stopper through TopMetal1 and a via stack, and the two-emitter follower and the npn13G2 sink share the row to the right, with the output bar on Metal2 above the base strap.
 
+### Op-amp
+
+layout/opamp_miller.py draws the op-amp in 53.6 x 43.6 um, vdd along the top edge and vss along the bottom. The four 10 uA PMOS bias units (the reference, the tail and the two output sources) are copies of one cell in a row under vdd on one gate line. The input pair is four 10 um halves in ABBA with a dummy at each end, in its own well on the tail, and the two loads are four 4 um devices in ABBA with dummies. The 1 pF Miller capacitor sits over the output sources, whose drains rise into its bottom plate (out), and the zero resistor lies between the loads and the pair. stage1, pbias, tail and mirror are labelled, so the testbenches find them in the extraction.
+
+### Code mirror
+
+layout/code_mirror.py draws the mirror in 61.7 x 70.1 um. Its 105 units (the iref diode of 12, the base leg of 48 and the bit legs of 3, 6, 12 and 24) form one array seven across and fifteen high inside a ring of 48 dummies, placed in pairs about the centre so that each group's centroid lies on the array's centre across and within 0.07 um of it up and down. The diode's units are spread through the array. Gate lines run on Metal2 in the channels between row pairs and join on Metal3 spines at the left, the drains on Metal3 spines at the right. Each bit's inverter, pass and off devices stand in a strip on the left.
+
+### Loop bias
+
+layout/loop_bias.py draws the loop bias in 108.8 x 80.5 um. Its 30 rppd string units lie side by side in one row with a dummy at each end, the VRT string, the VCM and VRB string and the cascode-gate string in turn. The six 16u/4u PMOS mirror units stand side by side on one gate strap under vdd, the three cascodes and the four 8u/2u devices each together in the NMOS row, and the 2u/4u copies and sinks in an array of four rows by net. The 2.4 pF and 1 pF capacitors fill the right-hand column. Every inner net that the idle bench reads is labelled.
+
 ### Floorplan
 
 The driver sits left of the core with a 15 um channel between them, in which the follower of out1 stands. Each driver output crosses the channel on TopMetal2 to its input bar, and each follower's coupling plate abuts its core output stub. circuits/henqg.spice carries the wire loads that this floorplan gives, 1.0 fF on each filter input and 0.11 fF on each output, beside the loop's estimated wiring, until the top level is drawn.
@@ -129,8 +141,8 @@ The driver sits left of the core with a 15 um channel between them, in which the
 | Input driver | circuits/lo_driver.spice | rppd pin shunts and stoppers, ten single-emitter npn13G2 followers a side, 40 um NMOS sinks from a mostly PTAT reference, cap_cmim coupling, the bias of the output followers, and the power-down (a level shifter at vcc and sg13_hv headers) |
 | Filter core | circuits/ppf_core.spice | stage 1 (rsil, cap_cmim), stage 2 (eight separate triode units a branch with rhigh gate resistors, cap_cmim, an rppd neutralizer from the lagging input), the replica unit, the rhigh common-mode feeds of the stage-2 inputs |
 | Op-amp | circuits/opamp_miller.spice | PMOS-input two-stage Miller op-amp with enable |
-| Code mirror | circuits/code_mirror.spice | base leg of 16 LSB and binary legs switched at their gates |
-| Loop bias | circuits/loop_bias.spice | the iref reference held at VRB with its start-up device, rppd strings for VCM, VRB and VRT, the flipped-follower VRT holder, the vc pull-down |
+| Code mirror | circuits/code_mirror.spice | the iref diode, a base leg of 16 LSB and binary legs switched at their gates, all from one unit |
+| Loop bias | circuits/loop_bias.spice | the cascode that holds the iref diode at VRB with its start-up device, rppd strings for VCM, VRB and VRT, the flipped-follower VRT holder, the vc pull-down |
 | Replica loop | circuits/replica_loop.spice | connects the op-amp, mirror and bias around the replica |
 | Output follower | circuits/lo_buffer.spice | 0.2 pF cap_cmim coupling, rhigh rebias, rppd base stopper, a two-emitter npn13G2 follower and an npn13G2 sink |
 | Top level | circuits/henqg.spice | connects the blocks and carries the floorplan's wire loads |
@@ -142,7 +154,7 @@ circuits/sizes.inc is generated by design/size.py from the device tables and is 
 The project needs the `signoff` command, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`, and the Python packages of requirements.txt (gdstk draws the blocks). signoff judges every figure against the locked limits in signoff/*.limits.toml, and for each drawn block it runs the kit's DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which `make test` prints.
 
 ```
-make typical    # trim, then the 60 GHz transient at the typical corner
+make typical    # trim, then the 60 GHz transient at the typical corner, from the committed sizes and layout scripts
 make test       # unit tests, signoff run on every configuration, the pending list
 ```
 
@@ -152,10 +164,12 @@ Other targets:
 |---|---|
 | make tables | gm/ID tables of sg13_lv and gm/IC tables of npn13G2 at every corner, into build/tables |
 | make sizes | sizes the filter core from the tables into circuits/sizes.inc and checks the control window |
+| make check-sizes | sizes into build/ and fails when the committed circuits/sizes.inc does not follow from the tables (part of make test) |
 | make corners | every bench at every corner with the mismatch samples, then the trim with 200 samples at ff_cold |
 | make crossed | the short benches of each block at five crossed corners, outside CI (doc/crossed_corners.rst) |
 | make budgets | the gain, mismatch and ss_hot floor budgets from development runs, outside CI (doc/budgets.rst) |
-| make layout | draws the core, the driver and the follower into build/gds and renders their pictures in doc/ |
+| make layout | draws every block into build/gds |
+| make layout-plots | renders each block's picture into doc/ |
 | make pex | extracts the drawn core and runs the typical bench on it |
 | make model | compiles model/ppf.va with OpenVAF, then fits and compares it at every corner with the model bench |
 | make sweep-tuning | the model's centre frequency at every code and corner (doc/tuning.rst, doc/tuning.png) |
@@ -163,7 +177,7 @@ Other targets:
 | make datasheet-plots | the datasheet's curves from the folder of a signoff run (RUN=..., LABEL=...) |
 | make unit | the Python tests alone |
 
-The follower bench is a plain ngspice deck (benches/follower.sp) with a post script. Every bench that needs the trim's selected code is a command bench in benches/, built on henqg/, and fills its deck from a template beside it (benches/*.sp.template) that can be read and run by hand. henqg/quadrature.py takes phase and amplitude from .ac data (the complex ratio of the differential outputs, every phase difference folded into -180 to 180 degrees) and from transients (a least-squares sine fit over whole periods). The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. A code counts only when its operating point converged and the loop regulates.
+The follower bench is a plain ngspice deck (benches/follower.sp) with a post script. Every bench that needs the trim's selected code is a command bench in benches/, built on henqg/, and fills its deck from a template beside it (benches/*.sp.template) that can be read and run by hand. henqg/quadrature.py takes phase and amplitude from .ac data (the complex ratio of the differential outputs, every phase difference folded into -180 to 180 degrees) and from transients (a least-squares sine fit over whole periods). The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. The first code's operating point is solved from scratch and printed, and every other code starts from it as a .nodeset with the code's own nets set to their levels, which takes an operating point from about 500 Newton iterations to about ten. A code counts only when its operating point converged and the loop regulates.
 
 ## Model
 
