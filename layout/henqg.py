@@ -75,7 +75,7 @@ BOTTOM_Y = {"vss": -59.6, "vcc": -61.0, "vbb": -62.2, "vbn": -63.0}
 WIDE, NARROW = 0.8, 0.4
 
 # loop verticals between the out3 follower and loop_bias
-COLUMN_X = {"fvf": 105.8, "vcm": 105.2, "vrt": 104.4, "en": 103.6, "iref": 102.8, "rs": 102.0, "vrb": 101.2,
+COLUMN_X = {"fvf": 106.0, "vcm": 105.2, "vrt": 104.4, "en": 103.6, "iref": 102.8, "rs": 102.0, "vrb": 101.2,
             "ref_drain": 100.4, "ibias": 99.6}
 CORE_Y = {"vc": -11.5, "rs": -5.2, "vcm": -4.0, "vrt": -2.6, "vss": 1.2}
 
@@ -85,7 +85,7 @@ def core_point(x, y):
 
 
 def place():
-    cells = {name: block(name) for name in ("lo_driver", "ppf_core", "lo_buffer", "code_mirror", "loop_bias")}
+    cells = {name: block(name) for name in ("lo_driver", "ppf_core", "lo_buffer", "code_mirror", "loop_bias", "opamp_miller")}
     reach = STUB_END + STUB
     return {
         "xdrv": Instance(cells["lo_driver"], (0.0, 0.0)),
@@ -96,6 +96,7 @@ def place():
         "xbuf_qn": Instance(cells["lo_buffer"], core_point(reach, OUT_OFFSET - PLATE)),
         "xbias": Instance(cells["loop_bias"], (LOOP_X, LOOP_Y)),
         "xmirror": Instance(cells["code_mirror"], MIRROR, -90),
+        "xamp": Instance(cells["opamp_miller"], OPAMP, mirrored=True),
     }
 
 
@@ -122,7 +123,7 @@ def main():
     top = Top("henqg")
     for instance in blocks.values():
         top.cell.add(instance.reference())
-    drv, core, bias, mirror = blocks["xdrv"], blocks["xcore"], blocks["xbias"], blocks["xmirror"]
+    drv, bias, mirror, amp = blocks["xdrv"], blocks["xbias"], blocks["xmirror"], blocks["xamp"]
     followers = {name: blocks[name] for name in ("xbuf_ip", "xbuf_qp", "xbuf_in", "xbuf_qn")}
 
     # RF PATH
@@ -145,10 +146,9 @@ def main():
         top.label(name, 7, left + 0.5, y)
 
     # FOLLOWER OUTPUTS
-    # Each leaves its bar on Metal3 for the nearer free edge.
-    out3 = (followers["xbuf_qn"].at((24.0, 6.86)))
-    for name, start, edge in (("i_p", followers["xbuf_ip"].pin("out"), ceiling), ("q_p", followers["xbuf_qp"].pin("out"), ceiling),
-                              ("i_n", followers["xbuf_in"].pin("out"), bottom), ("q_n", out3, bottom)):
+    # Each leaves its bar on Metal3 for the nearer free edge, tapped short of the sink's collector cuts.
+    for name, follower, edge in (("i_p", "xbuf_ip", ceiling), ("q_p", "xbuf_qp", ceiling), ("i_n", "xbuf_in", bottom), ("q_n", "xbuf_qn", bottom)):
+        start = followers[follower].at((24.0, 6.86))
         top.via(*start, 2, 3)
         top.line(3, start, (start[0], edge - math.copysign(0.2, edge)), NARROW)
         top.label(name, 3, start[0], edge - math.copysign(0.2, edge))
@@ -171,11 +171,13 @@ def main():
     en_pad = drv.pin("en")
     top.line(3, en_pad, (en_pad[0], TOP_Y["en"]), NARROW)
 
-    top_ends = {"vdd": (left + 0.5, mirror.pin("vdd")[0]), "vss": (left + 0.5, 36.0), "vcc": (left + 0.5, 36.0),
+    amp_vss = amp.at((13.0, 0.5))
+    top_ends = {"vdd": (left + 0.5, mirror.pin("vdd")[0]), "vss": (left + 0.5, amp_vss[0]), "vcc": (left + 0.5, 36.0),
                 "vbb": (vbb_x, 36.0), "vbn": (vbn_x, 36.0), "en": (en_pad[0], COLUMN_X["en"])}
     for net, (start, end) in top_ends.items():
         top.line(4, (start, TOP_Y[net]), (end, TOP_Y[net]), WIDE if net in ("vdd", "vss", "vcc") else NARROW)
-    for net, x in (("vdd", vdd_pad[0]), ("vss", vss_x), ("vcc", vcc_x), ("vdd", mirror.pin("vdd")[0]), ("en", en_pad[0])):
+    for net, x in (("vdd", vdd_pad[0]), ("vss", vss_x), ("vcc", vcc_x), ("vdd", mirror.pin("vdd")[0]), ("en", en_pad[0]),
+                   ("vbb", vbb_x), ("vbn", vbn_x)):
         top.via(x, TOP_Y[net], 3, 4)
     bottom_ends = {"vss": (vss_x, LOOP_X + 0.4), "vcc": (vcc_x, 94.0), "vbb": (vbb_x, 94.0), "vbn": (vbn_x, 94.0)}
     for net, (start, end) in bottom_ends.items():
@@ -193,6 +195,13 @@ def main():
             top.via(*start, 1, 3)
             top.line(3, start, (start[0], bus[net]), NARROW)
             top.via(start[0], bus[net], 3, 4)
+        if name == "xbuf_qn":
+            # its taps leave across the rails, so vcc drops from the rail's far end past the vss tap
+            rail = follower.at((21.5, 12.1))
+            top.via(*rail, 1, 3)
+            top.line(3, rail, (rail[0], bus["vcc"]), NARROW)
+            top.via(rail[0], bus["vcc"], 3, 4)
+            continue
         rail = follower.at((17.0, 12.1))
         aside = follower.at((17.0, 13.6))
         top.via(*rail, 1, 4)
@@ -207,7 +216,9 @@ def main():
     top.via(*core_point(VCM_RING, CORE_Y["vcm"]), 2, 4)
     top.path([bias.pin("vrt"), (COLUMN_X["vrt"], bias.pin("vrt")[1]), (COLUMN_X["vrt"], CORE_Y["vrt"]), core_point(VRT_STUB[0], CORE_Y["vrt"])], NARROW)
     top.via(*core_point(VRT_STUB[0], CORE_Y["vrt"]), 2, 4)
-    top.path([mirror.at((61.48, 1.4)), (COLUMN_X["rs"], mirror.at((61.48, 1.4))[1]), (COLUMN_X["rs"], CORE_Y["rs"]), core_point(*RS_STUB)], NARROW)
+    top.path([(COLUMN_X["rs"], amp.pin("inn")[1]), (COLUMN_X["rs"], CORE_Y["rs"]), core_point(*RS_STUB)], NARROW)
+    top.line(4, mirror.at((61.48, 1.4)), (COLUMN_X["rs"], mirror.at((61.48, 1.4))[1]), NARROW)
+    top.via(COLUMN_X["rs"], mirror.at((61.48, 1.4))[1], 3, 4)
     top.via(*mirror.at((61.48, 1.4)), 3, 4)
     top.via(*core_point(*RS_STUB), 2, 4)
     vss_column = followers["xbuf_qn"].pin("vss")[0]
@@ -231,8 +242,27 @@ def main():
     top.label("en", 3, COLUMN_X["en"], ceiling - 0.2)
     ibias = bias.at((66.2, 5.0))
     top.via(*ibias, 3, 4)
-    top.path([ibias, (COLUMN_X["ibias"], ibias[1]), (COLUMN_X["ibias"], 40.0)], NARROW)
-    top.path([bias.pin("vrb"), (COLUMN_X["vrb"], bias.pin("vrb")[1]), (COLUMN_X["vrb"], 40.0)], NARROW)
+    amp_ibias = amp.pin("ibias")
+    top.path([ibias, (COLUMN_X["ibias"], ibias[1]), (COLUMN_X["ibias"], amp_ibias[1] + 0.35)], NARROW)
+    top.line(1, amp_ibias, (COLUMN_X["ibias"], amp_ibias[1]), 0.3)
+    top.metal(1, COLUMN_X["ibias"] - 0.195, amp_ibias[1] - 0.15, COLUMN_X["ibias"] + 0.195, amp_ibias[1] + 0.545)
+    top.via(COLUMN_X["ibias"], amp_ibias[1] + 0.35, 1, 3)
+    top.path([bias.pin("vrb"), (COLUMN_X["vrb"], bias.pin("vrb")[1]), (COLUMN_X["vrb"], amp.pin("inp")[1])], NARROW)
+    for net, port in (("vrb", "inp"), ("rs", "inn"), ("en", "en")):
+        top.line(2, amp.pin(port), (COLUMN_X[net], amp.pin(port)[1]), NARROW)
+        top.via(COLUMN_X[net], amp.pin(port)[1], 2, 3)
+
+    # op-amp output straight down onto the vc ring, its rails to the top buses
+    amp_out = amp.at((51.6, 3.6))
+    top.line(3, amp_out, core_point(amp_out[0] - CORE[0], RING), NARROW)
+    top.via(*core_point(amp_out[0] - CORE[0], RING), 2, 3)
+    top.via(*amp_vss, 1, 3)
+    top.line(3, amp_vss, (amp_vss[0], TOP_Y["vss"]), NARROW)
+    top.via(amp_vss[0], TOP_Y["vss"], 3, 4)
+    amp_vdd = amp.at((20.0, 42.8))
+    top.via(*amp_vdd, 1, 3)
+    top.line(3, amp_vdd, (amp_vdd[0], TOP_Y["vdd"]), NARROW)
+    top.via(amp_vdd[0], TOP_Y["vdd"], 3, 4)
 
     # loop supplies: loop_bias's vss strip down to the bottom bus and up to code_mirror's rail, its vdd rail up
     # to code_mirror's
