@@ -60,8 +60,8 @@ STUB_END = 22.76      # core output stubs end this far from the core's centre
 STUB = 3.6
 OUT_OFFSET = 10.78    # core output stubs beside the centre line
 PLATE = 6.35          # half the follower's plate
-LOOP_X, LOOP_Y = 106.5, -63.7
-MIRROR = (110.8, 80.18)
+LOOP_X, LOOP_Y = 111.5, -63.7
+MIRROR = (LOOP_X + 4.3, 80.18)
 OPAMP = (92.1, 27.5)  # right edge and bottom of the reflected op-amp
 
 # core targets
@@ -75,9 +75,11 @@ BOTTOM_Y = {"vss": -59.6, "vcc": -61.0, "vbb": -62.2, "vbn": -63.0}
 WIDE, NARROW = 0.8, 0.4
 
 # loop verticals between the out3 follower and loop_bias
-COLUMN_X = {"fvf": 106.0, "vcm": 105.2, "vrt": 104.4, "en": 103.6, "iref": 102.8, "rs": 102.0, "vrb": 101.2,
-            "ref_drain": 100.4, "ibias": 99.6}
-CORE_Y = {"vc": -11.5, "rs": -5.2, "vcm": -4.0, "vrt": -2.6, "vss": 1.2}
+# The loop's wires couple mostly side to side, so the column is spread to 1.2 um and the runs into the core
+# to 2.4 um or more.
+COLUMN_X = {"fvf": 110.4, "vcm": 108.6, "vrt": 107.4, "en": 106.2, "iref": 105.0, "rs": 103.8, "vrb": 102.6,
+            "ref_drain": 101.4, "ibias": 100.2}
+CORE_Y = {"vc": -11.5, "vss": -7.6, "rs": -5.2, "vrt": -2.6, "vcm": 2.4}
 
 
 def core_point(x, y):
