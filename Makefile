@@ -4,7 +4,7 @@ SIGNOFF = signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes check-sizes typical corners crossed layout layout-plots pex budgets model sweep-tuning sweep-drive datasheet-plots test unit signoff pending clean
+.PHONY: all tables sizes check-sizes typical corners crossed layout layout-plots macro pex budgets model sweep-tuning sweep-drive datasheet-plots test unit signoff pending clean
 
 all: sizes
 
@@ -62,6 +62,13 @@ layout-plots: layout
 	    status=$$?; rm -rf $$private; test $$status -eq 0 || exit 1; \
 	done
 
+# The assembled macro, DRC and LVS (design/macro.toml).
+macro: layout
+	@mkdir -p build/macro
+	sed '/^cw_/d' circuits/henqg.spice > build/macro/henqg.spice
+	$(PYTHON) layout/henqg.py build/gds/henqg.gds
+	$(SIGNOFF) run design/macro.toml --only drc,lvs -j $(JOBS)
+
 # The drawn core's extraction, then the typical bench of the macro on it.
 pex: layout
 	$(SIGNOFF) extract signoff/ppf_core.toml ppf_core
@@ -113,7 +120,7 @@ signoff: layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: unit check-sizes signoff pending
+test: unit check-sizes signoff macro pending
 
 clean:
 	rm -rf build
