@@ -4,7 +4,7 @@ SIGNOFF = signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes check-sizes typical corners crossed layout layout-plots macro pex budgets model sweep-tuning sweep-drive datasheet-plots test unit signoff pending clean
+.PHONY: all tables sizes check-sizes typical corners crossed layout layout-plots macro-gds lef macro pex budgets model sweep-tuning sweep-drive datasheet-plots test unit signoff pending clean
 
 all: sizes
 
@@ -62,12 +62,17 @@ layout-plots: layout
 	    status=$$?; rm -rf $$private; test $$status -eq 0 || exit 1; \
 	done
 
-# The assembled macro, DRC and LVS (design/macro.toml).
-macro: layout
+# The assembled macro and its LEF abstract, checked for DRC, LVS and LEF (design/macro.toml).
+macro-gds: layout
 	@mkdir -p build/macro
 	sed '/^cw_/d' circuits/henqg.spice > build/macro/henqg.spice
 	$(PYTHON) layout/henqg.py build/gds/henqg.gds
-	$(SIGNOFF) run design/macro.toml --only drc,lvs -j $(JOBS)
+
+lef: macro-gds
+	$(PYTHON) layout/lef.py build/gds/henqg.gds build/lef/henqg.lef
+
+macro: lef
+	$(SIGNOFF) run design/macro.toml --only drc,lvs,lef -j $(JOBS)
 
 # The drawn core's extraction, then the typical bench of the macro on it.
 pex: layout

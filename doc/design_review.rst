@@ -499,3 +499,8 @@ The review of the finished macro left three cases for the fourth cut. Drawing th
      - margin (CI time)
      - The first code is solved from scratch, and the other codes start from its node voltages as a .nodeset, with the code pins, their inverters and the mirror legs' gates set to the code's levels. The nodeset is released after the first solution, so the result is a solved operating point. At ss_cold with two samples the figures agreed within the solver's tolerance (vc within 0.2 mV) and the trim took 2.0 min against 6.0 min. loop_stb also alters its injection sources in place, where alterparam made ngspice parse the netlist again for each of its four runs, and gave identical loop-gain data.
      - trim, loop_stb, the fingerprint check of every sample (each code of one sample must draw the same vcc current)
+   * - A1
+     - The first assembly closes the right edge beyond the out3 follower with the loop column, so q_p and q_n run about 71 to 75 um to their edge and carry 4.8 and 5.5 fF of top-level wire against 2.3 and 1.3 fF on i_p and i_n. Into 20 fF from a follower of about 15 ohm that is near a degree of I/Q phase.
+     - blocks (phase_imbalance once the rows take the macro's extraction)
+     - None yet. The rows keep the blocks' extraction with the estimated wiring until the outputs are evened, by placement rather than by added length on i_p and i_n, which costs about 0.04 dB of gain a femtofarad.
+     - signoff extract design/macro.toml henqg (wiring by net); the macro's rows once they simulate it

@@ -119,7 +119,13 @@ layout/loop_bias.py draws the loop bias in 108.8 x 80.5 um. Its 30 rppd string u
 
 ### Floorplan
 
-The driver sits left of the core with a 15 um channel between them, in which the follower of out1 stands. Each driver output crosses the channel on TopMetal2 to its input bar, and each follower's coupling plate abuts its core output stub. circuits/henqg.spice carries the wire loads that this floorplan gives, 1.0 fF on each filter input and 0.11 fF on each output, beside the loop's estimated wiring, until the top level is drawn.
+The driver sits left of the core with a 15 um channel between them, in which the follower of out1 stands. Each driver output crosses the channel on TopMetal2 to its input bar, and each follower's coupling plate abuts its core output stub. circuits/henqg.spice carries the wire loads that this floorplan gives, 1.0 fF on each filter input and 0.11 fF on each output, beside the loop's estimated wiring, until the rows simulate the drawn top level.
+
+### Top level
+
+layout/henqg.py places the six blocks on that floorplan and draws the wires between them as named straight segments, in 332.8 x 144.2 um (47,993 um2). The loop bias stands right of the out3 follower with its ports toward the core, the code mirror above it, and the op-amp over the core, so that its output drops about 9 um onto the vc ring. Supply and bias buses run on Metal4 along the top and bottom edges, and every pin is labelled at the edge (lo_p and lo_n on TopMetal2 at the left, the LO outputs on Metal3 at the top and bottom, the code, en and iref pins at the top, the supplies on Metal4 at the left). Block cells take their block's name as a prefix, because each block's script names its own kit devices. `make macro` draws it and runs DRC and LVS on it through the development configuration design/macro.toml, against circuits/henqg.spice without its estimated loads.
+
+This is a first cut, and the macro's rows still simulate the blocks' own extraction with the estimated wiring. Its extraction (`signoff extract design/macro.toml henqg`) puts 0.25 to 0.37 fF of top-level wire on each filter output and 1.45 and 1.86 fF on in_p and in_n, near the estimates, and 5.4 fF on vc against 20 fF estimated. The LO output lines are not yet equal: i_p and i_n carry 2.3 and 1.3 fF, q_p and q_n 4.8 and 5.5 fF, because the loop column closes the right edge beyond the out3 follower. That difference is about a degree of I/Q phase into 20 fF, so the outputs are to be evened before the rows take the macro's extraction. `make lef` writes build/lef/henqg.lef from the drawn macro (CLASS BLOCK, its size, each pin's shapes on their metal with direction and use, and every other metal merged layer by layer as obstruction), and `make macro` hands the macro over with it, so signoff checks the LEF against the layout.
 
 ## Pins
 
@@ -170,6 +176,8 @@ Other targets:
 | make budgets | the gain, mismatch and ss_hot floor budgets from development runs, outside CI (doc/budgets.rst) |
 | make layout | draws every block into build/gds |
 | make layout-plots | renders each block's picture into doc/ |
+| make lef | draws the macro and writes its LEF abstract into build/lef |
+| make macro | the macro and its LEF, DRC, LVS and LEF checks (design/macro.toml, part of make test) |
 | make pex | extracts the drawn core and runs the typical bench on it |
 | make model | compiles model/ppf.va with OpenVAF, then fits and compares it at every corner with the model bench |
 | make sweep-tuning | the model's centre frequency at every code and corner (doc/tuning.rst, doc/tuning.png) |
