@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from henqg import quadrature
+from henqg import facts, ngspice
 
 STEP = 10e-3  # as in benches/follower.sp
 EDGE_TIME = 20e-12
@@ -23,7 +23,7 @@ def step_response(table):
     slope, intercept = np.polyfit(time[tail], out[tail], 1)
     final = float(intercept + slope * EDGE_TIME)
     if abs(final - before) < 0.2 * STEP:
-        raise quadrature.MeasureError("the output did not follow the step")
+        raise ngspice.MeasureError("the output did not follow the step")
     overshoot = max(0.0, float(np.max((out - before) / (final - before))) - 1.0)
     return (final - before) / STEP, overshoot
 
@@ -37,12 +37,12 @@ def main():
     if not steps or steps[0][0] != 0:
         sys.exit(f"follower failed: {folder} holds no step without base inductance")
     try:
-        frequency, (impedance,) = quadrature.read_complex(folder / "follower_z.txt", 1)
-        responses = {picohenries: step_response(quadrature.read_table(path, 2)) for picohenries, path in steps}
-    except (OSError, quadrature.MeasureError) as error:
+        frequency, (impedance,) = ngspice.read_complex(folder / "follower_z.txt", 1)
+        responses = {picohenries: step_response(ngspice.read_table(path, 2)) for picohenries, path in steps}
+    except (OSError, ngspice.MeasureError) as error:
         sys.exit(f"follower failed: {error}")
 
-    band = (frequency >= 57e9) & (frequency <= 64e9)
+    band = (frequency >= facts.BAND[0]) & (frequency <= facts.BAND[1])
     print(f"* least real part of the input impedance {np.min(impedance.real):.1f} ohm at {frequency[np.argmin(impedance.real)] / 1e9:.0f} GHz")
     for picohenries, (gain, overshoot) in responses.items():
         print(f"* base inductance {picohenries} pH: overshoot {100 * overshoot:.3f} %, gain {gain:.4f}")

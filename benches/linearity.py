@@ -1,14 +1,13 @@
 import sys
 
-from henqg import spice, transient, trim
-from henqg.quadrature import MeasureError
+from henqg import ngspice, transient, trim
 
 LOW, HIGH = 0.1, 0.6
 FIXED_CODE = 8
 
 
 def main():
-    setting = spice.Setting()
+    setting = ngspice.Setting()
     try:
         _, selected, _ = trim.search(setting)
         shifts, free_shifts, least_ratio, offsets, drifts = {}, {}, 1.0, [], []
@@ -29,7 +28,7 @@ def main():
             print(f"* code {code}: I-Q phase {phases[LOW]:.3f} deg at 100 mVpp, {phases[HIGH]:.3f} deg at 600 mVpp "
                   f"({free_phases[LOW]:.3f} and {free_phases[HIGH]:.3f} deg from the operating point), "
                   f"least driver emitter current {100 * least:.1f}% of its mean")
-    except (MeasureError, spice.SimulationError) as error:
+    except (ngspice.MeasureError, ngspice.SimulationError) as error:
         sys.exit(f"linearity failed: {error}")
 
     print(f"selected_code = {selected}")

@@ -2,47 +2,30 @@ import sys
 
 import numpy as np
 
-from henqg import fixture, quadrature, spice, stability
-from henqg.quadrature import MeasureError
-
-LOOPS = ("loop", "vrt")  # the replica loop at the op-amp output, and the VRT holder
-
-
-def stb_deck(setting, code):
-    return setting.fill("loop_stb.sp.template", **fixture.code_values(code))
-
-
-def margins(folder, code):
-    found = {}
-    for name in LOOPS:
-        frequency, (v_forward, v_return) = quadrature.read_complex(folder / f"stb_{code}_{name}_v.txt", 2)
-        _, (i_source,) = quadrature.read_complex(folder / f"stb_{code}_{name}_i.txt", 1)
-        gain = stability.loop_gain(v_forward, v_return, i_source)
-        found[name] = stability.phase_margin(frequency, gain)
-    return found
+from henqg import facts, loop, ngspice, trim
 
 
 def main():
-    setting = spice.Setting()
+    setting = ngspice.Setting()
     results, vrt, loops = {}, {}, {}
-    for code in fixture.CODES:
+    for code in facts.CODES:
         try:
-            log = spice.run(stb_deck(setting, code), setting.folder, f"stb_{code}")
-            found = spice.values(log)
-            vc, vrs, vrb, vrt_code = spice.need(found, "vc_op", "vrs", "vrb", "vrt")
-        except spice.SimulationError as error:
+            log = ngspice.run(loop.stb_deck(setting, code), setting.folder, f"stb_{code}")
+            found = ngspice.values(log)
+            vc, vrs, vrb, vrt_code = ngspice.need(found, "vc_op", "vrs", "vrb", "vrt")
+        except ngspice.SimulationError as error:
             print(f"* code {code:2d}: does not count ({error})")
             continue
         loops[code] = {"vc": vc, "vrs": vrs, "vrb": vrb, "vrt": vrt_code}
-    offset = fixture.loop_offset(loops.values(), setting.vdd)
-    for code, loop in loops.items():
-        if not fixture.regulates(loop, setting.vdd, offset):
-            print(f"* code {code:2d}: does not regulate (vc {loop['vc']:.3f} V, rs-VRB {1e3 * (loop['vrs'] - loop['vrb']):.2f} mV)")
+    offset = trim.loop_offset(loops.values(), setting.vdd)
+    for code, found in loops.items():
+        if not trim.regulates(found, setting.vdd, offset):
+            print(f"* code {code:2d}: does not regulate (vc {found['vc']:.3f} V, rs-VRB {1e3 * (found['vrs'] - found['vrb']):.2f} mV)")
             continue
-        vc, vrt_code = loop["vc"], loop["vrt"]
+        vc, vrt_code = found["vc"], found["vrt"]
         try:
-            results[code] = margins(setting.folder, code)
-        except (MeasureError, stability.StabilityError) as error:
+            results[code] = loop.margins(setting.folder, code)
+        except (ngspice.MeasureError, loop.StabilityError) as error:
             sys.exit(f"loop_stb failed at code {code}: {error}")
         vrt[code] = vrt_code
         replica, holder = results[code]["loop"], results[code]["vrt"]

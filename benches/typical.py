@@ -1,17 +1,16 @@
 import sys
 
-from henqg import spice, transient, trim
-from henqg.quadrature import MeasureError
+from henqg import ngspice, transient, trim
 
 DRIVE = 0.2
 
 
 def main():
-    setting = spice.Setting()
+    setting = ngspice.Setting()
     try:
         runs, code, at_edge = trim.search(setting)
         tone = transient.run(setting, code, DRIVE, "tran_typical")
-    except (MeasureError, spice.SimulationError) as error:
+    except (ngspice.MeasureError, ngspice.SimulationError) as error:
         sys.exit(f"typical failed: {error}")
 
     print(f"code = {code}")

@@ -1,6 +1,6 @@
 .subckt code_mirror out bias ref_drain code0 code1 code2 code3 vdd vss
 
-* One unit, 2u/4u at 0.92 uA, makes the iref diode (12 units) and the legs (3 units
+* One unit, 2u/4u, makes the iref diode (12 units) and the legs (3 units
 * per LSB), drawn interleaved. A ratio error between them only scales the replica
 * current, which the code trims.
 

@@ -2,12 +2,12 @@
 
 * COUPLING
 * The Metal5 plate (second terminal) is the input, so the core's Metal5 stub ends on
-* it. Extraction puts 2.5 fF on the Metal5 plate and 1.6 fF on the TopMetal1 of the
-* top plate, and through the coupling both load the filter output almost whole.
+* it. Through the coupling, the wiring of both plates loads the filter output almost
+* whole.
 xcc bb in cap_cmim w=11.5u l=11.5u                   ; 0.2 pF, best gain at ss_hot with both plates extracted
 xrb vbb bb vss rhigh w=0.5u l=3u                     ; 10 kohm, base drop below 60 mV at ss_hot
 
-* A follower into 20 fF shows a negative input resistance from about 15 to 150 GHz.
+* A follower into 20 fF shows a negative input resistance far above the LO band.
 * The stopper is rppd so that it does not double from ff_cold to ss_hot as rsil does.
 xrs bb b vss rppd w=2u l=0.5u                        ; 100 ohm, best gain at ss_hot, no ringing at ff_cold
 
@@ -19,9 +19,9 @@ xqf vcc b out vss npn13G2 Nx=2                       ; 1.6 mA at ss_hot
 
 * SINK
 * The output node's capacitance is what the follower pays for. A single-emitter npn13G2
-* puts about 4.3 fF on it, against 10.8 fF for an NMOS sink of the same current.
+* puts less than half the capacitance of an NMOS sink of the same current on it.
 * Its base sits a degeneration drop above its VBE, and gain falls once its collector-base
-* junction nears 0.47 V forward at ss_hot, so the drop is kept small.
+* junction nears forward bias at ss_hot, so the drop is kept small.
 xqs out vbn es vss npn13G2 Nx=1                      ; 1.6 mA at ss_hot, mirrored from the vbn diode
 xre es vss vss rppd w=4u l=0.5u                      ; 50 ohm, current mismatch under 3%
 .ends lo_buffer

@@ -1,8 +1,8 @@
 .subckt lo_driver lo_p lo_n out_p out_n vbb vbn en vcc vdd vss
 
 * PIN NETWORK
-* The followers loaded by the filter show a negative resistance from about 25 to
-* 200 GHz, in differential and in common mode. The shunt to vbb acts on each pin
+* The followers loaded by the filter show a negative resistance far above the LO
+* band, in differential and in common mode. The shunt to vbb acts on each pin
 * in both modes, and the stopper is rppd so that it does not double at ss_hot as
 * rsil would.
 xrhp vbb lo_p vss rppd w=2u l=2u                     ; 290 ohm shunt, also the base feed
@@ -57,7 +57,7 @@ xmlc sleep wake vcc vcc sg13_hv_pmos w=0.3u l=1u ng=1      ; weak, so that vdd a
 xmld wake sleep vcc vcc sg13_hv_pmos w=0.3u l=1u ng=1      ; weak, so that vdd at ss_cold overrides it
 
 * SINK REFERENCE
-* A reference of (vcc - VGS) across rppd falls from tt to ss_hot by a fifth, with
+* A reference of (vcc - VGS) across rppd falls from tt to ss_hot with
 * vcc, the rppd corner and VGS. Most of this one is a PTAT current, which rises
 * from tt to ss_hot by as much as the rest falls, and the part through rref keeps
 * ff_cold above the peak current that 600 mVpp needs there.

@@ -13,7 +13,7 @@ xcopy_cascode pmirror vcas pfeed vss sg13_lv_nmos w=16u l=2u ng=1 $ copy held at
 * START-UP
 * The cascodes take their gate from strings that the copy feeds, which leaves a state
 * with no current. The iref pin then rises toward vdd, and this device lifts vcas.
-* Running, its gate sits 80 mV under its source, and with en low vcas is at vdd.
+* Running, its gate sits under its source, and with en low vcas is at vdd.
 xstart vdd iref vcas vss sg13_lv_nmos w=0.5u l=1u ng=1 $ weak, off once vcas is up
 xopamp_bias ibias iref vss vss sg13_lv_nmos w=2u l=4u ng=1 m=11 $ about 10 uA, accuracy not needed
 xpmirror pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA, long against DIBL
@@ -32,12 +32,11 @@ xrcb7 cb1 cb_foot vss rppd w=1u l=5.6u $ string unit
 xcb_foot cb_foot vgate vss vss sg13_lv_nmos w=64u l=0.13u ng=16 $ 1 mV at ss_hot, where vgate is lowest, see power-down
 
 * VCM AND VRB STRING
-* The strings are built from one 1.51 kohm unit carrying iref, 10.9 uA at tt from a
-* 10 uA source with 1 Mohm to vdd. Each 50 mV step is three units, so the replica
-* holds 100 mV at tt. VCM sits at 0.167 V and follows rppd to 0.183 V at ss_hot, and
-* the absolute iref by 16 mV per uA, which design/size.py checks at the top of the
-* iref range. VRB at 0.10 to 0.13 V leaves the code_mirror legs near saturation,
-* which the reference held at VRB makes harmless.
+* The strings are built from one rppd unit carrying iref and the current of its
+* source resistance. Each step is three units, and the replica holds two steps. VCM
+* follows rppd over the corners and the absolute iref, which design/size.py checks at
+* the top of the iref range. VRB leaves the code_mirror legs near saturation, which
+* the reference held at VRB makes harmless.
 xvcm_source vcm_top pmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ 11 uA
 xvcm_dummy vcm_top vcm_top vcm vss sg13_lv_nmos w=8u l=2u ng=1 $ copy of xvrt_diode, equal PMOS VSD in both strings
 xrcm1 vcm cm9 vss rppd w=1u l=5.6u $ one third of 50 mV
@@ -80,7 +79,7 @@ xfvf_cap fvf_drain vrt cap_cmim w=26u l=26u $ 1 pF, PM above 90 deg over codes
 
 * POWER-DOWN
 * With en low vcas goes to vdd, so both cascodes conduct fully and the iref diode
-* keeps sinking the pin's current with the pin near 0.3 V, while the copy's gate is
+* keeps sinking the pin's current with the pin low, while the copy's gate is
 * opened. The PMOS mirror and the holder's gate go to vdd, vgate to vss, and the
 * cascode string is opened at its foot and pulled up, so every copy, string and
 * holder branch is off and vcm and vrb fall to vss. The sinks left on the gate line
@@ -88,9 +87,9 @@ xfvf_cap fvf_drain vrt cap_cmim w=26u l=26u $ 1 pF, PM above 90 deg over codes
 * no current. Every node between two off devices is tied to a rail, because a diode
 * node left to its own leakage takes milliseconds to settle.
 * The string's foot is gated by vgate, so after en rises it closes only once the
-* PMOS mirror runs. Until then vcas stays at vdd and the copy pulls the mirror's 4 pF
-* of gates down at its full current. A foot on en let the string drain vcas in 20 ns,
-* which stopped the copy and left the bias waiting on xstart for 0.45 us.
+* PMOS mirror runs. Until then vcas stays at vdd and the copy pulls the mirror's gates
+* down at its full current. A foot on en lets the string drain vcas before the copy
+* has started, and the bias then waits on xstart.
 xinvp en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, static input
 xinvn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, static input
 xclamp vc en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ vc under 0.1 V 2 ns after en falls

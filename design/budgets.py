@@ -16,7 +16,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from henqg import fixture, quadrature, spice  # noqa: E402
+from henqg import balance as iq  # noqa: E402
+from henqg import facts, ngspice, probes, trim  # noqa: E402
 
 OUT = ROOT / "build" / "budgets"  # each run adds its commit or worktree below
 WORK = ROOT / "build" / "work" / "budgets"
@@ -26,8 +27,8 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 CELLS = ["lo_driver", "ppf_core", "opamp_miller", "code_mirror", "loop_bias", "lo_buffer", "replica_loop", "henqg"]
 FIRST_CUT = "5e00525"
 JOBS = 3  # ngspice runs at once, one thread each
-BAND = (57e9, 64e9)
-POINTS = 15
+BAND = facts.BAND
+POINTS = trim.POINTS
 
 GAIN_CORNERS = ("tt", "ss_hot")
 MISMATCH_CORNER = "ss_hot"  # at the code the trim selects there without mismatch
@@ -179,9 +180,9 @@ def header(corner, seed=None, extra=""):
 @dataclass
 class Result:
     loop: dict
-    balance: quadrature.Balance
+    balance: iq.Balance
 
-    def at(self, field, frequency=fixture.LO_FREQUENCY):
+    def at(self, field, frequency=facts.CENTRE):
         return float(getattr(self.balance, field)[int(np.argmin(np.abs(self.balance.frequency - frequency)))])
 
     @property
@@ -201,6 +202,10 @@ class Result:
         return self.balance.phase_imbalance_deg
 
 
+LOOP = {"vc": "vc", "vrs": "rs", "vrb": "vrb", "vrt": "vrt", "vcm": "vcm"}  # as the trim prints them
+LOOP_PRINTS = "\n".join(f"let {name} = {probes.vector(net)}\nprint {name}" for name, net in LOOP.items())
+
+
 def deck(title, corner, code, netlist, seed=None, extra=""):
     probe = ""
     if "xu0a" in netlist.names("ppf_core"):
@@ -208,10 +213,12 @@ def deck(title, corner, code, netlist, seed=None, extra=""):
     return f"""{title}
 {header(corner, seed, extra)}
 {netlist.text()}
-{fixture.surroundings(code, corner['vdd'])}
+.param code={code} iref={facts.IREF:g} en=1 en_edge=0 ramp=0
+.param lo_source=1 lo_ac=1 lo_vpp=0 lo_frequency={facts.CENTRE:g}
+.include "{ROOT / 'benches' / 'setup.inc'}"
 .control
 op
-{fixture.print_loop()}
+{LOOP_PRINTS}
 {probe}
 ac lin {POINTS} {BAND[0]:g} {BAND[1]:g}
 wrdata ac.txt v(i_p) v(i_n) v(q_p) v(q_n) v(lo_p) v(lo_n)
@@ -226,13 +233,13 @@ def simulate(job):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ac.txt").unlink(missing_ok=True)
     try:
-        log = spice.run(text, folder, "deck")
-    except spice.SimulationError as error:
+        log = ngspice.run(text, folder, "deck")
+    except ngspice.SimulationError as error:
         raise SystemExit(f"{name}: {error}") from None
-    found = spice.values(log)
-    spice.need(found, *(label for label, _ in fixture.LOOP_PRINTS))
-    frequency, nodes = quadrature.read_complex(folder / "ac.txt", 6)
-    return Result(found, quadrature.balance(frequency, *nodes[:4], drive=nodes[4] - nodes[5]))
+    found = ngspice.values(log)
+    ngngspice.need(found, *LOOP)
+    frequency, nodes = ngngspice.read_complex(folder / "ac.txt", 6)
+    return Result(found, iq.balance(frequency, *nodes[:4], drive=nodes[4] - nodes[5]))
 
 
 def run_all(jobs):
@@ -257,17 +264,17 @@ def element_values(netlist, corner, name):
             prints.append(("op", f"let value{index} = 0.01 / abs(i(v{index}))"))
         else:
             body += [f"x{index} t{index} 0 {kind} {params}", f"v{index} t{index} 0 dc 0 ac 1"]
-            prints.append(("ac", f"let value{index} = abs(imag(i(v{index}))) / (2 * pi * {fixture.LO_FREQUENCY:g})"))
+            prints.append(("ac", f"let value{index} = abs(imag(i(v{index}))) / (2 * pi * {facts.CENTRE:g})"))
         keys[f"value{index}"] = (subckt, instance)
     control = []
-    for analysis, command in (("op", "op"), ("ac", f"ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}")):
+    for analysis, command in (("op", "op"), ("ac", f"ac lin 1 {facts.CENTRE:g} {facts.CENTRE:g}")):
         control.append(command)
         for kind, line in prints:
             if kind == analysis:
                 control += [line, "print " + line.split()[1]]
     text = f"element values\n{header(corner)}\n{netlist.sizes}\n" + "\n".join(body) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
-    found = spice.values(spice.run(text, WORK / name, "deck"))
-    return {keys[key]: value for key, value in zip(keys, spice.need(found, *keys))}
+    found = ngspice.values(ngspice.run(text, WORK / name, "deck"))
+    return {keys[key]: value for key, value in zip(keys, ngspice.need(found, *keys))}
 
 
 # IDEALIZATIONS
@@ -411,7 +418,7 @@ def ideal_filter(net, frequency):
         words = words_of(line)
         if subckt != "ppf_core" or not words or words[0][0] not in "rc":
             continue
-        elements.append((words[0][0], words[1], words[2], spice.number(words[3])))
+        elements.append((words[0][0], words[1], words[2], ngspice.number(words[3])))
     nodes = sorted({node for _, a, b, _ in elements for node in (a, b)} - set(sources) - grounds)
     index = {node: k for k, node in enumerate(nodes)}
     outputs = []
@@ -430,7 +437,7 @@ def ideal_filter(net, frequency):
         volts = np.linalg.solve(matrix, current)
         outputs.append([volts[index[f"out{k}"]] for k in range(4)])
     out = np.array(outputs).T
-    return quadrature.balance(np.atleast_1d(frequency), out[0], out[2], out[1], out[3])
+    return iq.balance(np.atleast_1d(frequency), out[0], out[2], out[1], out[3])
 
 
 def image_ratio(frequency, zero):
@@ -539,13 +546,13 @@ def with_mismatch(net, mismatched):
 
 def search_code(net, corner, label):
     """The trim's choice without mismatch: every code, the loop judged, the best worst-case image rejection."""
-    jobs = [(f"trim/{label}/code{code}", deck(f"trim {label} code {code}", corner, code, net)) for code in fixture.CODES]
+    jobs = [(f"trim/{label}/code{code}", deck(f"trim {label} code {code}", corner, code, net)) for code in facts.CODES]
     with ThreadPoolExecutor(JOBS) as pool:
         found = list(pool.map(try_simulate, jobs))
-    runs = {code: result for code, result in zip(fixture.CODES, found) if result is not None}
-    offset = fixture.loop_offset([run.loop for run in runs.values()], corner["vdd"])
-    counted = {code: run.irr_db if fixture.regulates(run.loop, corner["vdd"], offset) else None for code, run in runs.items()}
-    code, _ = quadrature.select_code(counted)
+    runs = {code: result for code, result in zip(facts.CODES, found) if result is not None}
+    offset = trim.loop_offset([run.loop for run in runs.values()], corner["vdd"])
+    counted = {code: run.irr_db if trim.regulates(run.loop, corner["vdd"], offset) else None for code, run in runs.items()}
+    code, _ = trim.select_code(counted)
     return code
 
 
@@ -579,7 +586,7 @@ def gain_budget(net, table, values, codes):
     record = {}
     for corner_name, (base, unit_ohms, ideal) in plan.items():
         gains = [base.gain_db] + [results[f"gain/{corner_name}/step{step}"].gain_db for step in range(1, len(GAIN_STEPS) + 1)]
-        nodal = float(ideal_filter(ideal, fixture.LO_FREQUENCY).gain_db[0])
+        nodal = float(ideal_filter(ideal, facts.CENTRE).gain_db[0])
         if abs(gains[-1] - nodal) > 0.05:
             raise SystemExit(f"{corner_name}: the idealized macro gives {gains[-1]:.3f} dB, the ideal filter {nodal:.3f} dB")
         record[corner_name] = {
@@ -633,11 +640,11 @@ def floor_record(net, label, first_cut, table, values, first_values):
 
 
 def best_code(runs, vdd):
-    offset = fixture.loop_offset([run.loop for run in runs.values()], vdd)
-    counted = {code: run.irr_db for code, run in runs.items() if fixture.regulates(run.loop, vdd, offset)}
+    offset = trim.loop_offset([run.loop for run in runs.values()], vdd)
+    counted = {code: run.irr_db for code, run in runs.items() if trim.regulates(run.loop, vdd, offset)}
     if not counted:
         raise SystemExit(f"no code from {min(runs)} to {max(runs)} regulates")
-    code, _ = quadrature.select_code(counted)
+    code, _ = trim.select_code(counted)
     run = runs[code]
     return {"code": code, "irr": run.irr_db, "amp": run.amp_db, "phase": run.phase_deg,
             "by_code": {str(c): r.irr_db for c, r in runs.items()}, "dropped": sorted(set(runs) - set(counted))}

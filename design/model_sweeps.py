@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from henqg import ppf_model, quadrature, spice
+from henqg import facts, ngspice, ppf_model
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -73,13 +73,13 @@ def tuning(run, folder):
     osdi = ppf_model.compile_model(folder)
     rows, series, summary = [], {}, []
     for corner, fit in fits.items():
-        copies = [ppf_model.tuned_stage(fit["model"], code) for code in range(16)]
+        copies = [ppf_model.tuned_stage(fit["model"], code) for code in facts.CODES]
         frequency, results = ppf_model.run(folder, f"tuning_{corner}", osdi, fit["temperature"], copies, fit["drive"],
                                            ppf_model.WIDE, stage_inputs=True)
         centres = [ppf_model.centre_frequency(frequency, ppf_model.stage2_rejection_db(vectors)) / 1e9 for vectors in results]
         rows += [(corner, code, centre) for code, centre in enumerate(centres)]
-        series[corner] = (list(range(16)), centres)
-        inside = [code for code, centre in enumerate(centres) if 57 <= centre <= 64]
+        series[corner] = (list(facts.CODES), centres)
+        inside = [code for code, centre in enumerate(centres) if facts.BAND[0] <= centre * 1e9 <= facts.BAND[1]]
         summary.append((corner, fit["model"]["code"], centres[0], centres[-1], inside))
     return rows, series, summary
 
@@ -153,7 +153,7 @@ def main():
             write_tuning(arguments.run, *tuning(arguments.run, folder))
         else:
             write_drive(arguments.run, *drive_sweep(arguments.run, folder))
-    except (quadrature.MeasureError, spice.SimulationError) as error:
+    except (ngspice.MeasureError, ngspice.SimulationError) as error:
         sys.exit(f"{arguments.record} sweep failed: {error}")
 
 

@@ -7,30 +7,32 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import lookup  # noqa: E402
-from henqg.fixture import IREF, IREF_SOURCE_OHMS, IREF_TOLERANCE, VC_HEADROOM  # noqa: E402
+from henqg import facts  # noqa: E402
+from henqg.facts import IREF, IREF_SOURCE_OHMS, IREF_TOLERANCE, VC_HEADROOM  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "circuits" / "sizes.inc"
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+LOCKED = facts.corners()
+CORNERS = tuple(LOCKED)
 WINDOW_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
-VDD = {"tt": 1.2, "ss_cold": 1.14, "ss_hot": 1.14, "ff_cold": 1.26}
-TEMP = {"tt": 27, "ss_cold": -40, "ss_hot": 105, "ff_cold": -40}
-BAND = np.linspace(57e9, 64e9, 29)
-CENTRE = 60e9
+VDD = {name: corner.vdd for name, corner in LOCKED.items()}
+TEMP = {name: corner.temperature for name, corner in LOCKED.items()}
+BAND = np.linspace(*facts.BAND, 29)
+CENTRE = facts.CENTRE
 
 # DESIGN CHOICES
 R1 = 68.0  # rsil, a third of R2 so that stage 2 hardly loads stage 1
-UNITS = 8  # separate triode units per branch
-BASE_LEG = 16  # N0 of the code mirror
+UNITS = facts.UNIT_COUNT
+BASE_LEG = facts.N0
 CENTRE_CODE = 7
-# The replica holds six string units of iref and carries iref * ratio * (N0 + code), so
-# its resistance at the centre code is 6 R_unit / (ratio * (N0 + 7)) whatever iref is.
-# The mirror LSB is 3 units against an iref diode of 12.
-MIRROR_RATIO = 3 / 12
-REPLICA_UNITS = 6
+# The replica holds the string units of iref and carries iref * ratio * (N0 + code), so
+# its resistance at the centre code is REPLICA_UNITS R_unit / (ratio * (N0 + CENTRE_CODE))
+# whatever iref is.
+MIRROR_RATIO = facts.MIRROR
+REPLICA_UNITS = facts.STRING_UNITS
 GATE_OHMS = 20e3  # bootstraps the gate from 1 GHz up
-FEED_OHMS = 70e3
+FEED_OHMS = facts.FEED_OHMS
 UNIT_L = 0.13
 FINGERS = 2
 # loop_bias string: VCM is ten rppd units carrying iref and the current of its source
@@ -43,15 +45,15 @@ VRB_UNITS = 7
 IREF_PIN = {"tt": 0.310, "ss_cold": 0.375, "ss_hot": 0.314, "ff_cold": 0.299}
 # The top of the iref range is checked where vc has the least room, as the trim judges
 # it: the code that the trim selects there with no mismatch and two either side under
-# the trim's own ceiling. The table reads vc 19 mV under the trim's operating point at
+# the trim's own ceiling. The table reads vc TABLE_VC_OFFSET under the trim's operating point at
 # that current (the PMOS mirror's gain, the VRT holder's error and the replica's VDS
 # are not in it), and the trim selects one code under the sizing's estimate.
 HIGH_IREF_CORNERS = ("ss_cold", "ss_hot")
 TRIM_CODE = {"ss_cold": 10, "ss_hot": 12}
 TABLE_VC_OFFSET = 0.019
 # The op-amp's output source runs in weak inversion and keeps its gain only with
-# about 2.3 thermal voltages across it, 75 mV at 105 C, so the window is the
-# tighter of that and the shared vc ceiling.
+# about OUTPUT_SWING_UT thermal voltages across it, so the window is the tighter of
+# that and the shared vc ceiling.
 OUTPUT_SWING_UT = 2.3
 RN_W = 2.0  # neutralizer width, um
 # Wiring from b_k to out_k of the drawn core lies across R2 like the gate bridge.

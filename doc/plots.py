@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from henqg import quadrature
+from henqg import balance as iq
+from henqg import facts, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "henqg.limits.toml"
@@ -70,8 +71,8 @@ def trim_run(folder):
     for match in CODE_LINE.finditer(text):
         if match.group(3) is not None:
             rejection[int(match.group(1))] = float(match.group(3))
-    if len(CODE_LINE.findall(text)) != 16:
-        raise InputError(f"{log}: expected a line for each of the 16 codes")
+    if len(CODE_LINE.findall(text)) != len(facts.CODES):
+        raise InputError(f"{log}: expected a line for each of the {len(facts.CODES)} codes")
     if int(code) not in rejection:
         raise InputError(f"{log}: the selected code {int(code)} has no image rejection line")
     if (min(rejection), max(rejection)) != (int(low), int(high)):
@@ -85,9 +86,9 @@ def balance_at(folder, code):
     if not data.is_file():
         raise InputError(f"{data} is missing")
     try:
-        frequency, nodes = quadrature.read_complex(data, 6)
-        return quadrature.balance(frequency, *nodes[:4], drive=nodes[4] - nodes[5])
-    except quadrature.MeasureError as error:
+        frequency, nodes = ngspice.read_complex(data, 6)
+        return iq.balance(frequency, *nodes[:4], drive=nodes[4] - nodes[5])
+    except ngspice.MeasureError as error:
         raise InputError(str(error)) from None
 
 
@@ -207,7 +208,7 @@ def plot_rejection(plt, nominal, samples, out, label):
     axes.set_xlabel("code")
     axes.set_ylabel("worst image rejection, 57 to 64 GHz (dB)")
     axes.set_title("Image rejection against code, star at the selected code (trim bench)")
-    axes.set_xticks(range(16))
+    axes.set_xticks(facts.CODES)
     axes.grid(True, alpha=0.3)
     axes.legend(ncol=2)
     save(plt, figure, out / "image_rejection_vs_code.png", label)

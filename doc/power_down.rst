@@ -81,7 +81,7 @@ The limit of both rows is 2 us. Before the change the worst was 0.932 us (loop_s
 The iref range
 --------------
 
-iref is 10 uA +-10% from a source of at least 1 Mohm. The benches give 10 uA with exactly 1 Mohm from the pin to vdd in parallel, and a row sets the source to 9 or 11 uA (SIGNOFF_IREF, henqg/fixture.py). The replica's 100 mV and its current are both ratiometric in iref, so the filter's resistance is not, but VCM and with it vc follow the absolute current by about 16 mV and 23 mV per uA at ss_hot.
+iref is 10 uA +-10% from a source of at least 1 Mohm. The benches give 10 uA with exactly 1 Mohm from the pin to vdd in parallel, and a row sets the source to 9 or 11 uA (SIGNOFF_IREF, henqg/facts.py). The replica's 100 mV and its current are both ratiometric in iref, so the filter's resistance is not, but VCM and with it vc follow the absolute current by about 16 mV and 23 mV per uA at ss_hot.
 
 design/size.py checks the control window at the top of the range, 11 uA plus the source resistance's current into the pin (11.77 uA at ss_cold, 11.83 uA at ss_hot), as the trim judges it: the code that the trim selects there and two either side under vdd - 50 mV. The table's vc estimate reads 19 mV under the trim's operating point at that current, and the check adds it.
 

@@ -6,7 +6,7 @@ The filter is DC-coupled from its inputs to its outputs and sits between the dri
 Method
 ------
 
-Each transient of the typical and linearity benches (henqg/transient.py, henqg/settling.py) is run twice.
+Each transient of the typical and linearity benches (henqg/transient.py) is run twice.
 
 - The free run starts from the operating point, as before. Over the fitted window (the last 12 of 36 periods) it gives the mean of the two filter inputs less VCM, which is the feeds' mean current times 17.5 kohm, and the mean of vc less its operating point.
 - The charged run sets .ic on the filter's six top-level nodes (in_p, in_n, f0 to f3) at their operating point less the free run's common-mode offset. VCM is held at its own value, because the feeds would otherwise pull the string while the operating point is found. Its figures are the bench's.

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
-from henqg import fixture, quadrature, spice
+from henqg import balance as iq
+from henqg import facts, ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "model" / "ppf.va"
+SOURCE = facts.ROOT / "model" / "ppf.va"
 BRANCHES = range(4)
 MISMATCH = ("r1", "c1", "g2", "c2", "rn")
 WIDE = (20e9, 140e9, 1201)  # for the centre frequency, 0.1 GHz steps
@@ -18,7 +18,7 @@ def compile_model(folder):
     target = folder / "ppf.osdi"
     done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
     if done.returncode != 0 or not target.exists():
-        raise spice.SimulationError(f"openvaf failed on {SOURCE.name}: {done.stdout[-400:]}{done.stderr[-400:]}")
+        raise ngspice.SimulationError(f"openvaf failed on {SOURCE.name}: {done.stdout[-400:]}{done.stderr[-400:]}")
     return target
 
 
@@ -38,8 +38,8 @@ def copy_lines(index, parameters, drive, peak=None):
         sources = [f"vsp{name} sp{name} 0 dc 0 ac 0.5", f"vsn{name} sn{name} 0 dc 0 ac 0.5 180"]
     else:
         emf = peak * drive["driver_gain"]
-        sources = [f"vsp{name} sp{name} 0 dc 0 sin(0 {emf:.6g} {fixture.LO_FREQUENCY:g})",
-                   f"vsn{name} sn{name} 0 dc 0 sin(0 {-emf:.6g} {fixture.LO_FREQUENCY:g})"]
+        sources = [f"vsp{name} sp{name} 0 dc 0 sin(0 {emf:.6g} {facts.CENTRE:g})",
+                   f"vsn{name} sn{name} 0 dc 0 sin(0 {-emf:.6g} {facts.CENTRE:g})"]
     return [
         model_card(f"ppf{name}", parameters),
         *sources,
@@ -75,7 +75,7 @@ pre_osdi {osdi}
 .endc
 .end
 """
-    spice.run(deck, folder, name)
+    ngspice.run(deck, folder, name)
 
 
 def run(folder, name, osdi, temperature, copies, drive, sweep, stage_inputs=False):
@@ -88,13 +88,13 @@ def run(folder, name, osdi, temperature, copies, drive, sweep, stage_inputs=Fals
     simulate(folder, name, osdi, temperature, lines, f"ac lin {points} {start:g} {stop:g}", nodes, len(copies))
     results = []
     for index in range(len(copies)):
-        frequency, vectors = quadrature.read_complex(Path(folder) / f"{name}_{index}.txt", len(nodes))
+        frequency, vectors = ngspice.read_complex(Path(folder) / f"{name}_{index}.txt", len(nodes))
         results.append(vectors)
     return frequency, results
 
 
 def balance(frequency, outputs):
-    return quadrature.balance(frequency, outputs[0], outputs[2], outputs[1], outputs[3])
+    return iq.balance(frequency, outputs[0], outputs[2], outputs[1], outputs[3])
 
 
 def sequences(nodes):
@@ -125,7 +125,7 @@ def centre_frequency(frequency, rejection_db):
     """Where the tuned stage's image rejection peaks, refined by a parabola through the top three points."""
     peak = int(np.argmax(rejection_db))
     if peak in (0, len(frequency) - 1):
-        raise quadrature.MeasureError(f"the rejection peaks at the end of the sweep, {frequency[peak] / 1e9:.1f} GHz")
+        raise ngspice.MeasureError(f"the rejection peaks at the end of the sweep, {frequency[peak] / 1e9:.1f} GHz")
     left, middle, right = rejection_db[peak - 1:peak + 2]
     step = frequency[1] - frequency[0]
     offset = 0.5 * (left - right) / (left - 2 * middle + right)
@@ -156,12 +156,12 @@ def transient(folder, name, osdi, temperature, parameters, drive, drives, period
     lines = []
     for index, volts in enumerate(drives):
         lines += copy_lines(index, parameters, drive, peak=volts / 4)
-    period = 1 / fixture.LO_FREQUENCY
+    period = 1 / facts.CENTRE
     analysis = f"tran {period / 100:.6g} {periods * period:.6g} 0 {period / 100:.6g}"
     simulate(folder, name, osdi, temperature, lines, analysis, [f"f{k}" for k in BRANCHES], len(drives))
     results = []
     for index, volts in enumerate(drives):
-        time, waves = quadrature.read_tran(Path(folder) / f"{name}_{index}.txt")
-        results.append(quadrature.tran_balance(time, waves[0], waves[2], waves[1], waves[3],
-                                               fixture.LO_FREQUENCY, fitted, drive=volts / 2))
+        time, waves = ngspice.read_real(Path(folder) / f"{name}_{index}.txt", 4)
+        results.append(iq.tran_balance(time, waves[0], waves[2], waves[1], waves[3],
+                                               facts.CENTRE, fitted, drive=volts / 2))
     return results

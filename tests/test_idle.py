@@ -1,19 +1,13 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-from henqg import spice
+from henqg import idle as idle_module
+from henqg import ngspice
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "idle.py"
 VDD = 1.2
 
 
 def idle():
-    found = importlib.util.spec_from_file_location("bench_idle", BENCH)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
+    return idle_module
 
 
 def readings(module, **ends):
@@ -51,5 +45,5 @@ def test_a_missing_node_fails():
     module = idle()
     values = readings(module)
     del values["end_pmirror"]
-    with pytest.raises(spice.SimulationError, match="end_pmirror"):
+    with pytest.raises(ngspice.SimulationError, match="end_pmirror"):
         module.node_faults(values, VDD)

@@ -3,11 +3,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from henqg import fixture, quadrature, spice
+from henqg import facts, ngspice, trim
 
 TNOM = 27.0
-TEMPERATURES = (-40.0, 27.0, 105.0)
-OMEGA = 2 * np.pi * fixture.LO_FREQUENCY
+TEMPERATURES = tuple(sorted({corner.temperature for corner in facts.corners().values()}))  # passives' laws
+OMEGA = 2 * np.pi * facts.CENTRE
 SIGMA_COUNT = 100  # separate instances a device for the kit's mismatch
 LEADING, LAGGING = 1, 3  # C2 and the neutralizer come from stage-2 inputs k+1 and k+3
 
@@ -31,7 +31,7 @@ def passives_deck(setting, string_w, string_l):
     for index, step_temperature in enumerate(TEMPERATURES):
         steps += [f"option temp={step_temperature:g}", "op"]
         steps += [f"let {name}_t{index} = 0.01 / -i(v{name})\nprint {name}_t{index}" for name in ("r1", "rn", "str")]
-        steps += [f"ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}"]
+        steps += [f"ac lin 1 {facts.CENTRE:g} {facts.CENTRE:g}"]
         steps += [f"let c{stage}_t{index} = -imag(i(vc{stage})) / {OMEGA:.8g}\nprint c{stage}_t{index}" for stage in (1, 2)]
     body = f"""
 vr1 r1 0 dc 0.01 ac 1
@@ -47,7 +47,7 @@ xc2 c2 0 cap_cmim w={{c2_w}} l={{c2_l}}
 .control
 {chr(10).join(steps)}
 option temp={setting.temperature:g}
-ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
+ac lin 1 {facts.CENTRE:g} {facts.CENTRE:g}
 let r1_cend = -imag(i(vr1)) / {OMEGA:.8g}
 let rn_cend = -imag(i(vrn)) / {OMEGA:.8g}
 print r1_cend rn_cend
@@ -66,22 +66,22 @@ def temperature_law(values):
 # REPLICA LOOP
 
 def loop_deck(setting, code):
-    return setting.fill("replica_loop.sp.template", **fixture.code_values(code))
+    return setting.fill("replica_loop.sp.template", **trim.code_values(code))
 
 
 def run_loop(setting):
     """The loop's operating point at every code, and the codes at which it regulates."""
     found = {}
-    for code in fixture.CODES:
+    for code in facts.CODES:
         try:
-            log = spice.run(loop_deck(setting, code), setting.folder, f"loop_{code}")
-            values = spice.values(log)
-            spice.need(values, "vc", "vrs", "vrb", "vrt", "vcm", "replica_a")
+            log = ngspice.run(loop_deck(setting, code), setting.folder, f"loop_{code}")
+            values = ngspice.values(log)
+            ngspice.need(values, "vc", "vrs", "vrb", "vrt", "vcm", "replica_a")
             found[code] = values
-        except spice.SimulationError:
+        except ngspice.SimulationError:
             continue
-    offset = fixture.loop_offset(found.values(), setting.vdd)
-    regulating = {code: values for code, values in found.items() if fixture.regulates(values, setting.vdd, offset)}
+    offset = trim.loop_offset(found.values(), setting.vdd)
+    regulating = {code: values for code, values in found.items() if trim.regulates(values, setting.vdd, offset)}
     if len(regulating) < 3:
         raise FitError(f"the replica loop regulates at {len(regulating)} codes")
     return regulating
@@ -108,7 +108,7 @@ def unit_deck(setting, loops, unit):
             steps += [
                 f"alter v{driven} ac=1",
                 f"alter v{other} ac=0",
-                f"ac lin 3 {fixture.LO_FREQUENCY - 1e9:g} {fixture.LO_FREQUENCY + 1e9:g}",
+                f"ac lin 3 {facts.CENTRE - 1e9:g} {facts.CENTRE + 1e9:g}",
                 "let drain_in = -i(vd)",
                 "let source_in = -i(vs)",
                 f"wrdata unit_{code}_{driven}.txt drain_in source_in",
@@ -140,7 +140,7 @@ def read_unit(folder, code, g_dc):
     """Pi model of one unit from its admittances, the source (stage-2 input) driven and then the drain."""
     columns = {}
     for driven in ("d", "s"):
-        _, (drain, source) = quadrature.read_complex(folder / f"unit_{code}_{driven}.txt", 2)
+        _, (drain, source) = ngngspice.read_complex(folder / f"unit_{code}_{driven}.txt", 2)
         columns[driven] = (drain[1], source[1])  # the middle point, 60 GHz
     y_dd, y_sd = columns["d"]
     y_ds, y_ss = columns["s"]
@@ -153,7 +153,7 @@ def read_unit(folder, code, g_dc):
 # FOLLOWER AND DRIVER
 
 def ports_deck(setting):
-    return setting.fill("ports.sp.template", frequency=f"{fixture.LO_FREQUENCY:g}")
+    return setting.fill("lo_ports.sp.template", points=trim.POINTS, band_low=f"{facts.BAND[0]:g}", band_high=f"{facts.BAND[1]:g}")
 
 
 NO_SERIES_C = 1e-9  # farads, under 3 milliohm at 60 GHz
@@ -162,8 +162,8 @@ NO_SERIES_C = 1e-9  # farads, under 3 milliohm at 60 GHz
 def read_ports(folder, log):
     """The driver as a Thevenin source behind R and a series L and C, its gain from the source's open-circuit
     voltage, and the follower's input as G and C."""
-    (gain,) = spice.need(spice.values(log), "driver_gain")
-    frequency, (driver, follower) = quadrature.read_complex(folder / "ports.txt", 2)
+    (gain,) = ngspice.need(ngspice.values(log), "driver_gain")
+    frequency, (driver, follower) = ngngspice.read_complex(folder / "ports.txt", 2)
     omega = 2 * np.pi * frequency
     admittance = 1 / follower
     inductance, elastance = series_reactance(omega, driver.imag)
@@ -225,7 +225,7 @@ def wiring(netlist_text, parent_text, unit):
             continue
         if unit.gates & set(words[1:3]):
             continue
-        add(*(node if node in NAMED else "gnd" for node in words[1:3]), spice.number(words[3]))
+        add(*(node if node in NAMED else "gnd" for node in words[1:3]), ngspice.number(words[3]))
 
     def pair(a, b):
         return pairs.get(tuple(sorted((a, b))), 0.0)
@@ -255,9 +255,9 @@ def wiring(netlist_text, parent_text, unit):
         words = line.split()
         if len(words) == 4 and words[0].lower().startswith("cw_"):
             if words[1] in ("in_p", "in_n"):
-                wire["top_in"] = spice.number(words[3])
+                wire["top_in"] = ngspice.number(words[3])
             if words[1] in ("f0", "f1", "f2", "f3"):
-                wire["top_out"] = spice.number(words[3])
+                wire["top_out"] = ngspice.number(words[3])
     return wire
 
 
@@ -350,7 +350,7 @@ vgate gate_feed 0 dc {loop['vc']:.6f}
 .control
 op
 {chr(10).join(resistors)}
-ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
+ac lin 1 {facts.CENTRE:g} {facts.CENTRE:g}
 {chr(10).join(capacitors)}
 .endc
 """
@@ -359,10 +359,10 @@ ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
 
 
 def read_sigmas(log):
-    values = spice.values(log)
+    values = ngspice.values(log)
     sigma = {}
     for name in ("r1", "rn", "c1", "c2", "g2"):
-        draws = np.array(spice.need(values, *(f"{name}_{index}" for index in range(SIGMA_COUNT))))
+        draws = np.array(ngspice.need(values, *(f"{name}_{index}" for index in range(SIGMA_COUNT))))
         if np.ptp(draws) == 0:
             raise FitError(f"{name}: every instance drew the same value, so no mismatch reached it")
         sigma[name] = float(np.std(draws, ddof=1) / abs(np.mean(draws)))
@@ -384,7 +384,7 @@ vs s 0 dc {loop['vcm']:.6f} ac 1
 {chr(10).join(unit.lines())}
 .control
 op
-ac lin 1 {fixture.LO_FREQUENCY:g} {fixture.LO_FREQUENCY:g}
+ac lin 1 {facts.CENTRE:g} {facts.CENTRE:g}
 let bootstrap = real(v({unit.gate_node()}))
 print bootstrap
 .endc
@@ -428,11 +428,99 @@ vs s 0 dc {loop['vcm']:.6f}
 
 def large_signal(setting, loop, unit):
     """Coefficients of G (1 + cm1 vcm + cm2 vcm^2 + ds2 vds^2), vcm and vds being the unit's swings."""
-    found = spice.values(spice.run(bootstrap_deck(setting, loop, unit), setting.folder, "bootstrap"))
-    (bootstrap,) = spice.need(found, "bootstrap")
-    found = spice.values(spice.run(large_signal_deck(setting, loop, bootstrap, unit), setting.folder, "large_signal"))
-    common = np.array(spice.need(found, *(f"common_{index}" for index in range(len(COMMON_STEPS)))))
-    across = np.array(spice.need(found, *(f"across_{index}" for index in range(len(DRAIN_STEPS)))))
+    found = ngspice.values(ngspice.run(bootstrap_deck(setting, loop, unit), setting.folder, "bootstrap"))
+    (bootstrap,) = ngspice.need(found, "bootstrap")
+    found = ngspice.values(ngspice.run(large_signal_deck(setting, loop, bootstrap, unit), setting.folder, "large_signal"))
+    common = np.array(ngspice.need(found, *(f"common_{index}" for index in range(len(COMMON_STEPS)))))
+    across = np.array(ngspice.need(found, *(f"across_{index}" for index in range(len(DRAIN_STEPS)))))
     cm2, cm1, _ = np.polyfit(COMMON_STEPS, common / common[COMMON_STEPS.index(0.0)], 2)
     ds2, _ = np.polyfit(np.square(DRAIN_STEPS), across / across[0], 1)
     return {"bootstrap": float(bootstrap), "cm1": float(cm1), "cm2": float(cm2), "ds2": float(ds2)}
+
+
+# FIT
+
+def fit(setting, selected):
+    """Model parameters at this corner from the block benches."""
+    folder = setting.folder
+    netlist = setting.netlist.read_text()
+    string_w = kit_value(netlist, "xrrt1", "w")
+    string_l = kit_value(netlist, "xrrt1", "l")
+
+    # passives
+    found = ngspice.values(ngspice.run(passives_deck(setting, string_w, string_l), folder, "passives"))
+    laws = {}
+    for name in ("r1", "rn", "str", "c1", "c2"):
+        values = ngspice.need(found, *(f"{name}_t{index}" for index in range(len(TEMPERATURES))))
+        laws[name] = temperature_law(values)
+    r1_end, rn_end = ngspice.need(found, "r1_cend", "rn_cend")
+
+    # replica loop against code
+    loops = run_loop(setting)
+    codes = np.array(sorted(loops))
+    shift = setting.temperature - TNOM
+    string_r = laws["str"][0] * (1 + laws["str"][1] * shift + laws["str"][2] * shift ** 2)
+    ideal = (facts.N0 + codes) * facts.MIRROR / (facts.STRING_UNITS * string_r)
+    replica = np.array([loops[code]["replica_a"] / (loops[code]["vrt"] - loops[code]["vrs"]) for code in codes])
+    loop_e1, loop_e0 = np.polyfit(codes - 8, replica / ideal - 1, 1)
+
+    # the filter unit at the loop's bias
+    unit_netlist = FilterUnit(netlist)
+    if unit_netlist.count != facts.UNIT_COUNT:
+        raise FitError(f"branch 0 has {unit_netlist.count} units, not {facts.UNIT_COUNT}")
+    ngspice.run(unit_deck(setting, loops, unit_netlist), folder, "unit")
+    unit_found = ngspice.values((folder / "unit.log").read_text())
+    units = {code: read_unit(folder, code, unit_found[f"dc_{code}"]) for code in codes}
+    ac_ratio = np.array([units[code].g_ac / units[code].g_dc for code in codes])
+    ac_e1, ac_e0 = np.polyfit(codes - 8, ac_ratio - 1, 1)
+    nearest = int(codes[np.argmin(np.abs(codes - selected))])
+    unit = units[nearest]
+    swing = large_signal(setting, loops[nearest], unit_netlist)
+
+    # ports and wiring
+    drive = read_ports(folder, ngspice.run(ports_deck(setting), folder, "ports"))
+    parent = (facts.ROOT / "circuits" / "henqg.spice").read_text()
+    wire = wiring(netlist, parent, unit_netlist)
+
+    parameters = {
+        "code": selected, "n0": float(facts.N0), "mirror": facts.MIRROR, "string_units": float(facts.STRING_UNITS),
+        "string_r": laws["str"][0], "string_tc1": laws["str"][1], "string_tc2": laws["str"][2],
+        "loop_e0": float(loop_e0), "loop_e1": float(loop_e1), "ac_e0": float(ac_e0), "ac_e1": float(ac_e1),
+        "r1": laws["r1"][0], "r1_tc1": laws["r1"][1], "r1_tc2": laws["r1"][2], "r1_cpar": 2 * r1_end,
+        "c1": laws["c1"][0], "c1_tc1": laws["c1"][1], "c1_tc2": laws["c1"][2],
+        "unit_count": float(facts.UNIT_COUNT), "bridge_c": unit.bridge_c,
+        "unit_cin": unit.c_in, "unit_gin": unit.g_in, "unit_cout": unit.c_out, "unit_gout": unit.g_out,
+        "c2": laws["c2"][0], "c2_tc1": laws["c2"][1], "c2_tc2": laws["c2"][2],
+        "rn": laws["rn"][0], "rn_tc1": laws["rn"][1], "rn_tc2": laws["rn"][2], "rn_cpar": 2 * rn_end,
+        "cm1": swing["cm1"], "cm2": swing["cm2"], "ds2": swing["ds2"],
+        "feed_r": facts.FEED_OHMS,
+        "load_g": drive["load_g"], "load_c": drive["load_c"] + wire.pop("top_out", 0.0),
+    }
+    wire["wire_in"] += wire.pop("top_in", 0.0)
+    parameters.update(wire)
+
+    print(f"* loop error {100 * loop_e0:+.2f} % at code 8, {100 * loop_e1:+.3f} % a code, over codes {codes.min()} to {codes.max()}")
+    print(f"* unit at 60 GHz over the replica {100 * ac_e0:+.2f} % at code 8, {100 * ac_e1:+.3f} % a code")
+    print(f"* unit at code {nearest}: {1e3 * unit.g_ac:.4f} mS, bridge {1e15 * unit.bridge_c:.3f} fF, "
+          f"input {1e15 * unit.c_in:.3f} fF, output {1e15 * unit.c_out:.3f} fF")
+    print(f"* gate follows {100 * swing['bootstrap']:.1f} % of a common-mode swing; G over its value at rest: "
+          f"{swing['cm1']:+.3f} /V and {swing['cm2']:+.2f} /V2 of common mode, {swing['ds2']:+.2f} /V2 across")
+    series = "" if drive["driver_c"] is None else f" in series with {1e15 * drive['driver_c']:.0f} fF"
+    print(f"* driver gain {drive['driver_gain']:.3f}, output {drive['driver_r']:.2f} ohm + {1e12 * drive['driver_l']:.2f} pH"
+          f"{series}, follower {1e3 * drive['load_g']:.3f} mS + {1e15 * drive['load_c']:.2f} fF")
+    print("* wiring " + ", ".join(f"{key} {1e15 * value:.2f} fF" for key, value in sorted(wire.items())))
+    return parameters, drive, loops[nearest], unit_netlist
+
+
+def sigmas(setting, loop, unit):
+    header = setting.folder / "header_mismatch.spice"
+    header.write_text(mismatch_header(setting.header.read_text()))
+    log = ngspice.run(sigma_deck(setting, header, loop, unit), setting.folder, "sigma")
+    return read_sigmas(log)
+
+
+def sigmas(setting, loop, unit):
+    header = setting.folder / "header_mismatch.spice"
+    header.write_text(mismatch_header(setting.header.read_text()))
+    log = ngspice.run(sigma_deck(setting, header, loop, unit), setting.folder, "sigma")
+    return read_sigmas(log)

@@ -2,36 +2,17 @@ henqg LO pin impedance
 .include "$ROOT/circuits/replica_loop.spice"
 .include "$ROOT/circuits/henqg.spice"
 
-* SUPPLIES AND REFERENCE
-vvdd vdd 0 {vdd}
-vvcc vcc 0 {vcc}
-iiref vdd iref 10u
-riref vdd iref 1meg
-
-* CODE 8 AND EN HIGH, THROUGH 1 KOHM
+* CODE 8, EN HIGH, LO PINS OPEN
 * The code moves the least real part by under 0.3 ohm from code 0 to code 15.
-vcode0 code0_s 0 0
-rcode0 code0_s code0 1k
-vcode1 code1_s 0 0
-rcode1 code1_s code1 1k
-vcode2 code2_s 0 0
-rcode2 code2_s code2 1k
-vcode3 code3_s 0 {vdd}
-rcode3 code3_s code3 1k
-ven en_s 0 {vdd}
-ren en_s en 1k
+.param code=8 iref=10u en=1 en_edge=0 ramp=0
+.param lo_source=0 lo_ac=0 lo_vpp=0 lo_frequency=0
+.include "$ROOT/benches/setup.inc"
 
 * PIN CURRENTS
 * 1 A AC into each pin, so the pin voltages are impedances. The n side starts in
 * antiphase for the differential impedance and is then turned to common mode.
 ipin_p 0 lo_p dc 0 ac 1
 ipin_n 0 lo_n dc 0 ac 1 180
-
-xdut lo_p lo_n i_p i_n q_p q_n code0 code1 code2 code3 en iref vcc vdd 0 henqg
-cload_i_p i_p 0 20f
-cload_i_n i_n 0 20f
-cload_q_p q_p 0 20f
-cload_q_n q_n 0 20f
 
 .options method=gear reltol=1e-4
 .control

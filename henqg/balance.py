@@ -3,9 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
+from henqg.ngspice import MeasureError
 
 
 @dataclass
@@ -62,51 +60,6 @@ def balance(frequency, i_pos, i_neg, q_pos, q_neg, drive=1.0):
     return Balance(np.asarray(frequency, dtype=float), phase, amplitude, gain)
 
 
-# FILES
-
-def read_table(path, columns):
-    """Rows of an ngspice wrdata file, each with exactly this many numbers."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != columns:
-                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-    scale = table[:, 0]
-    if np.any(np.diff(scale) <= 0):
-        raise MeasureError(f"{path}: the sweep does not rise")
-    return table
-
-
-def read_complex(path, count):
-    """Frequency and count complex vectors from an ngspice wrdata file."""
-    table = read_table(path, 3 * count)
-    for column in range(3, 3 * count, 3):
-        if not np.allclose(table[:, column], table[:, 0]):
-            raise MeasureError(f"{path}: the frequency columns disagree")
-    return table[:, 0], [table[:, column + 1] + 1j * table[:, column + 2] for column in range(0, 3 * count, 3)]
-
-
-def read_tran(path):
-    """Time and the four output voltages from wrdata of four real vectors."""
-    table = read_table(path, 8)
-    for column in (2, 4, 6):
-        if not np.allclose(table[:, column], table[:, 0]):
-            raise MeasureError(f"{path}: the time columns disagree")
-    return table[:, 0], [table[:, column + 1] for column in (0, 2, 4, 6)]
-
-
 # TRANSIENTS
 
 def sine_fit(time, value, frequency, periods):
@@ -138,34 +91,3 @@ def tran_balance(time, i_pos, i_neg, q_pos, q_neg, frequency, periods, drive=1.0
     q_diff = np.asarray(q_pos) - np.asarray(q_neg)
     tones = [sine_fit(time, wave, frequency, periods) for wave in (i_diff, q_diff)]
     return balance([frequency], [tones[0]], [0.0], [tones[1]], [0.0], drive)
-
-
-# TRIM
-
-def select_code(results):
-    """The code with the best worst-case image rejection, and whether it sits at an end.
-
-    results maps each code tried to its worst-case image rejection in dB, or to
-    None where the code did not count (no operating point, loop not regulating).
-    A code is at an end when a neighbour was out of range or did not count.
-    """
-    valid = {code: value for code, value in results.items() if value is not None}
-    if not valid:
-        raise MeasureError("no code counts")
-    for code, value in valid.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"code {code}: image rejection {value}")
-    best = max(sorted(valid), key=lambda code: valid[code])
-    at_edge = (best - 1) not in valid or (best + 1) not in valid
-    return best, at_edge
-
-
-def neighbours_missing(results, code, reach=2):
-    """Codes within reach of code, among those tried, that did not count.
-
-    results maps each code tried to a figure, or to None where it did not count.
-    A neighbour past either end of the code range was never tried and is not missing.
-    """
-    if results.get(code) is None:
-        raise MeasureError(f"code {code} did not count")
-    return sum(1 for step in range(-reach, reach + 1) if code + step in results and results[code + step] is None)

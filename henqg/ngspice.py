@@ -4,9 +4,11 @@ import string
 import subprocess
 from pathlib import Path
 
-from henqg import fixture
+import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from henqg import facts, probes
+
+ROOT = facts.ROOT
 BENCHES = ROOT / "benches"
 
 # levels above the leaf blocks, which the netlist from signoff does not carry
@@ -28,6 +30,12 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s|$)", re.M)
 class SimulationError(RuntimeError):
     pass
 
+
+class MeasureError(ValueError):
+    pass
+
+
+# RUNS
 
 class Setting:
     """What signoff hands a command bench: header, netlist, folder and corner."""
@@ -52,18 +60,14 @@ class Setting:
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
     def fill(self, template, **values):
-        """A deck from one of the templates in benches/, with this run's header, netlist and iref source.
-
-        A power-up deck passes its ramp, which the iref source follows as the supplies do.
-        """
-        reference = "\n".join(fixture.reference_lines(self.iref, values.get("ramp")))
-        return fill(template, ROOT=ROOT, SIGNOFF_HEADER=self.header, SIGNOFF_NETLIST=self.netlist, reference=reference, **values)
+        """A deck from one of the templates in benches/, with this run's header, netlist and iref."""
+        return fill(template, SIGNOFF_HEADER=self.header, SIGNOFF_NETLIST=self.netlist, iref=f"{self.iref:.6g}", **values)
 
 
 def reference_current(word):
     """iref in amperes from the row's parameter, such as 11u, or the pin table's value when no row sets it."""
     if word is None:
-        return fixture.IREF
+        return facts.IREF
     try:
         current = number(word)
     except ValueError:
@@ -74,8 +78,12 @@ def reference_current(word):
 
 
 def fill(template, **values):
-    """The text of benches/TEMPLATE with its $names replaced. A name left without a value raises KeyError."""
-    return string.Template((BENCHES / template).read_text()).substitute(values)
+    """The text of benches/TEMPLATE with its $names replaced. A name left without a value raises KeyError.
+
+    The probed nets (probes.NETS) and the LO frequency are always given.
+    """
+    known = {"ROOT": ROOT, "frequency": f"{facts.CENTRE:g}", **probes.NETS, "driver": probes.DRIVER}
+    return string.Template((BENCHES / template).read_text()).substitute(known | values)
 
 
 def run(text, folder, name):
@@ -101,6 +109,8 @@ def check(log, name):
         raise SimulationError(f"{name}: operating point did not converge ({found.group(0).strip()})")
 
 
+# LOGS
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -122,3 +132,48 @@ def need(found, *names):
     if missing:
         raise SimulationError(f"the log has no {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+# DATA FILES
+
+def read_table(path, columns):
+    """Rows of an ngspice wrdata file, each with exactly this many numbers."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != columns:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    scale = table[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: the sweep does not rise")
+    return table
+
+
+def read_complex(path, count):
+    """Frequency and count complex vectors from an ngspice wrdata file."""
+    table = read_table(path, 3 * count)
+    for column in range(3, 3 * count, 3):
+        if not np.allclose(table[:, column], table[:, 0]):
+            raise MeasureError(f"{path}: the frequency columns disagree")
+    return table[:, 0], [table[:, column + 1] + 1j * table[:, column + 2] for column in range(0, 3 * count, 3)]
+
+
+def read_real(path, count):
+    """Time and count real vectors from an ngspice wrdata file."""
+    table = read_table(path, 2 * count)
+    for column in range(2, 2 * count, 2):
+        if not np.allclose(table[:, column], table[:, 0]):
+            raise MeasureError(f"{path}: the time columns disagree")
+    return table[:, 0], [table[:, column + 1] for column in range(0, 2 * count, 2)]

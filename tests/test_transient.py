@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from henqg import settling
-from henqg.quadrature import MeasureError
+from henqg import probes, transient
+from henqg.ngspice import MeasureError
 
 FREQUENCY = 60e9
 PERIOD = 1 / FREQUENCY
@@ -33,7 +33,7 @@ def record(offset=0.0, output_offset=0.0, vc_step=0.0, ramp=0.0, points=2000, un
 
 
 def measure(grid, nodes):
-    return settling.bias(grid, nodes, START, STOP, PERIOD, VCM, VC)
+    return transient.bias(grid, nodes, START, STOP, PERIOD, VCM, VC)
 
 
 def test_offsets_read_back_with_their_sign():
@@ -58,76 +58,76 @@ def test_drift_over_the_window():
 
 def test_window_mean_of_a_known_waveform():
     time = np.linspace(0.0, 1.0, 1001)
-    assert settling.window_mean(time, time, 0.2, 0.6) == pytest.approx(0.4)
-    assert settling.window_mean(time, 3 * time**2, 0.0, 1.0) == pytest.approx(1.0, rel=1e-5)
+    assert transient.window_mean(time, time, 0.2, 0.6) == pytest.approx(0.4)
+    assert transient.window_mean(time, 3 * time**2, 0.0, 1.0) == pytest.approx(1.0, rel=1e-5)
 
 
 def test_window_outside_the_record_is_refused():
     time = np.linspace(0.0, 1.0, 101)
     with pytest.raises(MeasureError):
-        settling.window_mean(time, time, 0.5, 1.5)
+        transient.window_mean(time, time, 0.5, 1.5)
     with pytest.raises(MeasureError):
-        settling.window_mean(time, time, 0.6, 0.2)
+        transient.window_mean(time, time, 0.6, 0.2)
     with pytest.raises(MeasureError):
-        settling.window_mean(time, time, 0.50, 0.51)
+        transient.window_mean(time, time, 0.50, 0.51)
 
 
 def test_bound_fails_in_either_sign():
-    settling.check(measure(*record(offset=0.15e-3, vc_step=0.15e-3)), "tran")
+    transient.check(measure(*record(offset=0.15e-3, vc_step=0.15e-3)), "tran")
     for offset in (0.25e-3, -0.25e-3):
         with pytest.raises(MeasureError, match="common mode"):
-            settling.check(measure(*record(offset=offset)), "tran")
+            transient.check(measure(*record(offset=offset)), "tran")
     with pytest.raises(MeasureError, match="vc drifts"):
-        settling.check(measure(*record(vc_step=-0.25e-3)), "tran")
+        transient.check(measure(*record(vc_step=-0.25e-3)), "tran")
 
 
 def test_not_a_number_fails():
     grid, nodes = record()
     nodes["vc"][-5] = math.nan
     with pytest.raises(MeasureError):
-        settling.check(measure(grid, nodes), "tran")
+        transient.check(measure(grid, nodes), "tran")
 
 
 def test_charge_moves_the_filter_and_vc_and_holds_the_rest():
     free = measure(*record())
-    charge = settling.charge(free, -4.2e-3, -0.7e-3)
-    assert sorted(charge) == sorted(settling.NODES)
+    charge = transient.charge(free, -4.2e-3, -0.7e-3)
+    assert sorted(charge) == sorted(probes.BIAS)
     assert charge["in_p"] == pytest.approx(free.start["in_p"] - 4.2e-3)
     assert charge["f3"] == pytest.approx(free.start["f3"] - 4.2e-3)
     assert charge["vc"] == pytest.approx(VC - 0.7e-3)
     assert charge["vcm"] == pytest.approx(VCM)
     assert charge["stage1"] == pytest.approx(0.41)
-    assert set(settling.PATHS) == set(settling.NODES)
+    assert set(probes.BIAS) <= set(probes.NETS)
 
 
 def test_next_shift():
-    assert settling.next_shift([0.0], [4.2e-3]) == pytest.approx(-4.2e-3)
+    assert transient.next_shift([0.0], [4.2e-3]) == pytest.approx(-4.2e-3)
     # the window moved 0.9 of the charge, so the secant asks for a little more
-    assert settling.next_shift([0.0, -4.2e-3], [4.2e-3, 0.42e-3]) == pytest.approx(-4.2e-3 - 0.42e-3 / 0.9)
+    assert transient.next_shift([0.0, -4.2e-3], [4.2e-3, 0.42e-3]) == pytest.approx(-4.2e-3 - 0.42e-3 / 0.9)
     with pytest.raises(MeasureError):
-        settling.next_shift([0.0, -4.2e-3], [4.2e-3, 8.4e-3])
+        transient.next_shift([0.0, -4.2e-3], [4.2e-3, 8.4e-3])
     with pytest.raises(MeasureError):
-        settling.next_shift([], [])
+        transient.next_shift([], [])
     # a start that did not move keeps its shift
-    assert settling.next_shift([-0.7e-3, -0.7e-3], [0.1e-3, 0.1e-3]) == pytest.approx(-0.7e-3)
+    assert transient.next_shift([-0.7e-3, -0.7e-3], [0.1e-3, 0.1e-3]) == pytest.approx(-0.7e-3)
 
 
 def test_bias_file(tmp_path):
     grid, nodes = record(offset=2e-3)
     columns = []
-    for name in settling.NODES:
+    for name in probes.BIAS:
         columns += [grid, nodes[name]]
     path = tmp_path / "tran_bias.txt"
     np.savetxt(path, np.column_stack(columns))
-    time, found = settling.read_nodes(path)
+    time, found = transient.read_nodes(path)
     assert measure(time, found).common_mode == pytest.approx(2e-3, abs=2e-6)
 
     lines = path.read_text().splitlines()
     (tmp_path / "short.txt").write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
     with pytest.raises(MeasureError):
-        settling.read_nodes(tmp_path / "short.txt")
+        transient.read_nodes(tmp_path / "short.txt")
     (tmp_path / "garbled.txt").write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(MeasureError):
-        settling.read_nodes(tmp_path / "garbled.txt")
+        transient.read_nodes(tmp_path / "garbled.txt")
     with pytest.raises(FileNotFoundError):
-        settling.read_nodes(tmp_path / "missing.txt")
+        transient.read_nodes(tmp_path / "missing.txt")

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from henqg import quadrature
-from henqg.quadrature import MeasureError
+from henqg import balance as iq
+from henqg import ngspice
+from henqg.ngspice import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -21,7 +22,7 @@ def four_phases(i_phase, q_phase, i_amplitude=1.0, q_amplitude=1.0):
 
 def test_exact_quadrature():
     nodes = four_phases(0, -90)
-    result = quadrature.balance([60e9], *nodes)
+    result = iq.balance([60e9], *nodes)
     assert result.phase_deg[0] == pytest.approx(90.0)
     assert result.amp_imbalance_db == pytest.approx(0.0, abs=1e-12)
     assert result.image_rejection_db[0] > 200
@@ -30,7 +31,7 @@ def test_exact_quadrature():
 def test_known_errors():
     # Q lags by 93 degrees and is 0.3 dB larger
     nodes = four_phases(10, -83, 1.0, 10 ** (0.3 / 20))
-    result = quadrature.balance([60e9], *nodes)
+    result = iq.balance([60e9], *nodes)
     assert result.phase_deg[0] == pytest.approx(93.0)
     assert result.phase_imbalance_deg == pytest.approx(3.0)
     assert result.amplitude_db[0] == pytest.approx(0.3)
@@ -40,14 +41,14 @@ def test_known_errors():
 
 def test_leading_error_has_other_sign():
     nodes = four_phases(0, -87, 10 ** (-0.3 / 20), 1.0)
-    result = quadrature.balance([60e9], *nodes)
+    result = iq.balance([60e9], *nodes)
     assert result.phase_deg[0] == pytest.approx(87.0)
     assert result.amplitude_db[0] == pytest.approx(0.3)
 
 
 def test_swapped_i_and_q():
     i_pos, i_neg, q_pos, q_neg = four_phases(0, -90)
-    result = quadrature.balance([60e9], q_pos, q_neg, i_pos, i_neg)
+    result = iq.balance([60e9], q_pos, q_neg, i_pos, i_neg)
     assert result.phase_deg[0] == pytest.approx(-90.0)
     assert result.phase_imbalance_deg == pytest.approx(180.0)
     assert result.image_rejection_db[0] < -200
@@ -55,39 +56,39 @@ def test_swapped_i_and_q():
 
 def test_wrap():
     nodes = four_phases(-97, 173)
-    result = quadrature.balance([60e9], *nodes)
+    result = iq.balance([60e9], *nodes)
     assert result.phase_deg[0] == pytest.approx(90.0)
     assert result.phase_imbalance_deg == pytest.approx(0.0, abs=1e-9)
 
 
 def test_wrap_folds_into_half_open_range():
-    assert quadrature.wrap([-180.0, 180.0, 270.0, -270.0, 540.0]).tolist() == [180.0, 180.0, -90.0, 90.0, 180.0]
+    assert iq.wrap([-180.0, 180.0, 270.0, -270.0, 540.0]).tolist() == [180.0, 180.0, -90.0, 90.0, 180.0]
 
 
 def test_gain_is_of_the_weaker_output():
     nodes = four_phases(0, -90, 0.5, 0.25)
-    result = quadrature.balance([60e9], *nodes, drive=0.5)
+    result = iq.balance([60e9], *nodes, drive=0.5)
     assert result.gain_db[0] == pytest.approx(20 * math.log10(0.5))
 
 
 @pytest.mark.parametrize("order", [(0.1, 0.4), (0.4, 0.1)])
 def test_worst_in_either_order(order):
     i_pos, i_neg, q_pos, q_neg = zip(*(four_phases(0, -90 - error, 1.0, 10 ** (error / 20)) for error in order))
-    result = quadrature.balance([57e9, 64e9], i_pos, i_neg, q_pos, q_neg)
+    result = iq.balance([57e9, 64e9], i_pos, i_neg, q_pos, q_neg)
     assert result.phase_imbalance_deg == pytest.approx(0.4)
     assert result.amp_imbalance_db == pytest.approx(0.4)
 
 
 def test_negative_amplitude_error_is_a_magnitude():
     nodes = four_phases(0, -90, 1.0, 10 ** (-0.45 / 20))
-    assert quadrature.balance([60e9], *nodes).amp_imbalance_db == pytest.approx(0.45)
+    assert iq.balance([60e9], *nodes).amp_imbalance_db == pytest.approx(0.45)
 
 
 # FILES
 
 def test_read_ac_case():
-    frequency, nodes = quadrature.read_complex(CASES / "ac_ideal.txt", 4)
-    result = quadrature.balance(frequency, *nodes)
+    frequency, nodes = ngspice.read_complex(CASES / "ac_ideal.txt", 4)
+    result = iq.balance(frequency, *nodes)
     assert len(frequency) == 4
     assert np.allclose(result.phase_deg, 90.0)
     assert np.allclose(result.amplitude_db, 0.0)
@@ -95,17 +96,17 @@ def test_read_ac_case():
 
 def test_truncated_file_fails():
     with pytest.raises(MeasureError):
-        quadrature.read_complex(CASES / "ac_truncated.txt", 4)
+        ngspice.read_complex(CASES / "ac_truncated.txt", 4)
 
 
 def test_garbled_file_fails():
     with pytest.raises(MeasureError):
-        quadrature.read_complex(CASES / "ac_garbled.txt", 4)
+        ngspice.read_complex(CASES / "ac_garbled.txt", 4)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        quadrature.read_complex(tmp_path / "none.txt", 4)
+        ngspice.read_complex(tmp_path / "none.txt", 4)
 
 
 # TRANSIENTS
@@ -124,7 +125,7 @@ def synthetic_tran(i_phase, q_phase, q_amplitude, frequency=60e9, periods=12, ji
 
 def test_tran_known_errors():
     time, *waves = synthetic_tran(20, -72, 10 ** (-0.2 / 20), jitter=0.8)
-    result = quadrature.tran_balance(time, *waves, 60e9, periods=8, drive=0.2)
+    result = iq.tran_balance(time, *waves, 60e9, periods=8, drive=0.2)
     assert result.phase_deg[0] == pytest.approx(92.0, abs=0.05)
     assert result.amplitude_db[0] == pytest.approx(-0.2, abs=0.01)
     assert result.gain_db[0] == pytest.approx(-0.2, abs=0.01)
@@ -132,14 +133,14 @@ def test_tran_known_errors():
 
 def test_tran_swapped():
     time, i_pos, i_neg, q_pos, q_neg = synthetic_tran(0, -90, 1.0)
-    result = quadrature.tran_balance(time, q_pos, q_neg, i_pos, i_neg, 60e9, periods=8)
+    result = iq.tran_balance(time, q_pos, q_neg, i_pos, i_neg, 60e9, periods=8)
     assert result.phase_deg[0] == pytest.approx(-90.0, abs=0.05)
 
 
 def test_tran_too_short_fails():
     time, *waves = synthetic_tran(0, -90, 1.0, periods=3)
     with pytest.raises(MeasureError):
-        quadrature.tran_balance(time, *waves, 60e9, periods=8)
+        iq.tran_balance(time, *waves, 60e9, periods=8)
 
 
 def test_read_tran_truncated(tmp_path):
@@ -148,52 +149,4 @@ def test_read_tran_truncated(tmp_path):
     path = tmp_path / "tran.txt"
     path.write_text("\n".join(lines[:-1] + [lines[-1][:30]]) + "\n")
     with pytest.raises(MeasureError):
-        quadrature.read_tran(path)
-
-
-# CODE SELECTION
-
-def test_selects_best_code():
-    assert quadrature.select_code({6: 30.0, 7: 42.0, 8: 35.0}) == (7, False)
-
-
-def test_failed_code_in_the_middle():
-    code, at_edge = quadrature.select_code({5: 30.0, 6: 40.0, 7: None, 8: 38.0})
-    assert (code, at_edge) == (6, True)
-
-
-def test_failed_code_at_each_end():
-    results = {code: 40.0 - abs(code - 3) for code in range(16)}
-    results[0] = None
-    results[15] = None
-    assert quadrature.select_code(results) == (3, False)
-    results = {code: float(code) for code in range(16)}
-    results[15] = None
-    assert quadrature.select_code(results) == (14, True)
-    results = {code: float(-code) for code in range(16)}
-    results[0] = None
-    assert quadrature.select_code(results) == (1, True)
-
-
-@pytest.mark.parametrize("values", [(30.0, 31.0), (31.0, 30.0)])
-def test_selection_in_either_order(values):
-    results = {4: values[0], 5: values[1]}
-    assert quadrature.select_code(results)[0] == (4 if values[0] > values[1] else 5)
-
-
-def test_no_code_counts():
-    with pytest.raises(MeasureError):
-        quadrature.select_code({code: None for code in range(16)})
-
-
-def test_missing_neighbours():
-    results = {code: 40.0 for code in range(15)} | {15: None}
-    assert quadrature.neighbours_missing(results, 12) == 0
-    assert quadrature.neighbours_missing(results, 13) == 1
-    assert quadrature.neighbours_missing(results, 14) == 1
-    assert quadrature.neighbours_missing(results | {10: None, 11: None}, 12) == 2
-    # past the ends of the code range nothing is missing
-    assert quadrature.neighbours_missing({code: 40.0 for code in range(16)}, 15) == 0
-    assert quadrature.neighbours_missing({code: 40.0 for code in range(16)}, 0) == 0
-    with pytest.raises(MeasureError):
-        quadrature.neighbours_missing(results, 15)
+        ngspice.read_real(path, 4)

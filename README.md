@@ -163,7 +163,37 @@ Other targets:
 | make datasheet-plots | the datasheet's curves from the folder of a signoff run (RUN=..., LABEL=...) |
 | make unit | the Python tests alone |
 
-The follower bench is a plain ngspice deck (benches/follower.sp) with a post script. Every bench that needs the trim's selected code is a command bench in benches/, built on henqg/, and fills its deck from a template beside it (benches/*.sp.template) that can be read and run by hand. henqg/quadrature.py takes phase and amplitude from .ac data (the complex ratio of the differential outputs, every phase difference folded into -180 to 180 degrees) and from transients (a least-squares sine fit over whole periods). The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. A code counts only when its operating point converged and the loop regulates.
+### Testbenches
+
+Every deck that drives the macro includes benches/setup.inc, which holds the supplies, the iref source with 1 Mohm to vdd, the code and en pins driven through 1 kohm, the 50 ohm differential LO source with its 2 pF coupling, the macro and its four 20 fF loads. The deck sets every parameter below with .param before the include, and the corner's header gives vdd and vcc.
+
+| Parameter | Meaning |
+|---|---|
+| code | trim code, 0 to 15, driven on code0 to code3 |
+| iref | current of the iref source, in A |
+| en | en level at DC, 0 or 1 |
+| en_edge | when above zero, a transient starts with en at the other level and steps to en at this time, in 20 ps |
+| ramp | when above zero, both supplies and iref rise from zero over this time and en is tied to vdd |
+| lo_source | 1 for the LO source, 0 to leave the LO pins open |
+| lo_ac | differential AC drive of the source, in V |
+| lo_vpp | differential peak-to-peak sine of the source, in V |
+| lo_frequency | frequency of the sine, in Hz |
+
+The decks are named by block and analysis (henqg_ac, henqg_transient, henqg_enable, henqg_power_up, henqg_idle, henqg_ports). The loop's decks (loop_stb, replica_loop) and the driver and follower decks (lo_ports, follower) instantiate their blocks directly and keep their own sources. Decks that need the trim's selected code are filled from templates (benches/*.sp.template) by command benches in benches/, which are short mains over the package henqg/:
+
+| Module | Contents |
+|---|---|
+| henqg/facts.py | band, centre, code range, N0, mirror ratio, unit count, string units, feed resistance, vc ceiling, iref, and the corners read from signoff/henqg.limits.toml |
+| henqg/probes.py | the inner nets that the benches probe, by their names under xdut |
+| henqg/ngspice.py | decks, runs, log values and data files |
+| henqg/balance.py | I/Q phase, amplitude and gain from .ac data and from transients (a least-squares sine fit over whole periods) |
+| henqg/trim.py | the code rule: which codes count, the loop offset, and the selected code |
+| henqg/loop.py | loop stability and the settling after en and after power-up |
+| henqg/transient.py | the large-signal transient and its bias window |
+| henqg/idle.py | the power-down state |
+| henqg/fit.py, henqg/ppf_model.py | the block benches, the fit and the runs of the Verilog-A model |
+
+The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. A code counts only when its operating point converged, vc stays 50 mV under vdd and the replica source sits within 1 mV of where the loop holds it in that sample. model/ppf.va and the plain deck henqg_ports.sp cannot read henqg/facts.py, so tests/test_facts.py checks their constants against it. When the top level is drawn and extracted, the names in henqg/probes.py are the ones to follow.
 
 ## Model
 
