@@ -1,5 +1,5 @@
-# Inner nets that the testbenches probe, as the top level names them under xdut. The
-# drawn and extracted top level renames them, and this is the one place to follow it.
+# Inner nets as the schematic top level names them under xdut. An extracted top level
+# renames them, and then they are changed here.
 NETS = {
     "vc": "xdut.vc",
     "rs": "xdut.rs",
