@@ -24,6 +24,18 @@ def kit_value(text, element, key):
     return float(found.group(1))
 
 
+def string_unit(netlist_text):
+    """Width and length of the first unit of the VRT string, the rppd at vrt_ref in loop_bias.
+
+    An extracted loop_bias numbers its devices anew, so the unit is found by its net.
+    """
+    for line in subckt_text(netlist_text, "loop_bias").splitlines():
+        words = line.split()
+        if len(words) > 4 and words[0][0] in "xX" and words[4].lower() == "rppd" and "vrt_ref" in words[1:3]:
+            return kit_value(line, words[0], "w"), kit_value(line, words[0], "l")
+    raise FitError("loop_bias has no rppd unit at vrt_ref")
+
+
 # PASSIVES
 
 def passives_deck(setting, string_w, string_l):
@@ -444,8 +456,7 @@ def fit(setting, selected):
     """Model parameters at this corner from the block benches."""
     folder = setting.folder
     netlist = setting.netlist.read_text()
-    string_w = kit_value(netlist, "xrrt1", "w")
-    string_l = kit_value(netlist, "xrrt1", "l")
+    string_w, string_l = string_unit(netlist)
 
     # passives
     found = ngspice.values(ngspice.run(passives_deck(setting, string_w, string_l), folder, "passives"))
