@@ -237,8 +237,8 @@ def simulate(job):
     except ngspice.SimulationError as error:
         raise SystemExit(f"{name}: {error}") from None
     found = ngspice.values(log)
-    ngngspice.need(found, *LOOP)
-    frequency, nodes = ngngspice.read_complex(folder / "ac.txt", 6)
+    ngspice.need(found, *LOOP)
+    frequency, nodes = ngspice.read_complex(folder / "ac.txt", 6)
     return Result(found, iq.balance(frequency, *nodes[:4], drive=nodes[4] - nodes[5]))
 
 

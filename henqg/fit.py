@@ -152,7 +152,7 @@ def read_unit(folder, code, g_dc):
     """Pi model of one unit from its admittances, the source (stage-2 input) driven and then the drain."""
     columns = {}
     for driven in ("d", "s"):
-        _, (drain, source) = ngngspice.read_complex(folder / f"unit_{code}_{driven}.txt", 2)
+        _, (drain, source) = ngspice.read_complex(folder / f"unit_{code}_{driven}.txt", 2)
         columns[driven] = (drain[1], source[1])  # the middle point, 60 GHz
     y_dd, y_sd = columns["d"]
     y_ds, y_ss = columns["s"]
@@ -175,7 +175,7 @@ def read_ports(folder, log):
     """The driver as a Thevenin source behind R and a series L and C, its gain from the source's open-circuit
     voltage, and the follower's input as G and C."""
     (gain,) = ngspice.need(ngspice.values(log), "driver_gain")
-    frequency, (driver, follower) = ngngspice.read_complex(folder / "ports.txt", 2)
+    frequency, (driver, follower) = ngspice.read_complex(folder / "ports.txt", 2)
     omega = 2 * np.pi * frequency
     admittance = 1 / follower
     inductance, elastance = series_reactance(omega, driver.imag)
