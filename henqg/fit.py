@@ -528,10 +528,3 @@ def sigmas(setting, loop, unit):
     header.write_text(mismatch_header(setting.header.read_text()))
     log = ngspice.run(sigma_deck(setting, header, loop, unit), setting.folder, "sigma")
     return read_sigmas(log)
-
-
-def sigmas(setting, loop, unit):
-    header = setting.folder / "header_mismatch.spice"
-    header.write_text(mismatch_header(setting.header.read_text()))
-    log = ngspice.run(sigma_deck(setting, header, loop, unit), setting.folder, "sigma")
-    return read_sigmas(log)
