@@ -499,6 +499,16 @@ The review of the finished macro left three cases for the fourth cut. Drawing th
      - margin (CI time)
      - The first code is solved from scratch, and the other codes start from its node voltages as a .nodeset, with the code pins, their inverters and the mirror legs' gates set to the code's levels. The nodeset is released after the first solution, so the result is a solved operating point. At ss_cold with two samples the figures agreed within the solver's tolerance (vc within 0.2 mV) and the trim took 2.0 min against 6.0 min. loop_stb also alters its injection sources in place, where alterparam made ngspice parse the netlist again for each of its four runs, and gave identical loop-gain data.
      - trim, loop_stb, the fingerprint check of every sample (each code of one sample must draw the same vcc current)
+   * - L3
+     - With the loop drawn the macro carries about 680 devices against 324 (the mirror's 105 units and 48 dummies, the loop bias's unit arrays), and an operating point at ss_hot needs dynamic gmin stepping (about 740 iterations) for every code, from scratch or from a .nodeset of the solved point, even with the internal nodes of every device set and with itl1 raised to 1000. At 27 C the same start converges in 16 iterations. A trim at ss_hot took about 12 minutes a sample on a loaded machine.
+     - margin (CI time)
+     - The trim runs all sixteen codes of a sample in one ngspice process (setting each code by altering its sources), which removes fifteen netlist parses a sample and gave the same figures at ss_cold with two samples (1.9 min against 2.7 min). The cause at ss_hot is not found yet, and CI stays over its 30 minutes until it is.
+     - CI wall time
+   * - A2
+     - The LO outputs were given no wire load in the macro's rows. A trim at ss_hot with 25.5 fF on each output in place of 20 fF gives -12.475 dB against -11.925 dB, so the followers lose about 0.1 dB a femtofarad of output wire, and the gain row has 0.08 dB of margin.
+     - blocks (gain once the rows take the macro's extraction)
+     - None yet. Each follower's output must be its pin at the macro's edge with well under a femtofarad of wire, or the gain must be found elsewhere first.
+     - signoff sim signoff/henqg.toml trim --corner ss_hot with the loads raised, a development run
    * - A1
      - The first assembly closes the right edge beyond the out3 follower with the loop column, so q_p and q_n run about 71 to 75 um to their edge and carry 4.8 and 5.5 fF of top-level wire against 2.3 and 1.3 fF on i_p and i_n. Into 20 fF from a follower of about 15 ohm that is near a degree of I/Q phase.
      - blocks (phase_imbalance once the rows take the macro's extraction)

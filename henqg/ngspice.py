@@ -50,20 +50,27 @@ def start_lines(start=None, dump=False):
 
 
 def start_point(folder, code, vdd):
-    """A .nodeset file for code from the operating point that an earlier run printed into folder."""
+    """A .nodeset file for code from the operating point that an earlier run printed into folder.
+
+    With code None the code's own nets are left out, for a run that steps through codes.
+    """
     text = (Path(folder) / NODES_FILE).read_text()
     nodes = {name: float(value) for name, value in NODE.findall(text)}
     if "iref" not in nodes:
         raise SimulationError(f"{NODES_FILE} holds no operating point")
     lines = []
     for name, value in nodes.items():
-        if found := re.search(r"code(\d)(_s|_b)?$", name):
-            level = (code >> int(found.group(1))) & 1
-            value = (1 - level) * vdd if found.group(2) == "_b" else level * vdd
-        elif found := re.search(r"gate(\d)$", name):
-            value = nodes["iref"] * ((code >> int(found.group(1))) & 1)
+        bit = re.search(r"code(\d)(_s|_b)?$", name)
+        gate = re.search(r"gate(\d)$", name)
+        if code is None and (bit or gate):
+            continue
+        if bit:
+            level = (code >> int(bit.group(1))) & 1
+            value = (1 - level) * vdd if bit.group(2) == "_b" else level * vdd
+        elif gate:
+            value = nodes["iref"] * ((code >> int(gate.group(1))) & 1)
         lines.append(f".nodeset v({name})={value:.10g}")
-    path = Path(folder) / f"start_{code}.inc"
+    path = Path(folder) / f"start_{'codes' if code is None else code}.inc"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -118,8 +125,11 @@ def fill(template, **values):
     return string.Template((BENCHES / template).read_text()).substitute(known | values)
 
 
-def run(text, folder, name):
-    """Run one deck; return its log, or raise SimulationError with the cause."""
+def run(text, folder, name, checked=True):
+    """Run one deck; return its log, or raise SimulationError with the cause.
+
+    An unchecked run leaves the log to the caller, who checks it part by part.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -129,7 +139,8 @@ def run(text, folder, name):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}")
-    check(log, name)
+    if checked:
+        check(log, name)
     return log
 
 

@@ -1,9 +1,10 @@
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from henqg import balance as iq
-from henqg import facts, ngspice
+from henqg import facts, ngspice, probes
 from henqg.ngspice import MeasureError
 
 POINTS = 15
@@ -39,26 +40,102 @@ def code_values(code):
     return {"code": code, **{f"bit{bit}": level for bit, level in enumerate(code_bits(code))}}
 
 
-def ac_deck(setting, code, start=None, dump=False):
-    return setting.fill("henqg_ac.sp.template", code=code, points=POINTS,
-                        band_low=f"{facts.BAND[0]:g}", band_high=f"{facts.BAND[1]:g}",
-                        **ngspice.start_lines(start, dump))
+LOOP_VALUES = ("vc", "vrs", "vrb", "vrt", "vcm", "fingerprint")
+MARK = re.compile(r"^### (code|plot) (\S+)\s*$", re.M)
 
 
-def run_code(setting, code, start=False, dump=False):
-    """Operating point and .ac of one code. Whether the code counts is judged later, against the other codes."""
+def analyses(setting, codes):
+    """The .control lines that set, solve and sweep each code in turn, with marks that tell the codes apart in the log."""
+    lines = []
+    for code in codes:
+        lines.append(f"echo ### code {code}")
+        lines += [f"alter vcode{bit} dc = {level * setting.vdd:.6g}" for bit, level in enumerate(code_bits(code))]
+        lines += ["op", "echo ### plot $curplot"]
+        for name, net in (("vc", probes.NETS["vc"]), ("vrs", probes.NETS["rs"]), ("vrb", probes.NETS["vrb"]),
+                          ("vrt", probes.NETS["vrt"]), ("vcm", probes.NETS["vcm"])):
+            lines += [f"let {name} = v({net})", f"print {name}"]
+        lines += ["let fingerprint = i(vvcc)", "print fingerprint"]
+        lines += [f"ac lin {POINTS} {facts.BAND[0]:g} {facts.BAND[1]:g}", "echo ### plot $curplot"]
+        lines.append(f"wrdata ac_{code}.txt v(i_p) v(i_n) v(q_p) v(q_n) v(lo_p) v(lo_n)")
+    return "\n".join(lines)
+
+
+def ac_deck(setting, codes, start=None):
+    return setting.fill("henqg_ac.sp.template", code=codes[0], codes=" ".join(map(str, codes)),
+                        analyses=analyses(setting, codes), **ngspice.start_lines(start))
+
+
+def parts(log, codes):
+    """Each code's part of the log, or SimulationError with the reason it has none.
+
+    A code's part must show a new operating-point plot and a new .ac plot, because
+    when an analysis fails ngspice keeps the plot before it, whose values are stale.
+    """
+    pieces = MARK.split(log)
+    text, current = {}, None
+    for index in range(1, len(pieces), 3):
+        kind, word, after = pieces[index], pieces[index + 1], pieces[index + 2]
+        if kind == "code":
+            current = int(word)
+            text[current] = {"plots": [], "log": after}
+        elif current is not None:
+            text[current]["plots"].append(word)
+            text[current]["log"] += after
+    found, seen = {}, set()
+    for code in codes:
+        if code not in text:
+            found[code] = ngspice.SimulationError(f"code {code}: the run ended before it")
+            continue
+        plots = text[code]["plots"]
+        if len(plots) != 2 or not plots[0].startswith("op") or not plots[1].startswith("ac") or seen & set(plots):
+            found[code] = ngspice.SimulationError(f"code {code}: no new analysis plots ({' '.join(plots) or 'none'})")
+            continue
+        seen |= set(plots)
+        found[code] = text[code]["log"]
+    return found
+
+
+def first_point(setting):
+    """A .nodeset from the first code's operating point, solved from scratch, or None when it failed.
+
+    From scratch an operating point takes dynamic gmin stepping, and an .ac run would
+    repeat it, so this run solves the operating point alone.
+    """
+    text = setting.fill("henqg_ac.sp.template", code=FIRST_CODE, codes=FIRST_CODE, start="",
+                        analyses=f"op\nprint all > {ngspice.NODES_FILE}")
+    try:
+        ngspice.run(text, setting.folder, "first")
+        return ngspice.start_point(setting.folder, None, setting.vdd)
+    except (ngspice.SimulationError, OSError):
+        return None
+
+
+def run_codes(setting, codes, name, start=None):
+    """Operating point and .ac of each code in one ngspice run. Whether a code counts is judged later, against the other codes."""
     folder = setting.folder
     try:
-        nodeset = ngspice.start_point(folder, code, setting.vdd) if start else None
-        log = ngspice.run(ac_deck(setting, code, nodeset, dump), folder, f"code_{code}")
-        found = ngspice.values(log)
-        ngspice.need(found, "vc", "vrs", "vrb", "vrt", "vcm", "fingerprint")
+        log = ngspice.run(ac_deck(setting, codes, start), folder, name, checked=False)
     except ngspice.SimulationError as error:
-        return CodeRun(code, False, str(error))
-    frequency, nodes = ngspice.read_complex(folder / f"ac_{code}.txt", 6)
-    drive = nodes[4] - nodes[5]
-    result = iq.balance(frequency, *nodes[:4], drive=drive)
-    return CodeRun(code, True, "", found, result)
+        return {code: CodeRun(code, False, str(error)) for code in codes}
+    try:
+        ngspice.check(MARK.split(log)[0], name)
+    except ngspice.SimulationError as error:
+        return {code: CodeRun(code, False, str(error)) for code in codes}
+    runs = {}
+    for code, part in parts(log, codes).items():
+        try:
+            if isinstance(part, ngspice.SimulationError):
+                raise part
+            ngspice.check(part, f"code {code}")
+            found = ngspice.values(part)
+            ngspice.need(found, *LOOP_VALUES)
+        except ngspice.SimulationError as error:
+            runs[code] = CodeRun(code, False, str(error))
+            continue
+        frequency, nodes = ngspice.read_complex(folder / f"ac_{code}.txt", 6)
+        drive = nodes[4] - nodes[5]
+        runs[code] = CodeRun(code, True, "", found, iq.balance(frequency, *nodes[:4], drive=drive))
+    return runs
 
 
 # CODE RULE
@@ -127,8 +204,8 @@ def neighbours_missing(results, code, reach=2):
 
 def search(setting, report=print):
     """Run every code, select the best, and print what each did."""
-    first = run_code(setting, FIRST_CODE, dump=True)
-    runs = {code: first if code == FIRST_CODE else run_code(setting, code, start=first.counts) for code in facts.CODES}
+    start = first_point(setting)
+    runs = run_codes(setting, list(facts.CODES), "codes", start)
     offset = judge(runs, setting.vdd)
     if offset is not None:
         report(f"* loop offset rs - VRB {1e3 * offset:+.2f} mV")

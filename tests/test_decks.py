@@ -21,7 +21,7 @@ def setting(tmp_path):
 
 def macro_decks(setting):
     return {
-        "henqg_ac": trim.ac_deck(setting, CODE),
+        "henqg_ac": trim.ac_deck(setting, [CODE]),
         "henqg_transient": transient.tran_deck(setting, CODE, 0.2, "tran_typical"),
         "henqg_enable": loop.enable_deck(setting, CODE),
         "henqg_power_up": loop.power_up_deck(setting, CODE),
@@ -58,7 +58,7 @@ def test_every_template_is_filled(setting):
     made = {**macro_decks(setting), **block_decks(setting)}
     assert sorted(made) == sorted(path.name.removesuffix(".sp.template") for path in BENCHES.glob("*.sp.template"))
     for name, deck in made.items():
-        assert "$" not in deck, name
+        assert "$" not in deck.replace("$curplot", ""), name  # $curplot is ngspice's own
         assert deck.startswith("henqg ") and deck.rstrip().endswith(".end"), name
         assert f'.include "{setting.netlist}"' in deck, name
 

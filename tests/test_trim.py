@@ -92,3 +92,29 @@ def test_missing_neighbours():
     assert trim.neighbours_missing({code: 40.0 for code in range(16)}, 0) == 0
     with pytest.raises(MeasureError):
         trim.neighbours_missing(results, 15)
+
+
+# LOG OF A RUN THROUGH SEVERAL CODES
+
+def code_part(code, op, ac, vc=0.95):
+    return f"### code {code}\nNo. of Data Rows : 1\n### plot {op}\nvc = {vc}\nNo. of Data Rows : 15\n### plot {ac}\n"
+
+
+def test_each_code_gets_its_own_part():
+    log = "Circuit: henqg\n" + code_part(0, "op1", "ac1", 0.91) + code_part(1, "op2", "ac2", 0.92)
+    found = trim.parts(log, [0, 1])
+    assert "vc = 0.91" in found[0] and "vc = 0.92" in found[1]
+
+
+def test_a_failed_operating_point_leaves_no_part():
+    # ngspice keeps the plots of the code before when an analysis fails
+    log = code_part(0, "op1", "ac1") + code_part(1, "ac1", "ac1") + code_part(2, "op2", "ac2")
+    found = trim.parts(log, [0, 1, 2])
+    assert isinstance(found[1], trim.ngspice.SimulationError)
+    assert not isinstance(found[2], trim.ngspice.SimulationError)
+
+
+def test_a_run_that_stops_early_leaves_the_rest_without_parts():
+    found = trim.parts(code_part(0, "op1", "ac1") + "### code 1\n", [0, 1, 2])
+    assert isinstance(found[1], trim.ngspice.SimulationError)
+    assert isinstance(found[2], trim.ngspice.SimulationError)

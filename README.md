@@ -215,7 +215,7 @@ The decks are named by block and analysis (henqg_ac, henqg_transient, henqg_enab
 | henqg/idle.py | the power-down state |
 | henqg/fit.py, henqg/ppf_model.py | the block benches, the fit and the runs of the Verilog-A model |
 
-The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. The first code's operating point is solved from scratch and printed, and every other code starts from it as a .nodeset with the code's own nets set to their levels, which takes an operating point from about 500 Newton iterations to about ten (loop_stb does the same). A code counts only when its operating point converged, vc stays 50 mV under vdd and the replica source sits within 1 mV of where the loop holds it in that sample. model/ppf.va and the plain deck henqg_ports.sp cannot read henqg/facts.py, so tests/test_facts.py checks their constants against it. When the top level is drawn and extracted, the names in henqg/probes.py are the ones to follow.
+The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. The trim first solves the operating point of code 8 from scratch and prints every node, then runs all sixteen codes in one ngspice process, setting each code by altering the code sources and starting from that operating point as a .nodeset. Each code's part of the log must show a new operating-point plot and a new .ac plot, or the code does not count. From the .nodeset an operating point takes about a dozen Newton iterations instead of about 500 at tt, ss_cold and ff_cold; at ss_hot the direct solution does not converge even from the solved point and ngspice steps gmin for every code, which makes ss_hot the slowest corner by far. loop_stb starts each code from the first code's operating point in the same way. A code counts only when its operating point converged, vc stays 50 mV under vdd and the replica source sits within 1 mV of where the loop holds it in that sample. model/ppf.va and the plain deck henqg_ports.sp cannot read henqg/facts.py, so tests/test_facts.py checks their constants against it. When the top level is drawn and extracted, the names in henqg/probes.py are the ones to follow.
 
 ## Model
 
