@@ -55,8 +55,8 @@ layout:
 
 # The kit's PCell library writes and deletes a fixed file in the temporary folder as KLayout
 # starts, so each KLayout run gets a folder of its own (a fault's build may run beside this one).
-layout-plots: layout
-	@for block in $(DRAWN); do \
+layout-plots: macro-gds
+	@for block in $(DRAWN) henqg; do \
 	    private=$$(mktemp -d); \
 	    TMPDIR=$$private $(RENDER) -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -rd size=600; \
 	    status=$$?; rm -rf $$private; test $$status -eq 0 || exit 1; \

@@ -17,19 +17,37 @@ The first filter stage is rsil and cap_cmim. The second stage uses sg13_lv NMOS 
         │                  └──────────────────────────────────────┘
 ```
 
-The filter core, the input driver and the output follower are drawn and extracted, and every row of the macro simulates them from their extraction. The core is 51.7 um square, with four-fold rotational symmetry around the replica unit. The driver is 112.5 x 87.6 um and sits left of the core, and each of the four followers (31.8 x 12.7 um) abuts one of the core's output stubs. The loop's blocks (op-amp, code mirror, loop bias) are still schematic.
+Every block is drawn and extracted, and every row of the macro simulates all six from their extraction, with the wiring between them estimated from the floorplan. The core is 51.7 um square, with four-fold rotational symmetry around the replica unit. The driver is 112.5 x 87.6 um and sits left of the core, and each of the four followers (31.8 x 12.7 um) abuts one of the core's output stubs. The op-amp (53.6 x 43.6 um), the code mirror (61.7 x 70.1 um) and the loop bias (108.8 x 80.5 um) have their own configurations with rows on the block alone.
+
+The macro is assembled as a first cut in 332.8 x 144.2 um (47,993 um2), DRC clean and LVS matched, with a LEF abstract that signoff checks. Its LO output lines are not yet equal, and the followers lose about 0.1 dB a femtofarad of output wire at ss_hot, so the rows do not simulate the macro's own extraction yet (README, section "Top level").
+
+![Macro layout](henqg_layout.png)
+
+*Macro layout, first cut, rendered by `make layout-plots` from build/gds/henqg.gds. The driver is at the left, the core with its four followers in the middle under the op-amp, and the loop bias with the code mirror over it at the right.*
 
 ![Filter core layout](ppf_core_layout.png)
 
-*Filter core layout, rendered by `make layout` from build/gds/ppf_core.gds.*
+*Filter core layout, rendered by `make layout-plots` from build/gds/ppf_core.gds.*
 
 ![Input driver layout](lo_driver_layout.png)
 
-*Input driver layout, rendered by `make layout` from build/gds/lo_driver.gds.*
+*Input driver layout, rendered by `make layout-plots` from build/gds/lo_driver.gds.*
 
 ![Output follower layout](lo_buffer_layout.png)
 
-*Output follower layout, rendered by `make layout` from build/gds/lo_buffer.gds.*
+*Output follower layout, rendered by `make layout-plots` from build/gds/lo_buffer.gds.*
+
+![Op-amp layout](opamp_miller_layout.png)
+
+*Op-amp layout, rendered by `make layout-plots` from build/gds/opamp_miller.gds.*
+
+![Code mirror layout](code_mirror_layout.png)
+
+*Code mirror layout, rendered by `make layout-plots` from build/gds/code_mirror.gds.*
+
+![Loop bias layout](loop_bias_layout.png)
+
+*Loop bias layout, rendered by `make layout-plots` from build/gds/loop_bias.gds.*
 
 ## Pins
 
