@@ -13,7 +13,7 @@ def main():
         try:
             start = ngspice.start_point(setting.folder, code, setting.vdd) if started else None
             log = ngspice.run(loop.stb_deck(setting, code, start, dump=code == loop.FIRST_CODE), setting.folder, f"stb_{code}")
-            started = started or code == loop.FIRST_CODE
+            started = (started or code == loop.FIRST_CODE) and not (start and ngspice.stepped(log))
             found = ngspice.values(log)
             vc, vrs, vrb, vrt_code = ngspice.need(found, "vc_op", "vrs", "vrb", "vrt")
         except ngspice.SimulationError as error:

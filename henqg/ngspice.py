@@ -44,6 +44,15 @@ NODES_FILE = "nodes.txt"
 NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
+def stepped(log):
+    """Whether an operating point in the log needed gmin or source stepping.
+
+    At ss_hot a .nodeset start does not converge directly and steps gmin, which takes
+    longer than a start from scratch, so a bench drops the start when it sees this.
+    """
+    return bool(re.search(r"starting (dynamic )?gmin stepping|starting source stepping", log, re.I))
+
+
 def start_lines(start=None, dump=False):
     """Template values: include a .nodeset file, and print every node after the first op."""
     return {"start": f'.include "{start}"' if start else "", "dump": f"print all > {NODES_FILE}" if dump else ""}

@@ -205,7 +205,11 @@ def neighbours_missing(results, code, reach=2):
 def search(setting, report=print):
     """Run every code, select the best, and print what each did."""
     start = first_point(setting)
-    runs = run_codes(setting, list(facts.CODES), "codes", start)
+    codes = list(facts.CODES)
+    runs = run_codes(setting, codes[:1], "codes_first", start)
+    if start and ngspice.stepped((setting.folder / "codes_first.log").read_text()):
+        start = None
+    runs |= run_codes(setting, codes[1:], "codes", start)
     offset = judge(runs, setting.vdd)
     if offset is not None:
         report(f"* loop offset rs - VRB {1e3 * offset:+.2f} mV")
