@@ -482,7 +482,7 @@ The review of the finished macro left three cases for the fourth cut. Drawing th
    * - R6
      - The core's four rows stood pending, first as 'tool:' rows and then as parts not built, because the core's bench holds the loop's blocks and signoff judges a row of kind analog only on the extraction of every cell of its bench.
      - blocks (judged falsely)
-     - The op-amp, the code mirror and the loop bias are drawn, each with its own configuration and rows on the block alone, and the core's configuration lists all six layouts. Its rows left the pending list.
+     - The op-amp, the code mirror and the loop bias are drawn, each with its own configuration and rows on the block alone. Listed in the core's configuration with the other three, they made its rows extracted, but the trim at ss_hot then cost too much CI time (case L3), so the core's and the macro's configurations simulate the loop from its schematics for now, and the core's four rows stay pending with that reason.
      - signoff run on signoff/ppf_core.toml, signoff/opamp_miller.toml, signoff/code_mirror.toml and signoff/loop_bias.toml
    * - R8
      - ``make typical`` rebuilt the device tables and rewrote circuits/sizes.inc and the layout pictures before it simulated.
@@ -502,7 +502,7 @@ The review of the finished macro left three cases for the fourth cut. Drawing th
    * - L3
      - With the loop drawn the macro carries about 680 devices against 324 (the mirror's 105 units and 48 dummies, the loop bias's unit arrays), and an operating point at ss_hot needs dynamic gmin stepping (about 740 iterations) for every code, from scratch or from a .nodeset of the solved point, even with the internal nodes of every device set and with itl1 raised to 1000. At 27 C the same start converges in 16 iterations. A trim at ss_hot took about 12 minutes a sample on a loaded machine.
      - margin (CI time)
-     - The trim runs all sixteen codes of a sample in one ngspice process (setting each code by altering its sources), which removes fifteen netlist parses a sample and gave the same figures at ss_cold with two samples (1.9 min against 2.7 min). The cause at ss_hot is not found yet, and CI stays over its 30 minutes until it is.
+     - The trim runs the sixteen codes of a sample in one ngspice process (setting each code by altering its sources), which removes fifteen netlist parses a sample and gave the same figures at ss_cold with two samples (1.9 min against 2.7 min). At ss_hot a start from scratch steps gmin in fewer iterations than a start from the solved point, so the trim and loop_stb drop the start when a run with it stepped gmin; a trim at ss_hot then took 2.2 min against 5.5 min with the loop as schematic, with the same figures. With the loop extracted it still took about 4 minutes a sample, so the macro's and the core's configurations keep the loop as schematic. The cause at ss_hot is not found: the solver does not converge directly even from the solved point with every internal node set, with itl1 at 1000, with rshunt at 1e9 ohm, with gmin at 1e-10 or with gear integration, and the kit's npn13G2 reports a NaN in its self-heating temperature limit while it iterates. At 27 C the same start converges in 16 iterations.
      - CI wall time
    * - A2
      - The LO outputs were given no wire load in the macro's rows. A trim at ss_hot with 25.5 fF on each output in place of 20 fF gives -12.475 dB against -11.925 dB, so the followers lose about 0.1 dB a femtofarad of output wire, and the gain row has 0.08 dB of margin.

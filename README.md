@@ -74,7 +74,7 @@ signoff/ppf_core.toml (kind analog): DRC clean and LVS matched for the core, the
 Both block configurations end SIGNOFF PASS, and signoff/henqg.toml ends SIGNOFF PASS with its two planted faults caught.
 ## Layout
 
-Every block is drawn, each by a short gdstk script in layout/ from the kit's cells (PCells drawn one at a time by KLayout through layout/devices.py, and the npn13G2 fixed cell of sg13g2_pr.gds), with helpers shared in layout/kit.py. `make layout` writes build/gds/BLOCK.gds for each, and `make layout-plots` renders doc/BLOCK_layout.png. Every block has its own configuration of kind analog (signoff/NAME.toml) that checks DRC and LVS and simulates its own rows on the extracted block, and the macro's configuration simulates all six from their extraction. The top level is not drawn yet, so circuits/henqg.spice still carries estimated wire loads between the blocks.
+Every block is drawn, each by a short gdstk script in layout/ from the kit's cells (PCells drawn one at a time by KLayout through layout/devices.py, and the npn13G2 fixed cell of sg13g2_pr.gds), with helpers shared in layout/kit.py. `make layout` writes build/gds/BLOCK.gds for each, and `make layout-plots` renders doc/BLOCK_layout.png. Every block has its own configuration of kind analog (signoff/NAME.toml) that checks DRC and LVS and simulates its own rows on the extracted block, and the macro's configuration simulates the core, the driver and the followers from their extraction. The loop's three blocks are simulated from their schematics there and in the core's configuration, because with their extraction (about 680 devices against 324) a trim at ss_hot takes about 4 minutes a sample against about 2, which CI cannot carry yet (doc/design_review.rst, case L3). The rows simulate the blocks, not the assembled top level, so circuits/henqg.spice still carries estimated wire loads between them.
 
 ### Filter core
 
@@ -215,7 +215,7 @@ The decks are named by block and analysis (henqg_ac, henqg_transient, henqg_enab
 | henqg/idle.py | the power-down state |
 | henqg/fit.py, henqg/ppf_model.py | the block benches, the fit and the runs of the Verilog-A model |
 
-The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. The trim first solves the operating point of code 8 from scratch and prints every node, then runs all sixteen codes in one ngspice process, setting each code by altering the code sources and starting from that operating point as a .nodeset. Each code's part of the log must show a new operating-point plot and a new .ac plot, or the code does not count. From the .nodeset an operating point takes about a dozen Newton iterations instead of about 500 at tt, ss_cold and ff_cold; at ss_hot the direct solution does not converge even from the solved point and ngspice steps gmin for every code, which makes ss_hot the slowest corner by far. loop_stb starts each code from the first code's operating point in the same way. A code counts only when its operating point converged, vc stays 50 mV under vdd and the replica source sits within 1 mV of where the loop holds it in that sample. model/ppf.va and the plain deck henqg_ports.sp cannot read henqg/facts.py, so tests/test_facts.py checks their constants against it. When the top level is drawn and extracted, the names in henqg/probes.py are the ones to follow.
+The trim runs each code in its own ngspice process and selects the code with the best worst-case image rejection over the band. The trim first solves the operating point of code 8 from scratch and prints every node, then runs the sixteen codes in one ngspice process, setting each code by altering the code sources and starting from that operating point as a .nodeset. Each code's part of the log must show a new operating-point plot and a new .ac plot, or the code does not count. From the .nodeset an operating point takes about a dozen Newton iterations instead of about 500 at tt, ss_cold and ff_cold. At ss_hot the direct solution does not converge even from the solved point and ngspice steps gmin, which takes longer than a start from scratch, so the trim runs code 0 alone first and drops the start for the other codes when that run stepped gmin. loop_stb starts its codes from the first code's operating point under the same rule. A code counts only when its operating point converged, vc stays 50 mV under vdd and the replica source sits within 1 mV of where the loop holds it in that sample. model/ppf.va and the plain deck henqg_ports.sp cannot read henqg/facts.py, so tests/test_facts.py checks their constants against it. When the top level is drawn and extracted, the names in henqg/probes.py are the ones to follow.
 
 ## Model
 

@@ -17,7 +17,7 @@ The first filter stage is rsil and cap_cmim. The second stage uses sg13_lv NMOS 
         │                  └──────────────────────────────────────┘
 ```
 
-Every block is drawn and extracted, and every row of the macro simulates all six from their extraction, with the wiring between them estimated from the floorplan. The core is 51.7 um square, with four-fold rotational symmetry around the replica unit. The driver is 112.5 x 87.6 um and sits left of the core, and each of the four followers (31.8 x 12.7 um) abuts one of the core's output stubs. The op-amp (53.6 x 43.6 um), the code mirror (61.7 x 70.1 um) and the loop bias (108.8 x 80.5 um) have their own configurations with rows on the block alone.
+Every block is drawn and extracted. The macro's rows simulate the core, the driver and the followers from their extraction and the loop's three blocks from their schematics (the loop sets only the DC operating point, and its extraction made the ss_hot trim too slow for CI), with the wiring between the blocks estimated from the floorplan. The core is 51.7 um square, with four-fold rotational symmetry around the replica unit. The driver is 112.5 x 87.6 um and sits left of the core, and each of the four followers (31.8 x 12.7 um) abuts one of the core's output stubs. The op-amp (53.6 x 43.6 um), the code mirror (61.7 x 70.1 um) and the loop bias (108.8 x 80.5 um) have their own configurations with rows on the block alone.
 
 The macro is assembled as a first cut in 332.8 x 144.2 um (47,993 um2), DRC clean and LVS matched, with a LEF abstract that signoff checks. Its LO output lines are not yet equal, and the followers lose about 0.1 dB a femtofarad of output wire at ss_hot, so the rows do not simulate the macro's own extraction yet (README, section "Top level").
 
