@@ -18,14 +18,14 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on each configuration, from `bash .ci/run` in a clean clone of commit 939dacd with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-20. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only) with the loop's blocks (op-amp, code mirror, loop bias) as schematic, which signoff labels "on the schematic" because those three are not drawn yet. Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold), and every other row is the worst of the four corners.
+The tables are spec/table.md of `signoff run` on each configuration, from `bash .ci/run` in a clean clone of commit 72b322c with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-21. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only) with the loop's blocks (op-amp, code mirror, loop bias) from their schematics, which signoff labels "on the schematic". The loop's blocks are drawn and pass their own configurations, and they stay schematic in these two configurations for CI time only (doc/design_review.rst, case L3). Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold), and every other row is the worst of the four corners.
 
 signoff/henqg.toml (kind models):
 
 | Row | What | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 2.5 deg | 1.721 | ff_cold sample 13 | extracted RF path | met |
-| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 0.5 dB | 0.3771 | ff_cold sample 13 | extracted RF path | met |
+| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 2.5 deg | 1.752 | ff_cold sample 13 | extracted RF path | met |
+| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code, 20 samples a corner | at most 0.5 dB | 0.3748 | ff_cold sample 13 | extracted RF path | met |
 | phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code, from the large-signal bias | at most 1 deg | 0.1616 | ss_cold | extracted RF path | met |
 | gain | input pins to the weaker differential output at 60 GHz, selected code | at least -12 dB | -11.924 | ss_hot | extracted RF path | met |
 | loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.2 | ff_cold | extracted RF path | met |
@@ -50,6 +50,8 @@ signoff/henqg.toml (kind models):
 
 Every binding row is met. Gain is the row with the least margin, 0.08 dB at ss_hot, and with mismatch it ranges from -12.11 to -11.81 dB over the 20 samples at ss_hot (the row is judged without mismatch, as the specification sets it). Of the stretch rows, which gate nothing, tuning_high is missed: at ss_hot the selected code is 12 and code 15 centres the tuned stage at 65.5 GHz, so a range reaching 68 GHz there would take a fifth code bit or a coarser step. doc/failures.rst records how the gain row was kept with the RF path drawn.
 
+The sample figures differ from the third cut's (1.721 deg and 0.3771 dB) only because the iref diode moved into the code mirror, which changes the order in which ngspice draws the mismatch; every figure without mismatch is unchanged.
+
 signoff/lo_driver.toml (kind analog), DRC clean, LVS matched and extracted (9858 um2, 352 fF of wiring):
 
 | Row | What | Limit | Worst | Where | Netlist | Status |
@@ -62,16 +64,36 @@ signoff/lo_buffer.toml (kind analog), DRC clean, LVS matched and extracted (403 
 |---|---|---|---|---|---|---|
 | step_overshoot | drawn follower into 20 fF, 10 mV step from 150 ohm and 40 fF, overshoot of the settled step, worst over 0 to 100 pH of base wiring | at most 10 % | 0 | every corner | extracted follower | met |
 
-signoff/ppf_core.toml (kind analog): DRC clean and LVS matched for the core, the driver and the follower, and extracted. Its bench also holds the loop's blocks, which have no layout yet, so signoff holds its rows open ("met on the schematic") and they stand on the pending list as parts not built. It ends SIGNOFF OPEN, with its planted layout fault caught.
+signoff/opamp_miller.toml (kind analog), DRC clean, LVS matched and extracted (2336 um2, 227 fF of wiring):
 
 | Row | What | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core_amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code | at most 0.5 dB | 0.1362 | ff_cold | extracted RF path | met, pending (loop not drawn) |
-| core_phase_imbalance | the same phase, 20 samples a corner | at most 2.5 deg | 1.721 | ff_cold sample 13 | extracted RF path | met, pending (loop not drawn) |
-| core_amp_imbalance_mc | the same amplitude, 20 samples a corner | at most 0.5 dB | 0.3771 | ff_cold sample 13 | extracted RF path | met, pending (loop not drawn) |
-| core_gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.924 | ss_hot | extracted RF path | met, pending (loop not drawn) |
+| open_loop_gain | drawn op-amp into the loop's load on vc, inputs at 0.10 and 0.13 V, vc from 0.82 V to the sizing ceiling | at least 30 dB | 35.80 | ss_hot | extracted op-amp | met |
+| phase_margin | the same op-amp as a follower into that load, the same four operating points | at least 55 deg | 65.12 | ff_cold | extracted op-amp | met |
 
-Both block configurations end SIGNOFF PASS, and signoff/henqg.toml ends SIGNOFF PASS with its two planted faults caught.
+signoff/code_mirror.toml (kind analog), DRC clean, LVS matched and extracted (4324 um2, 451 fF of wiring):
+
+| Row | What | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| mirror_ratio_error | 11 uA into the diode, its drain and the output held at 0.10 and 0.13 V, worst error of the output over the ideal 3 (16 + code) / 12 over the sixteen codes | at most 0.5 % | 0.176 | ss_hot | extracted mirror | met |
+
+signoff/loop_bias.toml (kind analog), DRC clean, LVS matched and extracted (8764 um2, 432 fF of wiring):
+
+| Row | What | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| replica_centring | from 10 uA and 1 Mohm with the replica's 44 to 84 uA drawn from vrt, worst error of (VRT - VCM) - (VCM - VRB) over the codes | at most 10 mV | 7.33 | ff_cold | extracted loop bias | met |
+
+signoff/ppf_core.toml (kind analog): DRC clean and LVS matched for the core, the driver and the follower, and extracted, with its planted layout fault caught. Its bench simulates the loop's blocks from their schematics (case L3 of doc/design_review.rst), so signoff holds its rows open ("met on the schematic") and they stand on the pending list with that reason. It ends SIGNOFF OPEN.
+
+| Row | What | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core_amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz at the selected code | at most 0.5 dB | 0.1362 | ff_cold | extracted RF path | met, pending (loop as schematic) |
+| core_phase_imbalance | the same phase, 20 samples a corner | at most 2.5 deg | 1.752 | ff_cold sample 13 | extracted RF path | met, pending (loop as schematic) |
+| core_amp_imbalance_mc | the same amplitude, 20 samples a corner | at most 0.5 dB | 0.3748 | ff_cold sample 13 | extracted RF path | met, pending (loop as schematic) |
+| core_gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.924 | ss_hot | extracted RF path | met, pending (loop as schematic) |
+
+The five block configurations end SIGNOFF PASS, signoff/henqg.toml ends SIGNOFF PASS with its two planted faults caught, and `make macro` passes DRC, LVS and LEF on the assembled macro. The run took 45 minutes on 8 cores: the macro's rows 25 minutes and its faults 3, the core's rows 10 and its fault 3, the five blocks under a minute each, the macro's checks 2, tables, sizes and layout about 3.
+
 ## Layout
 
 Every block is drawn, each by a short gdstk script in layout/ from the kit's cells (PCells drawn one at a time by KLayout through layout/devices.py, and the npn13G2 fixed cell of sg13g2_pr.gds), with helpers shared in layout/kit.py. `make layout` writes build/gds/BLOCK.gds for each, and `make layout-plots` renders doc/BLOCK_layout.png. Every block has its own configuration of kind analog (signoff/NAME.toml) that checks DRC and LVS and simulates its own rows on the extracted block, and the macro's configuration simulates the core, the driver and the followers from their extraction. The loop's three blocks are simulated from their schematics there and in the core's configuration, because with their extraction (about 680 devices against 324) a trim at ss_hot takes about 4 minutes a sample against about 2, which CI cannot carry yet (doc/design_review.rst, case L3). The rows simulate the blocks, not the assembled top level, so circuits/henqg.spice still carries estimated wire loads between them.

@@ -91,6 +91,7 @@ A figure comes from one of the runs below, named in the tables by its letter. "E
 | Run | What was run |
 |---|---|
 | A | `bash .ci/run` in a clean clone with an empty HOME at commit 939dacd on 2026-12-20, which ran `signoff run` on every configuration (extracted RF path, 20 fixed-seed samples a corner where a row has samples). The per-corner figures below are read from that run's folders by `make datasheet-plots`. |
+| H | `bash .ci/run` in a clean clone with an empty HOME at commit 72b322c on 2026-12-21, with the loop's blocks drawn and signed off in their own configurations but simulated from their schematics in the macro's rows. Every figure without mismatch equals run A's. The sample rows moved slightly, because the iref diode moved into the code mirror and ngspice draws the mismatch in another order. |
 | E | `make budgets COMMIT=939f6a5`, on the second cut, before the driver and the followers were redesigned and drawn ("Gain, mismatch and floor budgets", section "At 939f6a5, the design as drawn"). |
 | F | `make crossed` at commit 939f6a5 ("Crossed corners", section "Run"), second cut, no mismatch. |
 | G | `signoff sim signoff/henqg.toml trim --corner ff_cold --samples 200 --schematic` at commit fc86c76 ("Mismatch at ff_cold over 200 samples", section "Run"), an earlier design with a schematic core. |
@@ -101,8 +102,8 @@ Rows with samples take the worst of 20 fixed-seed mismatch samples at each of th
 
 | Row | Condition | Limit | Result | Where | Netlist | Run |
 |---|---|---|---|---|---|---|
-| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz, 20 samples a corner | at most 2.5 deg | 1.721 deg | ff_cold sample 13 | extracted RF path | A |
-| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz, 20 samples a corner | at most 0.5 dB | 0.377 dB | ff_cold sample 13 | extracted RF path | A |
+| phase_imbalance | worst \|I-Q phase - 90\| from 57 to 64 GHz, 20 samples a corner | at most 2.5 deg | 1.752 deg | ff_cold sample 13 | extracted RF path | H |
+| amp_imbalance | worst \|I/Q amplitude ratio\| from 57 to 64 GHz, 20 samples a corner | at most 0.5 dB | 0.375 dB | ff_cold sample 13 | extracted RF path | H |
 | phase_shift_vs_drive | change of phase imbalance from 100 to 600 mVpp at 60 GHz, code 8 and the selected code, from the large-signal bias | at most 1 deg | 0.162 deg | ss_cold | extracted RF path | A |
 | gain | input pins to the weaker differential output at 60 GHz | at least -12 dB | -11.92 dB | ss_hot | extracted RF path | A |
 | loop_phase_margin | replica loop, worst over the regulating codes | at least 55 deg | 73.2 deg | ff_cold | extracted RF path | A |
@@ -122,7 +123,7 @@ Rows with samples take the worst of 20 fixed-seed mismatch samples at each of th
 | tuning_high (stretch) | highest centre frequency over the codes | at least 68 GHz | 65.52 GHz, missed | ss_hot | model | A |
 | image_rejection_mc (stretch) | worst image rejection over 200 mismatch runs, 57 to 64 GHz | at least 30 dB | 36.29 dB | ff_cold | model | A |
 
-Every binding row is met in run A, and of the stretch rows only tuning_high is missed. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its rows stay open because its bench holds the loop's blocks, which have no layout yet. The driver's and the follower's own configurations pass (README, Results).
+Every binding row is met in runs A and H, and of the stretch rows only tuning_high is missed. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its rows stay open because its bench simulates the loop's blocks from their schematics (README, Results). The configurations of the driver, the follower, the op-amp, the code mirror and the loop bias pass in run H (README, Results).
 
 ### Per corner without mismatch
 
