@@ -488,7 +488,7 @@ The review of the finished macro left three cases for the fourth cut. Drawing th
      - ``make typical`` rebuilt the device tables and rewrote circuits/sizes.inc and the layout pictures before it simulated.
      - costs upkeep
      - ``make layout`` writes only build/gds, ``make layout-plots`` renders the pictures, and typical, corners, model, pex and signoff read the committed sizes. ``make check-sizes`` (part of ``make test``) sizes into build/ and fails when the committed file does not follow from the tables.
-     - make check-sizes in CI
+     - make check-sizes in CI; ``make typical`` in the clean clone of 72b322c after its CI run took 3 min 14 s and left git status clean
    * - L1
      - The iref diode sat in the loop bias while the legs it sets sat in the code mirror, so the two could not be drawn from one interleaved unit, and their ratio would carry the gradient between two blocks.
      - margin (trim range)
