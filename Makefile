@@ -53,13 +53,9 @@ layout:
 	    $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
 	done
 
-# The kit's PCell library writes and deletes a fixed file in the temporary folder as KLayout
-# starts, so each KLayout run gets a folder of its own (a fault's build may run beside this one).
 layout-plots: macro-gds
 	@for block in $(DRAWN) henqg; do \
-	    private=$$(mktemp -d); \
-	    TMPDIR=$$private $(RENDER) -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -rd size=600; \
-	    status=$$?; rm -rf $$private; test $$status -eq 0 || exit 1; \
+	    $(RENDER) -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -rd size=600 || exit 1; \
 	done
 
 # The assembled macro and its LEF abstract, checked for DRC, LVS and LEF (design/macro.toml).

@@ -8,12 +8,10 @@ from henqg import facts, loop, ngspice, trim
 def main():
     setting = ngspice.Setting()
     results, vrt, loops = {}, {}, {}
-    started = False
-    for code in (loop.FIRST_CODE, *(code for code in facts.CODES if code != loop.FIRST_CODE)):
+    for code, log in loop.stb_runs(setting, facts.CODES).items():
         try:
-            start = ngspice.start_point(setting.folder, code, setting.vdd) if started else None
-            log = ngspice.run(loop.stb_deck(setting, code, start, dump=code == loop.FIRST_CODE), setting.folder, f"stb_{code}")
-            started = (started or code == loop.FIRST_CODE) and not (start and ngspice.stepped(log))
+            if isinstance(log, ngspice.SimulationError):
+                raise log
             found = ngspice.values(log)
             vc, vrs, vrb, vrt_code = ngspice.need(found, "vc_op", "vrs", "vrb", "vrt")
         except ngspice.SimulationError as error:
@@ -21,7 +19,7 @@ def main():
             continue
         loops[code] = {"vc": vc, "vrs": vrs, "vrb": vrb, "vrt": vrt_code}
     offset = trim.loop_offset(loops.values(), setting.vdd)
-    for code, found in sorted(loops.items()):
+    for code, found in loops.items():
         if not trim.regulates(found, setting.vdd, offset):
             print(f"* code {code:2d}: does not regulate (vc {found['vc']:.3f} V, rs-VRB {1e3 * (found['vrs'] - found['vrb']):.2f} mV)")
             continue

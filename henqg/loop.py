@@ -17,11 +17,30 @@ class StabilityError(ValueError):
 
 # STABILITY
 
-FIRST_CODE = 8
-
-
 def stb_deck(setting, code, start=None, dump=False):
     return setting.fill("loop_stb.sp.template", **trim.code_values(code), **ngspice.start_lines(start, dump))
+
+
+def stb_runs(setting, codes):
+    """Each code's log, or the SimulationError of its run.
+
+    The trim's first code is solved from scratch and prints every node, and the other codes
+    start from it, until a started run steps gmin (ss_hot), after which they start from scratch.
+    """
+    order = sorted(codes, key=lambda code: code != trim.FIRST_CODE)
+    logs, started = {}, False
+    for code in order:
+        start = ngspice.start_point(setting.folder, code, setting.vdd) if started else None
+        try:
+            logs[code] = ngspice.run(stb_deck(setting, code, start, dump=code == trim.FIRST_CODE), setting.folder, f"stb_{code}")
+        except ngspice.SimulationError as error:
+            logs[code] = error
+            continue
+        if code == trim.FIRST_CODE:
+            started = True
+        elif start and ngspice.stepped(logs[code]):
+            started = False
+    return dict(sorted(logs.items()))
 
 
 def loop_gain(v_forward, v_return, i_source):
