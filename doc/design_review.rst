@@ -510,7 +510,7 @@ The review of the finished macro left three cases for the fourth cut. Drawing th
      - None yet. Each follower's output must be its pin at the macro's edge with well under a femtofarad of wire, or the gain must be found elsewhere first.
      - signoff sim signoff/henqg.toml trim --corner ss_hot with the loads raised, a development run
    * - A1
-     - The first assembly closes the right edge beyond the out3 follower with the loop column, so q_p and q_n run about 71 to 75 um to their edge and carry 4.8 and 5.5 fF of top-level wire against 2.3 and 1.3 fF on i_p and i_n. Into 20 fF from a follower of about 15 ohm that is near a degree of I/Q phase.
-     - blocks (phase_imbalance once the rows take the macro's extraction)
-     - None yet. The rows keep the blocks' extraction with the estimated wiring until the outputs are evened, by placement rather than by added length on i_p and i_n, which costs about 0.04 dB of gain a femtofarad.
+     - The loop column beyond the out3 follower gives q_p and q_n more output wire than i_p and i_n. With the input bars' coupling into the I followers, the macro's own extraction fails phase_imbalance at tt and ss_cold.
+     - blocks (phase_imbalance and gain on the assembled macro)
+     - None yet. The assembled macro and its LEF are not for use, and the rows keep the blocks' extraction with the estimated wiring.
      - signoff extract design/macro.toml henqg (wiring by net); the macro's rows once they simulate it

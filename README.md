@@ -18,7 +18,7 @@ henqg is a 57 to 64 GHz quadrature LO generator macro on IHP SG13G2 for the rece
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on each configuration, from `bash .ci/run` in a clean clone of commit 72b322c with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-21. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only) with the loop's blocks (op-amp, code mirror, loop bias) from their schematics, which signoff labels "on the schematic". The loop's blocks are drawn and pass their own configurations, and they stay schematic in these two configurations for CI time only (doc/design_review.rst, case L3). Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold), and every other row is the worst of the four corners.
+The tables are spec/table.md of `signoff run` on each configuration, from `bash .ci/run` in a clean clone of commit 72b322c with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-21. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only), with the wiring between the blocks estimated (circuits/henqg.spice), not the assembled macro's, and with the loop's blocks (op-amp, code mirror, loop bias) from their schematics, which signoff labels "on the schematic". The loop's blocks are drawn and pass their own configurations, and they stay schematic in these two configurations for CI time only (doc/design_review.rst, case L3). Rows with samples take the worst of 20 fixed-seed mismatch samples at each of the four corners (tt, ss_cold, ss_hot, ff_cold), and every other row is the worst of the four corners.
 
 signoff/henqg.toml (kind models):
 
@@ -48,7 +48,7 @@ signoff/henqg.toml (kind models):
 | idle_power | both supplies 3 us after en falls, iref's own source included | at most 50 uW | 13.84 | ff_cold | extracted RF path | met |
 | bias_startup | from supplies and iref up until a filter device is within 1% of its resistance | at most 2 us | 0.8334 | ss_hot | extracted RF path | met |
 
-Every binding row is met. Gain is the row with the least margin, 0.08 dB at ss_hot, and with mismatch it ranges from -12.11 to -11.81 dB over the 20 samples at ss_hot (the row is judged without mismatch, as the specification sets it). Of the stretch rows, which gate nothing, tuning_high is missed: at ss_hot the selected code is 12 and code 15 centres the tuned stage at 65.5 GHz, so a range reaching 68 GHz there would take a fifth code bit or a coarser step. doc/failures.rst records how the gain row was kept with the RF path drawn.
+Every binding row is met with each block's own extraction and the estimated wiring between them. The assembled macro's own extraction fails phase_imbalance at tt and ss_cold and gain at ss_hot (signoff/pending, macro_extracted). Gain is the row with the least margin, 0.08 dB at ss_hot, and with mismatch it ranges from -12.11 to -11.81 dB over the 20 samples at ss_hot (the row is judged without mismatch, as the specification sets it). Of the stretch rows, which gate nothing, tuning_high is missed: at ss_hot the selected code is 12 and code 15 centres the tuned stage at 65.5 GHz, so a range reaching 68 GHz there would take a fifth code bit or a coarser step. doc/failures.rst records how the gain row was kept with the RF path drawn.
 
 The sample figures differ from the third cut's (1.721 deg and 0.3771 dB) only because the iref diode moved into the code mirror, which changes the order in which ngspice draws the mismatch; every figure without mismatch is unchanged.
 
@@ -147,7 +147,7 @@ The driver sits left of the core with a 15 um channel between them, in which the
 
 layout/henqg.py places the six blocks on that floorplan and draws the wires between them as named straight segments, in 332.8 x 144.2 um (47,993 um2). The loop bias stands right of the out3 follower with its ports toward the core, the code mirror above it, and the op-amp over the core, so that its output drops about 9 um onto the vc ring. Supply and bias buses run on Metal4 along the top and bottom edges, and every pin is labelled at the edge (lo_p and lo_n on TopMetal2 at the left, the LO outputs on Metal3 at the top and bottom, the code, en and iref pins at the top, the supplies on Metal4 at the left). Block cells take their block's name as a prefix, because each block's script names its own kit devices. `make macro` draws it and runs DRC and LVS on it through the development configuration design/macro.toml, against circuits/henqg.spice without its estimated loads.
 
-This is a first cut, and the macro's rows still simulate the blocks' own extraction with the estimated wiring. Its extraction (`signoff extract design/macro.toml henqg`) puts 0.25 to 0.37 fF of top-level wire on each filter output and 1.45 and 1.86 fF on in_p and in_n, near the estimates, and 5.4 fF on vc against 20 fF estimated. The LO output lines are not yet equal: i_p and i_n carry 2.3 and 1.3 fF, q_p and q_n 4.8 and 5.5 fF, because the loop column closes the right edge beyond the out3 follower. That difference is about a degree of I/Q phase into 20 fF, so the outputs are to be evened before the rows take the macro's extraction. `make lef` writes build/lef/henqg.lef from the drawn macro (CLASS BLOCK, its size, each pin's shapes on their metal with direction and use, and every other metal merged layer by layer as obstruction), and `make macro` hands the macro over with it, so signoff checks the LEF against the layout.
+This is a first cut, and the macro's rows still simulate the blocks' own extraction with the estimated wiring. Its extraction (`signoff extract design/macro.toml henqg`) puts 0.25 to 0.37 fF of top-level wire on each filter output and 1.45 and 1.86 fF on in_p and in_n, near the estimates, and 5.4 fF on vc against 20 fF estimated. The LO output lines are not yet equal: i_p and i_n carry 2.3 and 1.3 fF, q_p and q_n 4.8 and 5.5 fF, because the loop column closes the right edge beyond the out3 follower. With these lines, and the filter's input bars coupling into the i_p and i_n followers, the macro's own extraction fails phase_imbalance at tt and ss_cold and gain at ss_hot, so the assembled macro and its LEF are not yet for use. `make lef` writes build/lef/henqg.lef from the drawn macro (CLASS BLOCK, its size, each pin's shapes on their metal with direction and use, and every other metal merged layer by layer as obstruction), and `make macro` hands the macro over with it, so signoff checks the LEF against the layout.
 
 ## Pins
 

@@ -19,7 +19,7 @@ The first filter stage is rsil and cap_cmim. The second stage uses sg13_lv NMOS 
 
 Every block is drawn and extracted. The macro's rows simulate the core, the driver and the followers from their extraction and the loop's three blocks from their schematics (the loop sets only the DC operating point, and its extraction made the ss_hot trim too slow for CI), with the wiring between the blocks estimated from the floorplan. The core is 51.7 um square, with four-fold rotational symmetry around the replica unit. The driver is 112.5 x 87.6 um and sits left of the core, and each of the four followers (31.8 x 12.7 um) abuts one of the core's output stubs. The op-amp (53.6 x 43.6 um), the code mirror (61.7 x 70.1 um) and the loop bias (108.8 x 80.5 um) have their own configurations with rows on the block alone.
 
-The macro is assembled as a first cut in 332.8 x 144.2 um (47,993 um2), DRC clean and LVS matched, with a LEF abstract that signoff checks. Its LO output lines are not yet equal, and the followers lose about 0.1 dB a femtofarad of output wire at ss_hot, so the rows do not simulate the macro's own extraction yet (README, section "Top level").
+The macro is assembled as a first cut in 332.8 x 144.2 um (47,993 um2), DRC clean and LVS matched, with a LEF abstract that signoff checks. Its own extraction fails phase_imbalance at tt and ss_cold and gain at ss_hot, through its unequal LO output lines and the coupling of the filter's input bars into the I followers, so it is not yet for use, and the rows simulate the blocks with estimated wiring (README, section "Top level").
 
 ![Macro layout](henqg_layout.png)
 
@@ -86,7 +86,7 @@ The testbenches apply these conditions, and the results below hold only under th
 
 ## Results
 
-A figure comes from one of the runs below, named in the tables by its letter. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only, no wiring inductance) with the loop's blocks as schematic. "Model" means the Verilog-A model of the filter.
+A figure comes from one of the runs below, named in the tables by its letter. "Extracted RF path" means the filter core, the input driver and the four output followers from their drawn layouts (capacitance only, no wiring inductance), with the wiring between the blocks estimated (circuits/henqg.spice), not the assembled macro's, and with the loop's blocks as schematic. "Model" means the Verilog-A model of the filter.
 
 | Run | What was run |
 |---|---|
@@ -123,7 +123,7 @@ Rows with samples take the worst of 20 fixed-seed mismatch samples at each of th
 | tuning_high (stretch) | highest centre frequency over the codes | at least 68 GHz | 65.52 GHz, missed | ss_hot | model | A |
 | image_rejection_mc (stretch) | worst image rejection over 200 mismatch runs, 57 to 64 GHz | at least 30 dB | 36.29 dB | ff_cold | model | A |
 
-Every binding row is met in runs A and H, and of the stretch rows only tuning_high is missed. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its rows stay open because its bench simulates the loop's blocks from their schematics (README, Results). The configurations of the driver, the follower, the op-amp, the code mirror and the loop bias pass in run H (README, Results).
+Every binding row is met in runs A and H, on the blocks with estimated wiring, and of the stretch rows only tuning_high is missed. The filter core's own configuration (signoff/ppf_core.toml) is DRC clean and LVS matched, and its rows stay open because its bench simulates the loop's blocks from their schematics (README, Results). The configurations of the driver, the follower, the op-amp, the code mirror and the loop bias pass in run H (README, Results).
 
 ### Per corner without mismatch
 
